@@ -1,0 +1,52 @@
+# Prazo: build, tests and sign-off. Every target runs from the project's root.
+
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := trip delay power crossing wake
+CORNER ?= tt
+
+.PHONY: all cosim test test-scripts test-rtl lint benches signoff check pending clean
+
+all: cosim
+
+# SEQUENCER FOR D_COSIM
+build/cosim/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer.sv tb/sequencer_cosim.sv
+
+cosim: build/cosim/sequencer_cosim.vvp
+
+# TESTS
+test: test-scripts test-rtl lint
+
+test-scripts:
+	tclsh tests/all.tcl
+
+build/tb/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv tb/sequencer_tb.sv
+
+test-rtl: build/tb/sequencer_tb.vvp
+	vvp -n build/tb/sequencer_tb.vvp
+
+lint:
+	verilator --lint-only -Wall rtl/sequencer.sv
+	yosys -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*'
+
+# MAIN JOB: EVERY BENCH AT ONE CORNER
+benches: cosim
+	for bench in $(BENCHES); do signoff sim signoff/prazo.toml $$bench --corner $(CORNER) || exit 1; done
+
+# SIGN-OFF
+signoff: cosim
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: cosim test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+.subckt sequencer_cosim CLK RST_N WAKE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++ EN_BIAS EN_LADDER EN_COMP READY FAULT VDDD VSS
+
+* INPUT LOADS
+* Every input sees one sg13g2_buf_1 input, the load that the macro's OUTk is specified for.
+xin_clk   clk_cell   CLK   VDDD VSS sg13g2_buf_1
+xin_rst_n rst_n_cell RST_N VDDD VSS sg13g2_buf_1
+xin_wake  wake_cell  WAKE  VDDD VSS sg13g2_buf_1
+xin_code0 code0_cell CODE0 VDDD VSS sg13g2_buf_1
+xin_code1 code1_cell CODE1 VDDD VSS sg13g2_buf_1
+xin_code2 code2_cell CODE2 VDDD VSS sg13g2_buf_1
+xin_code3 code3_cell CODE3 VDDD VSS sg13g2_buf_1
+xin_code4 code4_cell CODE4 VDDD VSS sg13g2_buf_1
+xin_code5 code5_cell CODE5 VDDD VSS sg13g2_buf_1
+xin_code6 code6_cell CODE6 VDDD VSS sg13g2_buf_1
+xin_code7 code7_cell CODE7 VDDD VSS sg13g2_buf_1
+
+* LOGIC
+* The bridges read and drive against node 0 at levels taken from {vdd}, so VSS must be the
+* bench ground and VDDD must be fed from {vdd}. The vector order is that of
+* tb/sequencer_cosim.sv, whose most significant bit is the first node.
+ain [clk_cell rst_n_cell wake_cell code7_cell code6_cell code5_cell code4_cell
++ code3_cell code2_cell code1_cell code0_cell]
++ [clk_d rst_n_d wake_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ sequencer_adc
+alogic [clk_d rst_n_d wake_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [en_bias_d en_ladder_d en_comp_d ready_d fault_d] sequencer_logic
+aout [en_bias_d en_ladder_d en_comp_d ready_d fault_d]
++ [en_bias_a en_ladder_a en_comp_a ready_a fault_a] sequencer_dac
+
+.model sequencer_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
+.model sequencer_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd})
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
+
+* OUTPUT DRIVERS
+xout_en_bias   EN_BIAS   en_bias_a   VDDD VSS sg13g2_buf_1
+xout_en_ladder EN_LADDER en_ladder_a VDDD VSS sg13g2_buf_1
+xout_en_comp   EN_COMP   en_comp_a   VDDD VSS sg13g2_buf_1
+xout_ready     READY     ready_a     VDDD VSS sg13g2_buf_1
+xout_fault     FAULT     fault_a     VDDD VSS sg13g2_buf_1
+.ends sequencer_cosim
