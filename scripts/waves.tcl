@@ -145,29 +145,35 @@ proc waves::levels {vrefl vrefh} {
 }
 
 # Static trip points from a DC sweep of VIN up and one down: a dict of k to {up down} in volts.
-proc waves::trips {upTable downTable vdd} {
+# The points either side of a flip may lie at most resolution apart, so that a sweep that
+# jumped over a flip cannot pass for a measured trip point.
+proc waves::trips {upTable downTable vdd {resolution 0.2e-3}} {
     set half [expr {$vdd / 2.0}]
     set trips [dict create]
     for {set k 0} {$k < 8} {incr k} {
-        set up {}
-        foreach edge [waves::crossings [waves::column $upTable v(vin)] [waves::column $upTable v(out$k)] $half] {
-            if {[lindex $edge 1] eq "rise"} {
-                set up [lindex $edge 0]
-                break
+        foreach table [list $upTable $downTable] sense {rise fall} name {up down} {
+            set vin [waves::column $table v(vin)]
+            set out [waves::column $table v(out$k)]
+            set found {}
+            set previous [lindex $vin 0]
+            set wasHigh [expr {[lindex $out 0] >= $half}]
+            foreach x $vin y $out {
+                set high [expr {$y >= $half}]
+                if {$high != $wasHigh && ($high ? "rise" : "fall") eq $sense} {
+                    if {abs($x - $previous) > $resolution} {
+                        error "waves: out$k flips between VIN points [expr {abs($x - $previous) * 1e3}] mV apart, more than the resolution"
+                    }
+                    set found [lindex [waves::crossings [list $previous $x] [list $lastY $y] $half] 0 0]
+                    break
+                }
+                set previous $x
+                set lastY $y
+                set wasHigh $high
             }
-        }
-        set down {}
-        foreach edge [waves::crossings [waves::column $downTable v(vin)] [waves::column $downTable v(out$k)] $half] {
-            if {[lindex $edge 1] eq "fall"} {
-                set down [lindex $edge 0]
-                break
+            if {$found eq {}} {
+                error "waves: out$k never [expr {$sense eq "rise" ? "rises" : "falls"}] in the $name sweep"
             }
-        }
-        if {$up eq {}} {
-            error "waves: out$k never rises in the upward sweep"
-        }
-        if {$down eq {}} {
-            error "waves: out$k never falls in the downward sweep"
+            set $name $found
         }
         dict set trips $k [list $up $down]
     }

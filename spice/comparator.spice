@@ -1,61 +1,58 @@
-.subckt comparator_load D G S
-XM1 D G N1 S sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ short units in series for a high threshold at long effective length
-XM2 N1 G N2 S sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM3 N2 G N3 S sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM4 N3 G N4 S sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM5 N4 G S S sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-.ends
-
 .subckt comparator VIN VREF EN VBP OUTB VDD VSS
 
 * ENABLE AND HEADER
 XMENP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, drives one gate
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
-XMH VDDS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 mV drop at 1.5 uA, short channel for low leakage when off
+XMH VDDS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 mV drop at 1 uA, short channel for low leakage when off
 
 * TAIL
-XMT1 TAIL VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ PMOS unit, 0.25 uA each from VBP
-XMT2 TAIL VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMT3 TAIL VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMT4 TAIL VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMT TAIL VBP VDDS VDD sg13_lv_pmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u  $ four PMOS units of 1u/4u, 0.25 uA each from VBP
 
 * INPUT PAIR
 XM1 A VIN TAIL VDD sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 20 um2 for 0.7 mV pair mismatch, well at VDD
 XM2 B VREF TAIL VDD sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 20 um2 for 0.7 mV pair mismatch, well at VDD
 
+* NMOS LOADS
+* Every load is a stack of five 0.5 um devices, so it keeps the higher threshold of a short
+* channel at an effective length of 2.5 um. A long single device leaks on its off side at
+* fast_hot and the hysteresis collapses. Each finger of 0.15 um is one unit, so alpha = 7/5 is
+* the finger count of the cross-coupled stacks over that of the diode stacks.
+
 * DIODE LOADS
-XM3_1 A A VSS comparator_load
-XM3_2 A A VSS comparator_load
-XM3_3 A A VSS comparator_load
-XM3_4 A A VSS comparator_load
-XM3_5 A A VSS comparator_load
-XM4_1 B B VSS comparator_load
-XM4_2 B B VSS comparator_load
-XM4_3 B B VSS comparator_load
-XM4_4 B B VSS comparator_load
-XM4_5 B B VSS comparator_load
+XM3A A A M3_1 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u  $ five units
+XM3B M3_1 A M3_2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM3C M3_2 A M3_3 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM3D M3_3 A M3_4 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM3E M3_4 A VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM4A B B M4_1 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u  $ five units
+XM4B M4_1 B M4_2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM4C M4_2 B M4_3 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM4D M4_3 B M4_4 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM4E M4_4 B VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
 
 * CROSS-COUPLED LOADS
-XM5_1 B A VSS comparator_load
-XM5_2 B A VSS comparator_load
-XM5_3 B A VSS comparator_load
-XM5_4 B A VSS comparator_load
-XM5_5 B A VSS comparator_load
-XM5_6 B A VSS comparator_load
-XM5_7 B A VSS comparator_load
-XM6_1 A B VSS comparator_load
-XM6_2 A B VSS comparator_load
-XM6_3 A B VSS comparator_load
-XM6_4 A B VSS comparator_load
-XM6_5 A B VSS comparator_load
-XM6_6 A B VSS comparator_load
-XM6_7 A B VSS comparator_load
+XM5A B A M5_1 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u  $ seven units, alpha = 7/5
+XM5B M5_1 A M5_2 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM5C M5_2 A M5_3 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM5D M5_3 A M5_4 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM5E M5_4 A VSS VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM6A A B M6_1 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u  $ seven units, alpha = 7/5
+XM6B M6_1 B M6_2 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM6C M6_2 B M6_3 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM6D M6_3 B M6_4 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM6E M6_4 B VSS VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
 
 * SECOND STAGE
-XM7_1 C A VSS comparator_load
-XM7_2 C A VSS comparator_load
-XM8_1 OUTB B VSS comparator_load
-XM8_2 OUTB B VSS comparator_load
+XM7A C A M7_1 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u  $ two units, 0.4 I0 while switching
+XM7B M7_1 A M7_2 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM7C M7_2 A M7_3 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM7D M7_3 A M7_4 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM7E M7_4 A VSS VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM8A OUTB B M8_1 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u  $ two units
+XM8B M8_1 B M8_2 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM8C M8_2 B M8_3 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM8D M8_3 B M8_4 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM8E M8_4 B VSS VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
 XM9 C C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ mirror, carries 0.4 I0 only while switching
 XM10 OUTB C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD OUTB ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ defines OUTB in power-down

@@ -73,10 +73,10 @@ proc invert {k rows} {
     lmap row $rows {lset row $column [expr {1.2 - [lindex $row $column]}]}
 }
 
-proc sweep_tables {prefix up down} {
+proc sweep_tables {prefix up down {step 1e-4}} {
     set rising {}
-    for {set i 0} {$i <= 3600} {incr i} {
-        lappend rising [expr {0.08 + $i * 1e-4}]
+    for {set i 0} {$i <= round(0.36 / $step)} {incr i} {
+        lappend rising [expr {0.08 + $i * $step}]
     }
     set falling [lreverse $rising]
     set names [list v-sweep v(vin) {*}$::outputNames]
@@ -223,6 +223,11 @@ test trip-swapped-sweeps {sweeps given in the wrong order fail} -body {
     lassign [sweep_tables swapped [lrepeat 8 0.010] [lrepeat 8 0.010]] upFile downFile
     trip::measure [waves::read $downFile] [waves::read $upFile] 1.2 0.12 0.40
 } -returnCodes error -match glob -result {*never rises*}
+
+test trip-coarse-sweep {a flip between points 1 mV apart is not taken as a trip point} -body {
+    lassign [sweep_tables coarse [lrepeat 8 0.010] [lrepeat 8 0.010] 1e-3] upFile downFile
+    trip::measure [waves::read $upFile] [waves::read $downFile] 1.2 0.12 0.40
+} -returnCodes error -match glob -result {*more than the resolution*}
 
 # DELAY
 test delay-known {delays of a lagging bank, worst last} -body {

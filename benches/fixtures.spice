@@ -1,0 +1,27 @@
+* BIAS CURRENT SINK
+* The bench's reference current pulls I_B out of the IBIAS pin through a kit NMOS mirror.
+.subckt bias_sink IBIAS VDDB VSS
+IREF VDDB NREF 0.5u
+XMREF NREF NREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSINK IBIAS NREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow and long, in strong inversion, so I_B barely moves with the pin voltage
+.ends
+
+* ENABLE DRIVERS
+.subckt enable_drivers A_BIAS A_LADDER A_COMP EN_BIAS EN_LADDER EN_COMP VDDB VSS
+XBIAS EN_BIAS A_BIAS VDDB VSS sg13g2_buf_1
+XLADDER EN_LADDER A_LADDER VDDB VSS sg13g2_buf_1
+XCOMP EN_COMP A_COMP VDDB VSS sg13g2_buf_1
+.ends
+
+* OUTPUT LOADS
+* One standard-cell input on each output, as in the chip.
+.subckt output_loads OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDDB VSS
+XLOAD0 LOAD0 OUT0 VDDB VSS sg13g2_buf_1
+XLOAD1 LOAD1 OUT1 VDDB VSS sg13g2_buf_1
+XLOAD2 LOAD2 OUT2 VDDB VSS sg13g2_buf_1
+XLOAD3 LOAD3 OUT3 VDDB VSS sg13g2_buf_1
+XLOAD4 LOAD4 OUT4 VDDB VSS sg13g2_buf_1
+XLOAD5 LOAD5 OUT5 VDDB VSS sg13g2_buf_1
+XLOAD6 LOAD6 OUT6 VDDB VSS sg13g2_buf_1
+XLOAD7 LOAD7 OUT7 VDDB VSS sg13g2_buf_1
+.ends
