@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trip delay power crossing wake
 CORNER ?= tt
 
-.PHONY: all cosim test test-scripts test-rtl lint benches signoff check pending clean
+.PHONY: all cosim test test-scripts test-rtl lint benches plots signoff check pending clean
 
 all: cosim
 
@@ -36,6 +36,25 @@ lint:
 # MAIN JOB: EVERY BENCH AT ONE CORNER
 benches: cosim
 	for bench in $(BENCHES); do signoff sim signoff/prazo.toml $$bench --corner $(CORNER) || exit 1; done
+
+# DATASHEET PLOTS
+# Runs the benches that the plots show, one after another, and keeps what each wrote.
+SIM = signoff sim signoff/prazo.toml
+RUNS = build/signoff/prazo.sim
+
+plots: cosim
+	mkdir -p build/plots
+	$(SIM) crossing --corner tt --samples 0
+	cp $(RUNS).crossing/spec/crossing/tt/crossing.txt build/plots/crossing_tt.txt
+	$(SIM) wake --corner slow_cold --samples 0
+	cp $(RUNS).wake/spec/wake/slow_cold/wake.txt build/plots/wake_slow_cold.txt
+	for corner in tt slow_cold fast_hot; do \
+	    $(SIM) trip --corner $$corner --samples 0 || exit 1; \
+	    cp $(RUNS).trip/spec/trip/$$corner/post.log build/plots/trip_$$corner.log; \
+	done
+	tclsh scripts/plots.tcl -crossing build/plots/crossing_tt.txt -wake build/plots/wake_slow_cold.txt \
+	    -trip_tt build/plots/trip_tt.log -trip_slow_cold build/plots/trip_slow_cold.log \
+	    -trip_fast_hot build/plots/trip_fast_hot.log -out doc
 
 # SIGN-OFF
 signoff: cosim

@@ -10,9 +10,11 @@ RREFH refh vrefh 100
 VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
-* INPUT
-* The DC value serves the static sweeps, the ramp the transient: 1 mV/us up, then down.
-VVIN src 0 DC 0.08 PWL(0 0.08 10u 0.08 370u 0.44 730u 0.08)
+* INPUT THROUGH THE SOURCE IMPEDANCE
+* The static trip points come from 0.1 mV/us ramps up and down, then a 1 mV/us ramp runs up
+* and back down. Each ramp starts from an operating point outside every hysteresis band.
+.param start=0.08 stop=0.44 rate=0
+VVIN src 0 PWL(0 {start} 20u {start} {rate ? 380u : 3620u} {stop} {rate ? 740u : 3621u} {rate ? start : stop})
 RVIN src vin 10k
 
 * MACRO AWAKE
@@ -29,11 +31,18 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-dc VVIN 0.08 0.44 0.1m
+tran 1u 3620u
 wrdata delay_up.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-dc VVIN 0.44 0.08 -0.1m
+alterparam start = 0.44
+alterparam stop = 0.08
+reset
+tran 1u 3620u
 wrdata delay_down.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 0.1u 735u 0 0.2u
+alterparam start = 0.08
+alterparam stop = 0.44
+alterparam rate = 1
+reset
+tran 0.1u 740u
 wrdata delay_ramp.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

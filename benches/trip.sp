@@ -1,4 +1,4 @@
-Prazo trip points by DC sweep of VIN up and down
+Prazo trip points from a slow ramp of VIN up and one down
 .include spice/prazo.spice
 .include benches/fixtures.spice
 
@@ -11,7 +11,10 @@ VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
-VVIN src 0 0.08
+* A DC sweep loses convergence at some flips, so the trip points come from a 0.1 mV/us ramp
+* instead. Each ramp starts from an operating point outside every hysteresis band.
+.param start=0.08 stop=0.44
+VVIN src 0 PWL(0 {start} 20u {start} 3620u {stop})
 RVIN src vin 10k
 
 * MACRO AWAKE
@@ -28,12 +31,12 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-
-* Each point starts from the one before, so every comparator keeps its state through its
-* hysteresis band. The sweeps start outside every band.
-dc VVIN 0.08 0.44 0.1m
+tran 1u 3620u
 wrdata trip_up.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-dc VVIN 0.44 0.08 -0.1m
+alterparam start = 0.44
+alterparam stop = 0.08
+reset
+tran 1u 3620u
 wrdata trip_down.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

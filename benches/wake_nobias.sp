@@ -35,11 +35,12 @@ XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp
 XLOADREADY load_ready ready vddb 0 sg13g2_buf_1
 XLOADFAULT load_fault fault vddb 0 sg13g2_buf_1
 
+* FAULT rises 32 cycles after EN_COMP, near 42 us, so this run lasts 50 us.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(wake) v(ready) v(fault) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 10n 40u 0 50n
+tran 10n 50u 0 50n
 wrdata wake_nobias.txt v(wake) v(ready) v(fault) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

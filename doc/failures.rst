@@ -1,0 +1,132 @@
+Design failures
+===============
+
+Each entry gives what went wrong, why, and the fix. Figures name the bench and corner that
+showed them.
+
+Bench bias sink 21% high
+------------------------
+
+The first IBIAS sink on the bench (w=2u l=2u, mirrored from a 0.5 uA diode) pulled 0.607 uA
+instead of 0.5 uA in ``bias_block`` at tt. The sink runs in weak inversion at about 0.56 V of
+VDS against 0.3 V on its diode, so drain-induced barrier lowering lifts its current. The sink
+is now narrow and long (w=0.5u l=10u) in strong inversion and pulls 0.495 to 0.521 uA over the
+three corners.
+
+Starve lines 8 to 17% high
+--------------------------
+
+The NMOS sink of the VSP branch ran at 0.7 to 0.9 V of VDS while the VSN diode it copies sat at
+0.24 to 0.37 V, and the NMOS unit gains about 9% of current per 0.3 V of VDS at tt. The sink now
+has an NMOS cascode biased from a stacked diode on the VSN branch, and VSP matches the tail
+line within 1% (``bias_block``, all three corners).
+
+Cascode gate from a mirror would close a loop
+---------------------------------------------
+
+A cascode gate for the input diode taken from a mirror of VBP forms a loop through the input
+diode. At EN_BIAS the gate starts at VDD and cuts the diode off, so the block would need a
+start-up proof. The gate is now one I_B times 240 kOhm below VBP, taken from the input current
+itself, so there is no loop. This was found by inspection before the first run.
+
+Kickback stimulus that measured itself
+--------------------------------------
+
+Stepping an ideal tail current on from 0 A in ``ladder_block`` charged a source node with no
+defined voltage and put an 81 mV spike on the taps. The stimulus is now a 0.2 V swing of every
+pair drain in 100 ns, which gives about 1.1 mV of kickback at all three corners. Tail turn-on is
+reported only as the recovery time of the taps.
+
+Hysteresis collapse with long-channel loads
+-------------------------------------------
+
+The first comparator had alpha = 7/5 in single 0.15u/3.75u NMOS loads. ``comparator_op`` gave
+3.05 mV sides at fast_hot against 8.5 mV at tt, with the diode node at 0.176 V at the trip. The
+kit's long-channel threshold is low, so the off side still conducts once the cross device has
+the few UT of VDS it needs. Raising alpha with long loads did not help: over seven unit counts
+and lengths the fast_hot sides stayed at 0.40 to 0.56 of tt (5/3 gave 7.5 to 14.1 mV). Each
+load unit is now a stack of five 0.15u/0.5u devices, which keeps the higher threshold of a short
+channel at 2.5 um of effective length. The sides are 8.95 mV at fast_hot and 12.35 mV at tt.
+
+Pair out of saturation at level 0
+---------------------------------
+
+With the pair's n-well on its source, comparator 0's VSD was 0.082 V at slow_cold, under 4 UT,
+and its sides became unequal (10.15 and 10.65 mV). The failing corner was slow_cold, not the
+fast_hot of the hand estimate. The n-well now goes to VDD and the pair is 10u/2u for more VSG.
+VSD is 0.159 V at slow_cold (``comparator_op``). A 20u/1u pair in two fingers had been tried
+first and left 0.093 V.
+
+Wide PMOS finger with a false VSG
+---------------------------------
+
+A 40u/0.5u PMOS in one finger showed a VSG of 0.60 V against 0.43 to 0.47 V for fingers of
+10 um or less, which is outside the model's width range. Every PMOS finger is now 10 um or
+less.
+
+Slow flip with eight-device stacks
+----------------------------------
+
+Load units of eight series devices gave a 1.24 us delay at slow_cold in ``comparator_ramp``,
+because the nodes carry too much gate area. Five devices a unit give 0.905 us.
+
+Double clocking through the bridge band
+---------------------------------------
+
+The adc_bridge sends X while an input lies inside its band, and Verilog takes 0, X, 1 as two
+rising edges. With 200 ns clock edges EN_LADDER came 2 us after EN_BIAS instead of 4 us. The
+d_cosim wrapper now keeps the last known level of each bit, so the band acts as hysteresis.
+
+Sequencer outputs unknown at time zero
+--------------------------------------
+
+The co-simulation sets the inputs before any process waits on them, so the outputs stayed X
+until the first clock. The wrapper copies the inputs again at 1 ps, which gives RST_N a falling
+edge, and the outputs reset at time zero.
+
+Transient stopped at every comparator flip
+------------------------------------------
+
+The whole macro stopped with 'timestep too small' at the first flip of any ramp, from 1 us
+down to 50 ns of maximum step, while the single slice in ``comparator_ramp`` ran. ngspice's
+debug output showed every node turning to NaN inside the flip. The latch's negative
+conductance outweighs C/dt at such steps, Newton jumps far, and a device model returns NaN,
+which no smaller step recovers. Tolerances, pivoting, KLU, rshunt and cshunt did not cure it
+reliably. Gear integration with a tight trtol makes the truncation-error control shorten the step
+as the flip starts, and the 7.2 ms ramp through all sixteen flips then runs. Every
+configuration now sets ``method=gear reltol=1e-4 vntol=1e-5 trtol=0.02``, because a trtol of
+0.1 still stopped the trip bench at fast_hot, at comparator 1.
+
+DC sweep lost at a flip
+-----------------------
+
+The 0.1 mV sweep of the trip bench stopped at comparator 2's flip ('operating point could not
+be simulated') after gmin and source stepping both failed. Relaxing vntol from 1 uV to 10 uV
+carried the upward sweep through every flip at tt, but the downward one still stopped at
+comparator 6. At a flip the DC solution has to jump to the other branch of the latch, and
+nothing in a DC sweep carries it there. The trip and delay benches now take the static trip
+points from ramps of 0.1 mV/us up and down, each starting from an operating point outside
+every hysteresis band. The comparator's delay at 1 mV/us is about 0.7 us and grows as the
+inverse cube root of the ramp rate, so at 0.1 mV/us the flip lags the static trip point by
+an estimated 0.15 mV. This is an estimate from that scaling law, not a run.
+
+Simulation time of the unit loads
+---------------------------------
+
+Built as 28 separate five-device stacks, each comparator had about 150 devices and the macro
+about 1,300, so one DC sweep point took 67 ms and a 40 us wake run seven minutes. A coarse
+sweep with fine windows around each trip was no faster, because the larger steps needed more
+Newton iterations. The parallel units of each load are now one stack of multi-finger devices
+(ng = 5, 7 or 2 fingers of 0.15 um). This is the same circuit, and the kit's mismatch model
+scales delvto with the total W times L and m, so the spread matches that of separate units.
+The macro has about 420 devices and runs three to four times faster. The hysteresis at tt did
+not move (12.15 and 12.35 mV in ``comparator_op``).
+
+Clock edges dominating the crossing run
+---------------------------------------
+
+Each cycle of the 1 MHz bench clock cost about 4 s of simulation through the standard-cell
+netlists, so two periods of the 1 kHz sine would have taken more than two hours a corner. The
+crossing bench stops its clock after 40 cycles, when READY has been high for about 25 us. The
+sequencer's outputs are registered and hold without the clock. The wake bench keeps its clock
+running throughout.

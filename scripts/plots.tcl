@@ -1,0 +1,132 @@
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
+namespace eval plots {}
+
+# Writes one gnuplot script and runs it. Every plot carries its generator in its title.
+proc plots::gnuplot {script} {
+    set path [file join [pwd] build plots plot.gp]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $script
+    close $handle
+    exec gnuplot $path
+}
+
+# Columns of a table as a data file for gnuplot, with time scaled by timeScale.
+proc plots::data {table names path timeScale} {
+    set time [waves::column $table [waves::scale $table]]
+    set columns [lmap name $names {waves::column $table $name}]
+    set handle [open $path w]
+    for {set i 0} {$i < [llength $time]} {incr i} {
+        set row [list [expr {[lindex $time $i] * $timeScale}]]
+        foreach column $columns {
+            lappend row [lindex $column $i]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+# CROSSINGS
+# VIN on top, the eight outputs below it, each shifted by its index so that they do not overlap.
+proc plots::crossing {file output vdd} {
+    set table [waves::read $file]
+    set names {v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)}
+    set data [file join [pwd] build plots crossing.dat]
+    file mkdir [file dirname $data]
+    plots::data $table $names $data 1e3
+    set lines {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "'$data' using 1:(\$[expr {$k + 3}] / $vdd * 0.8 + $k) with lines lw 1 title ''"
+    }
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,560 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set multiplot layout 2,1 title 'Level crossings of a 1 kHz sine at tt, schematic (scripts/plots.tcl)'\n" \
+        "set xrange \[0:2.05\]\nset size 1,0.35\nset origin 0,0.62\nset ylabel 'VIN (V)'\nset format x ''\nset grid\n" \
+        "set ytics (0.12, 0.16, 0.20, 0.24, 0.28, 0.32, 0.36, 0.40)\n" \
+        "plot '$data' using 1:2 with lines lw 2 title ''\n" \
+        "set size 1,0.6\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ms)'\n" \
+        "set ylabel 'OUT0 to OUT7'\nset ytics 1\nset yrange \[-0.2:8\]\n" \
+        "plot [join $lines ", "]\n" \
+        "unset multiplot\n"]
+}
+
+# HYSTERESIS
+# Each comparator's rising and falling trip point less its level, from the trip bench's figures
+# at each corner (post.log of the run).
+proc plots::hysteresis {output args} {
+    set data [file join [pwd] build plots hysteresis.dat]
+    file mkdir [file dirname $data]
+    set handle [open $data w]
+    set series {}
+    set index 0
+    foreach {corner log} $args {
+        set text [plots::slurp $log]
+        for {set k 0} {$k < 8} {incr k} {
+            if {![regexp "up${k}_mv = (\\S+)" $text -> up] || ![regexp "down${k}_mv = (\\S+)" $text -> down]} {
+                error "plots: $log has no trip points of comparator $k"
+            }
+            puts $handle "$k $up $down"
+        }
+        puts $handle "\n"
+        lappend series "'$data' index $index using 1:2 with linespoints pt 7 title '$corner rising'"
+        lappend series "'$data' index $index using 1:3 with linespoints pt 5 title '$corner falling'"
+        incr index
+    }
+    close $handle
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,420 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set title 'Trip points less the ideal level, schematic, no mismatch (scripts/plots.tcl)'\n" \
+        "set xlabel 'comparator'\nset ylabel 'mV'\nset grid\nset key outside right\n" \
+        "set yrange \[-18:18\]\nset xtics 1\n" \
+        "plot [join $series ", "], 4 dt 2 lc rgb 'gray' title 'limits', -4 dt 2 lc rgb 'gray' title '', 16 dt 2 lc rgb 'gray' title '', -16 dt 2 lc rgb 'gray' title ''\n"]
+}
+
+# WAKE-UP
+proc plots::wake {file output vdd} {
+    set table [waves::read $file]
+    set names {v(wake) v(ready) v(fault) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)}
+    set data [file join [pwd] build plots wake.dat]
+    file mkdir [file dirname $data]
+    plots::data $table $names $data 1e6
+    set lines {}
+    set labels {}
+    set position 10
+    foreach name $names column {2 3 4 5 6 7 8 9 10 11 12} {
+        lappend lines "'$data' using 1:(\$$column / $vdd * 0.8 + $position) with lines lw 1 title ''"
+        lappend labels "\"[string toupper [string range $name 2 end-1]]\" $position"
+        incr position -1
+    }
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,480 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set title 'Wake-up at slow_cold with VIN 2 mV above level 3, schematic (scripts/plots.tcl)'\n" \
+        "set xlabel 'time (us)'\nset grid x\nset yrange \[-0.5:11\]\n" \
+        "set ytics ([join $labels ", "])\n" \
+        "plot [join $lines ", "]\n"]
+}
+
+proc plots::slurp {path} {
+    if {![file readable $path]} {
+        error "plots: no readable file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc plots::main {arguments} {
+    lassign [waves::options $arguments 0 {crossing wake trip_tt trip_slow_cold trip_fast_hot out}] files options
+    set out [dict get $options out]
+    plots::crossing [dict get $options crossing] [file join $out crossing_tt.png] 1.2
+    plots::wake [dict get $options wake] [file join $out wake_slow_cold.png] 1.08
+    plots::hysteresis [file join $out hysteresis.png] \
+        tt [dict get $options trip_tt] slow_cold [dict get $options trip_slow_cold] fast_hot [dict get $options trip_fast_hot]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    waves::run plots::main $::argv
+}
