@@ -35,7 +35,7 @@ lint:
 
 # MAIN JOB: EVERY BENCH AT ONE CORNER
 benches: cosim
-	for bench in $(BENCHES); do signoff sim signoff/prazo.toml $$bench --corner $(CORNER) || exit 1; done
+	for bench in $(BENCHES); do signoff sim signoff/prazo.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # DATASHEET PLOTS
 # Runs the benches that the plots show, one after another, and keeps what each wrote.

@@ -140,9 +140,9 @@ diodes, the macro benches the whole macro.
      - 0.523
    * - R5
      - ``wake_nobias`` READY and FAULT at the end of the run
-     - NOBIAS_TT
-     - NOBIAS_SC
-     - NOBIAS_FH
+     - READY 0, FAULT 1
+     - READY 0, FAULT 1
+     - READY 0, FAULT 1
    * - R6
      - ``wake`` wake-up time (us) and toggles after READY
      - 13.70, 0
@@ -159,7 +159,12 @@ Notes on the results:
   single slice (0.830 us) and over the plan's 1 us budget, though inside the specification's
   2 us. The falling edges take 0.59 to 0.63 us there. The cause of the difference has not
   been traced yet.
-- R6: the bank settles within one clock cycle of EN_COMP at every corner, so the wake-up time
-  is set by the sequencer's counts alone. With VIN 2 mV above level 3, inside that
-  comparator's hysteresis, slice 3 powers up low at slow_cold and the code settles at
-  00000111. That is a valid code and within the hysteresis of VIN.
+- R5: with the planted fault ``powerdown_pattern_all_low`` (slice 7 clamped low like the
+  others), the same run at tt ends with READY high and FAULT low (wake_us = 13.70), so the
+  row ``dead_bank_ready`` catches it. Sign-off plants that fault at every corner.
+- R6: at slow_cold the outputs settle about 0.2 us after EN_COMP (``wake_slow_cold.png``), and
+  at every corner READY rises on the earliest cycle that the counts allow, so the wake-up time
+  is set by the sequencer alone. N_SETTLE stays at 3 cycles, more than twice that settling.
+  With VIN 2 mV above level 3, inside that comparator's hysteresis, slice 3 powers up low at
+  slow_cold and the code settles at 00000111. That is a valid code, and within the hysteresis
+  of VIN.
