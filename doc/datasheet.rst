@@ -198,6 +198,10 @@ Characteristics
      - 21, 24
      - ns
 
+The trip-point sigma over 30 fixed-seed mismatch samples at slow_cold is 2.21 mV to 3.36 mV
+over the sixteen trip points (limit 6 mV), from one run of ``signoff sim signoff/prazo.toml
+trip --corner slow_cold`` on the schematic.
+
 The macro rows come from ``prazo.toml`` (benches trip, delay, crossing, wake and power), and
 the ladder, tail, bias and output rows from the block benches of ``review.toml`` (ladder_block,
 comparator_op, bias_block, outstage_block), each run once at each corner with ``signoff sim``.
@@ -219,8 +223,6 @@ titles.
 Not yet characterised
 ---------------------
 
-- Trip-point spread over mismatch. The trip bench carries the 30-sample Monte Carlo at
-  slow_cold in sign-off, and its result is not in this sheet yet.
 - Every figure after extraction, because nothing is drawn.
 - The model's agreement with the transistors, because there is no model yet.
 - The crossings of the operating range outside the three sign-off corners (slow and cold,

@@ -43,13 +43,16 @@ tt is typical, 1.2 V, 27 C; slow_cold is slow, 1.08 V, 0 C; fast_hot is fast, 1.
 | pd_current_typical: stretch row at tt | at most 100 nA | 0.47 nA | | | power |
 
 The trip points are taken from ramps of 0.1 mV/us, so they lie an estimated 0.15 mV beyond the
-static ones. The hysteresis figures include that. The trip-point sigma rows need the 30-sample
-Monte Carlo at slow_cold, which `signoff run` carries out; MC_RESULT
+static ones. The hysteresis figures include that. The trip-point sigma rows take the 30-sample
+Monte Carlo with fixed seeds at slow_cold. One run of
+`signoff sim signoff/prazo.toml trip --corner slow_cold` on the schematic gave sigmas of
+2.21 mV to 3.36 mV over the sixteen trip points, the largest on the falling trip point of
+comparator 6, against the limit of 6 mV. The specification asks for that figure after
+extraction, which waits for the layout.
 
-Not yet measured or not yet met, each with its reason in `signoff/pending`: the Monte Carlo
-trip-point spread and every figure after extraction (nothing is drawn), the model's agreement
-(no model yet), and the sequencer's bench, reset test and flow rows in sign-off. `make check`
-prints that list.
+Not yet measured or not yet met, each with its reason in `signoff/pending`: every figure
+after extraction (nothing is drawn), the model's agreement (no model yet), and the sequencer's
+bench, reset test and flow rows in sign-off. `make check` prints that list.
 
 ## Running it
 
