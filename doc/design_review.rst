@@ -159,9 +159,11 @@ Notes on the results:
   single slice (0.830 us) and over the plan's 1 us budget, though inside the specification's
   2 us. The falling edges take 0.59 to 0.63 us there. The cause of the difference has not
   been traced yet.
-- R5: with the planted fault ``powerdown_pattern_all_low`` (slice 7 clamped low like the
-  others), the same run at tt ends with READY high and FAULT low (wake_us = 13.70), so the
-  row ``dead_bank_ready`` catches it. Sign-off plants that fault at every corner.
+- R5: a copy with slice 7 clamped low in power-down like the others, run once at tt with
+  ``wake_nobias``, ended with READY high and FAULT low (wake_us = 13.70), so the row
+  ``dead_bank_ready`` catches that slip at tt. It is not a planted fault in sign-off, because
+  the same copy stopped in its operating point at slow_cold (see Design failures). The logic
+  side of R5 is planted as ``valid_code_ignores_bit7``, which the testbench catches.
 - R6: at slow_cold the outputs settle about 0.2 us after EN_COMP (``wake_slow_cold.png``), and
   at every corner READY rises on the earliest cycle that the counts allow, so the wake-up time
   is set by the sequencer alone. N_SETTLE stays at 3 cycles, more than twice that settling.

@@ -130,3 +130,13 @@ netlists, so two periods of the 1 kHz sine would have taken more than two hours 
 crossing bench stops its clock after 40 cycles, when READY has been high for about 25 us. The
 sequencer's outputs are registered and hold without the clock. The wake bench keeps its clock
 running throughout.
+
+Planted power-down fault that did not run
+-----------------------------------------
+
+The first planted circuit fault clamped slice 7 low in power-down, so that the power-down
+pattern became the valid code 00000000. At tt the ``wake_nobias`` run then raised READY on a
+dead bank, as it should. At slow_cold the same copy stopped in its operating point (transient
+fallback, 'timestep too small'), and sign-off counts a run that cannot finish as no catch. The
+planted circuit fault is now ``alpha_below_one`` (three cross-coupled fingers instead of seven),
+which the row ``slice_hysteresis_min`` catches at every corner with sides of -0.15 to -0.55 mV.
