@@ -169,4 +169,6 @@ Notes on the results:
   is set by the sequencer alone. N_SETTLE stays at 3 cycles, more than twice that settling.
   With VIN 2 mV above level 3, inside that comparator's hysteresis, slice 3 powers up low at
   slow_cold and the code settles at 00000111. That is a valid code, and within the hysteresis
-  of VIN.
+  of VIN. Sign-off notes that the wake bench's operating point converges only through
+  ngspice's transient fallback. The macro is powered down at that point, and EN_BIAS rises
+  about 4 us later.
