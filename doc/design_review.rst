@@ -171,4 +171,4 @@ Notes on the results:
   slow_cold and the code settles at 00000111. That is a valid code, and within the hysteresis
   of VIN. Sign-off notes that the wake bench's operating point converges only through
   ngspice's transient fallback. The macro is powered down at that point, and EN_BIAS rises
-  about 4 us later.
+  about 5 us later.
