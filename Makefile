@@ -1,9 +1,9 @@
-# Prazo: build, tests and sign-off. Every target runs from the project's root.
-
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trip delay power crossing wake
 CORNER ?= tt
+SIM = signoff sim signoff/prazo.toml
+RUNS = build/signoff/prazo.sim
 
 .PHONY: all cosim test test-scripts test-rtl lint benches plots signoff check pending clean
 
@@ -35,13 +35,10 @@ lint:
 
 # MAIN JOB: EVERY BENCH AT ONE CORNER
 benches: cosim
-	for bench in $(BENCHES); do signoff sim signoff/prazo.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
+	for bench in $(BENCHES); do $(SIM) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # DATASHEET PLOTS
 # Runs the benches that the plots show, one after another, and keeps what each wrote.
-SIM = signoff sim signoff/prazo.toml
-RUNS = build/signoff/prazo.sim
-
 plots: cosim
 	mkdir -p build/plots
 	$(SIM) crossing --corner tt --samples 0
@@ -63,8 +60,9 @@ signoff: cosim
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: cosim test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+# The pending list is printed after the verdicts, whether or not a configuration failed.
+check: test
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -96,7 +96,8 @@ N_TIMEOUT = 32 clock cycles.
 ## Tools
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog support, Icarus Verilog,
-Verilator, Yosys with read_slang, Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under
+Verilator, Yosys with read_slang, Tcl 8.6 with tcltest, GNU make (and gnuplot for
+`make plots` alone), the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges each
 configuration in `signoff/` against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
