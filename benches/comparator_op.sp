@@ -1,6 +1,7 @@
 Comparator operating point at levels 0 and 7
 
 .include spice/comparator.spice
+.include benches/wires.spice
 .include spice/outstage.spice
 
 * BENCH SUPPLIES
@@ -32,10 +33,10 @@ VI7 i7 0 dc {vrefh+0.02}
 RI7 i7 vin7 10k
 
 * SLICES 0 AND 7
-XC0 vin0 vref0 en vbp outb0 vdd0 0 comparator
+XC0 vin0 vref0 en vbp outb0 vdd0 0 comparator_wired
 XO0 outb0 en vsp vsn 0 out0 vddo 0 outstage
 XL0 load0 out0 vddb 0 sg13g2_buf_1
-XC7 vin7 vref7 en vbp outb7 vdd7 0 comparator
+XC7 vin7 vref7 en vbp outb7 vdd7 0 comparator_wired
 XO7 outb7 en vsp vsn vddo out7 vddo 0 outstage
 XL7 load7 out7 vddb 0 sg13g2_buf_1
 
@@ -53,16 +54,16 @@ let sidemax = -1000
 foreach k 0 7
   if $k = 0
     let ref = @VR0[dc]
-    set na = xc0.a
-    set nb = xc0.b
-    set ntail = xc0.tail
-    set nvdds = xc0.vdds
+    set na = xc0.xcore.a
+    set nb = xc0.xcore.b
+    set ntail = xc0.xcore.tail
+    set nvdds = xc0.xcore.vdds
   else
     let ref = @VR7[dc]
-    set na = xc7.a
-    set nb = xc7.b
-    set ntail = xc7.tail
-    set nvdds = xc7.vdds
+    set na = xc7.xcore.a
+    set nb = xc7.xcore.b
+    set ntail = xc7.xcore.tail
+    set nvdds = xc7.xcore.vdds
   end
   let vdiode = 1
   let vsd = 1

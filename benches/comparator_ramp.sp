@@ -1,6 +1,7 @@
 Comparator delay under a 1 mV/us ramp
 
 .include spice/comparator.spice
+.include benches/wires.spice
 .include spice/outstage.spice
 
 .param tripup = {vrefl+0.01}
@@ -31,7 +32,7 @@ VI in 0 dc {vrefl-0.03} pwl(0 {vrefl-0.03} 5u {tripup-0.003} 13u {tripup+0.005} 
 RI in vin 10k
 
 * SLICE AND LOAD
-XC vin vref en vbp outb vddc 0 comparator
+XC vin vref en vbp outb vddc 0 comparator_wired
 XO outb en vsp vsn 0 out vddc 0 outstage
 XL load out vddb 0 sg13g2_buf_1
 

@@ -11,10 +11,11 @@ VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
-* The static trip points come from 0.1 mV/us ramps up and down, then a 1 mV/us ramp runs up
-* and back down. Each ramp starts from an operating point outside every hysteresis band.
-.param start=0.08 stop=0.44 rate=0
-VVIN src 0 PWL(0 {start} 20u {start} {rate ? 380u : 3620u} {stop} {rate ? 740u : 3621u} {rate ? start : stop})
+* Ramps of 0.4 mV/us up and down give trip points that lag the static ones. The 1 mV/us ramp
+* then runs up and back down, and the two rates together give the static trip points.
+* Each ramp starts from an operating point outside every hysteresis band.
+.param start=0.08 stop=0.44 fast=0
+VVIN src 0 PWL(0 {start} 20u {start} {fast ? 380u : 920u} {stop} {fast ? 740u : 921u} {fast ? start : stop})
 RVIN src vin 10k
 
 * MACRO AWAKE
@@ -31,18 +32,18 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 1u 3620u
+tran 2.5u 920u
 wrdata delay_up.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 alterparam start = 0.44
 alterparam stop = 0.08
 reset
-tran 1u 3620u
+tran 2.5u 920u
 wrdata delay_down.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 alterparam start = 0.08
 alterparam stop = 0.44
-alterparam rate = 1
+alterparam fast = 1
 reset
-tran 0.1u 740u
+tran 0.25u 740u
 wrdata delay_ramp.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

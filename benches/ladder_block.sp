@@ -1,13 +1,15 @@
 ladder block: tap accuracy, settling, kickback and power-down leakage
 
 .include spice/ladder.spice
+.include benches/wires.spice
 
 * SUPPLIES AND REFERENCES
 Vlogic vlogic 0 {vdd}
 Vload vload 0 {vdd}
 Vrefh_source vrefh_source 0 {vrefh}
 Vrefl_source vrefl_source 0 {vrefl}
-Rrefh vrefh_source vrefh 100
+* Tap 7 is the VREFH pin itself.
+Rrefh vrefh_source t7 100
 Rrefl vrefl_source vrefl 100
 
 * ENABLE
@@ -15,7 +17,7 @@ Ven en_drive 0 PWL(0 0 10u 0 10.01u {vdd} 31u {vdd} 31.01u 0)
 Xbuffer en_ladder en_drive vlogic 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-Xladder vrefh vrefl en_ladder t0 t1 t2 t3 t4 t5 t6 t7 0 ladder
+Xladder t7 vrefl en_ladder t0 t1 t2 t3 t4 t5 t6 0 ladder_wired
 
 * COMPARATOR PAIR GATES
 * Each tap drives the reference-side pair device of one comparator. Its half of the tail current

@@ -10,8 +10,10 @@ RREFH refh vrefh 100
 VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
-* STATIC INPUT
-VVIN src 0 0.26
+* STATIC INPUTS
+* Awake, VIN steps from the bottom of its range to the middle and the top. A slice whose VIN
+* lies below its level keeps current in its second stage, so the bottom is the worst case.
+VVIN src 0 PWL(0 0.08 110u 0.08 110.01u 0.26 160u 0.26 160.01u 0.44)
 RVIN src vin 10k
 
 * POWER-DOWN UNTIL 50 US, THEN THE WAKE ORDER
@@ -28,7 +30,7 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vrefh) i(vrefl)
-tran 0.1u 110u 0 0.5u
+tran 0.1u 210u 0 0.5u
 wrdata power.txt i(vdd) i(vrefh) i(vrefl)
 .endc
 .end

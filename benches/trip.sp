@@ -11,10 +11,12 @@ VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
-* A DC sweep loses convergence at some flips, so the trip points come from a 0.1 mV/us ramp
-* instead. Each ramp starts from an operating point outside every hysteresis band.
+* A DC sweep loses convergence at some flips, so the trip points come from a 0.4 mV/us ramp
+* instead. Each ramp starts from an operating point outside every hysteresis band. The time
+* step shrinks by itself through each flip, so the trip points are resolved far finer than the
+* 1 mV that VIN moves in one maximum step.
 .param start=0.08 stop=0.44
-VVIN src 0 PWL(0 {start} 20u {start} 3620u {stop})
+VVIN src 0 PWL(0 {start} 20u {start} 920u {stop})
 RVIN src vin 10k
 
 * MACRO AWAKE
@@ -31,12 +33,12 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 1u 3620u
+tran 2.5u 920u
 wrdata trip_up.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 alterparam start = 0.44
 alterparam stop = 0.08
 reset
-tran 1u 3620u
+tran 2.5u 920u
 wrdata trip_down.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

@@ -140,3 +140,41 @@ dead bank, as it should. At slow_cold the same copy stopped in its operating poi
 fallback, 'timestep too small'), and sign-off counts a run that cannot finish as no catch. The
 planted circuit fault is now ``alpha_below_one`` (three cross-coupled fingers instead of seven),
 which the row ``slice_hysteresis_min`` catches at every corner with sides of -0.15 to -0.55 mV.
+
+Trip ramps too slow for the Monte Carlo on the drawn bank
+---------------------------------------------------------
+
+With the bank extracted finger by finger (1,249 devices against 347 in the folded netlist), one
+trip run at slow_cold took 248 s, and the 30-sample Monte Carlo alone would have needed about
+125 core-minutes. Most time points fall inside the flips, about 350 for each, because a
+truncation tolerance of 0.02 drove the step down to tens of picoseconds while the output
+inverters and their load cells switched. Three changes brought one slow_cold trip run to 74 s:
+
+- The bank's extraction is folded back into multi-finger devices (``scripts/fold.tcl``) and
+  signed off through signoff's ``extracted`` key. The trip points moved by 0.04 mV at most
+  (``signoff sim`` of ``trip`` at slow_cold, folded against unfolded).
+- The ramps run at 0.4 mV/us with a 2.5 us maximum step, since the step shrinks by itself
+  through each flip. The trip points move up by about 0.24 mV against 0.1 mV/us.
+- trtol is 0.1 instead of 0.02. A trtol of 1 stopped with 'timestep too small' at the first
+  flip at slow_cold and fast_hot, while 0.1 ran every bench at every corner. The trip points
+  moved by 0.01 mV.
+
+Logic expressions that wrote files
+----------------------------------
+
+The first bank bench counted every one of its 72 bits as wrong. In ngspice's control language
+``let got = out[index] > half`` is a redirection, which wrote a file named half and left the
+comparison undone. The bench now uses ``gt``, and a run with the threshold set above the
+supply gave the expected 36 errors.
+
+Wake bench operating point by transient fallback
+------------------------------------------------
+
+The wake bench's operating point failed gmin and source stepping at slow_cold and fell back to
+a transient one. In power-down the slices' inner nodes (the headers' drains, the tails, the
+latch and second-stage nodes) are held by leakage alone, well below 1 pA at slow_cold, and
+the cross-coupled loads form a latch among them, so Newton cannot settle them once gmin is
+stepped away. The same deck with VIN at 0.26 V instead of 0.242 V happened to converge, which
+shows how near to singular the matrix is. The wake bench now sets ``rshunt=1e12``, a 1 TOhm
+shunt on every node, and its operating point converges by dynamic gmin stepping. The bench
+measures no current, so the shunts move none of its figures.

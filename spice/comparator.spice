@@ -43,7 +43,7 @@ XM6D M6_3 B M6_4 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.1
 XM6E M6_4 B VSS VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
 
 * SECOND STAGE
-XM7A C A M7_1 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u  $ two units, 0.4 I0 while switching
+XM7A C A M7_1 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u  $ two units, about 0.4 I0 for as long as VIN is below the level
 XM7B M7_1 A M7_2 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
 XM7C M7_2 A M7_3 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
 XM7D M7_3 A M7_4 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
@@ -53,16 +53,8 @@ XM8B M8_1 B M8_2 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.0
 XM8C M8_2 B M8_3 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
 XM8D M8_3 B M8_4 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
 XM8E M8_4 B VSS VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM9 C C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ mirror, carries 0.4 I0 only while switching
+XM9 C C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ mirror, carries the same 0.4 I0 in that state
 XM10 OUTB C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD OUTB ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ defines OUTB in power-down
 
-* ESTIMATED WIRE LOAD
-CWA A VSS 3f
-CWB B VSS 3f
-CWC C VSS 3f
-CWTAIL TAIL VSS 3f
-CWVDDS VDDS VSS 3f
-CWOUTB OUTB VSS 3f
-CWENB ENB VSS 3f
 .ends

@@ -1,4 +1,4 @@
-.subckt ladder VREFH VREFL EN_LADDER T0 T1 T2 T3 T4 T5 T6 T7 VSS
+.subckt ladder VREFH VREFL EN_LADDER T0 T1 T2 T3 T4 T5 T6 VSS
 
 * DISCONNECT SWITCH
 * Gate low in power-down sees VGS = -VREFL, so the open switch leaks far below the 20 nA share.
@@ -33,44 +33,10 @@ Xbar5d s5c T6 VSS rppd w=1u l=38.65u b=0
 Xbar6a T6 s6a VSS rppd w=1u l=38.65u b=0
 Xbar6b s6a s6b VSS rppd w=1u l=38.65u b=0
 Xbar6c s6b s6c VSS rppd w=1u l=38.65u b=0
-Xbar6d s6c T7 VSS rppd w=1u l=38.65u b=0
-
-* TAP 7 LINE
-* T7 is a port of its own, so its metal from the VREFH end is kept as a plain resistor.
-Rwire_t7 VREFH T7 2 ; estimated wire resistance
+Xbar6d s6c VREFH VSS rppd w=1u l=38.65u b=0
 
 * END DUMMIES
 Xdummy_low VSS VSS VSS rppd w=1u l=38.65u b=0 ; same bar as the segments
 Xdummy_high VSS VSS VSS rppd w=1u l=38.65u b=0
 
-* ESTIMATED WIRE LOAD
-Cwire_t0 T0 VSS 5f
-Cwire_t1 T1 VSS 5f
-Cwire_t2 T2 VSS 5f
-Cwire_t3 T3 VSS 5f
-Cwire_t4 T4 VSS 5f
-Cwire_t5 T5 VSS 5f
-Cwire_t6 T6 VSS 5f
-Cwire_t7 T7 VSS 5f
-Cwire_s0a s0a VSS 1f
-Cwire_s0b s0b VSS 1f
-Cwire_s0c s0c VSS 1f
-Cwire_s1a s1a VSS 1f
-Cwire_s1b s1b VSS 1f
-Cwire_s1c s1c VSS 1f
-Cwire_s2a s2a VSS 1f
-Cwire_s2b s2b VSS 1f
-Cwire_s2c s2c VSS 1f
-Cwire_s3a s3a VSS 1f
-Cwire_s3b s3b VSS 1f
-Cwire_s3c s3c VSS 1f
-Cwire_s4a s4a VSS 1f
-Cwire_s4b s4b VSS 1f
-Cwire_s4c s4c VSS 1f
-Cwire_s5a s5a VSS 1f
-Cwire_s5b s5b VSS 1f
-Cwire_s5c s5c VSS 1f
-Cwire_s6a s6a VSS 1f
-Cwire_s6b s6b VSS 1f
-Cwire_s6c s6c VSS 1f
 .ends ladder

@@ -1,24 +1,14 @@
-.include ladder.spice
+.include bank.spice
 .include bias.spice
-.include comparator.spice
 .include outstage.spice
 
 .subckt prazo VDD VSS VIN VREFH VREFL IBIAS EN_BIAS EN_LADDER EN_COMP
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
 
-* REFERENCES AND BIAS
-XLADDER VREFH VREFL EN_LADDER T0 T1 T2 T3 T4 T5 T6 T7 VSS ladder
+* BANK AND BIAS
+XBANK VIN VREFH VREFL EN_LADDER EN_COMP VBP OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7
++ VDD VSS bank
 XBIAS IBIAS EN_BIAS VBP VSP VSN VDD VSS bias
-
-* COMPARATOR BANK
-XCOMP0 VIN T0 EN_COMP VBP OUTB0 VDD VSS comparator
-XCOMP1 VIN T1 EN_COMP VBP OUTB1 VDD VSS comparator
-XCOMP2 VIN T2 EN_COMP VBP OUTB2 VDD VSS comparator
-XCOMP3 VIN T3 EN_COMP VBP OUTB3 VDD VSS comparator
-XCOMP4 VIN T4 EN_COMP VBP OUTB4 VDD VSS comparator
-XCOMP5 VIN T5 EN_COMP VBP OUTB5 VDD VSS comparator
-XCOMP6 VIN T6 EN_COMP VBP OUTB6 VDD VSS comparator
-XCOMP7 VIN T7 EN_COMP VBP OUTB7 VDD VSS comparator
 
 * OUTPUT STAGES
 * Slice 7 holds high in power-down and the others low, so the pattern is no thermometer code.
@@ -32,20 +22,24 @@ XOUT6 OUTB6 EN_COMP VSP VSN VSS OUT6 VDD VSS outstage
 XOUT7 OUTB7 EN_COMP VSP VSN VDD OUT7 VDD VSS outstage
 
 * ESTIMATED WIRE LOADS
-* VIN and the bias lines run the length of the bank (about 200 um), taps and outputs about 40 um.
-CWVIN VIN VSS 20f
+* Only the nets outside the drawn bank: the pins' feeds to the bank (about 20 um), the bias and
+* starve lines from the bias block (about 200 um), OUTBk to the output stages and the outputs
+* (about 40 um). The bank's own wiring comes from its extraction.
+CWVIN VIN VSS 2f
+CWVREFH VREFH VSS 2f
+CWVREFL VREFL VSS 2f
 CWVBP VBP VSS 20f
 CWVSP VSP VSS 20f
 CWVSN VSN VSS 20f
 CWENC EN_COMP VSS 25f
-CWT0 T0 VSS 5f
-CWT1 T1 VSS 5f
-CWT2 T2 VSS 5f
-CWT3 T3 VSS 5f
-CWT4 T4 VSS 5f
-CWT5 T5 VSS 5f
-CWT6 T6 VSS 5f
-CWT7 T7 VSS 5f
+CWOB0 OUTB0 VSS 5f
+CWOB1 OUTB1 VSS 5f
+CWOB2 OUTB2 VSS 5f
+CWOB3 OUTB3 VSS 5f
+CWOB4 OUTB4 VSS 5f
+CWOB5 OUTB5 VSS 5f
+CWOB6 OUTB6 VSS 5f
+CWOB7 OUTB7 VSS 5f
 CWO0 OUT0 VSS 5f
 CWO1 OUT1 VSS 5f
 CWO2 OUT2 VSS 5f

@@ -110,9 +110,10 @@ proc ramp_table {name up down lags} {
     return [write_table $name [list time v(vin) {*}$::outputNames] $rows]
 }
 
-# Within 0.06 us: the sampling of the synthetic ramp is 0.05 us.
-proc near {value wanted} {
-    expr {abs($value - $wanted) < 0.06}
+# Within 0.06 us: the sampling of the synthetic ramp is 0.05 us. A delay from a corrected trip
+# point takes 0.12 us, because the correction scales the fast ramp's sampling error by 2.2.
+proc near {value wanted {tolerance 0.06}} {
+    expr {abs($value - $wanted) < $tolerance}
 }
 
 # READING
@@ -230,34 +231,55 @@ test trip-coarse-sweep {a flip between points 1 mV apart is not taken as a trip 
 } -returnCodes error -match glob -result {*more than the resolution*}
 
 # DELAY
-test delay-known {delays of a lagging bank, worst last} -body {
-    set up [lrepeat 8 0.010]
-    lassign [sweep_tables delay_static $up $up] upFile downFile
-    set rampFile [ramp_table ramp_last.txt $up $up {0.3 0.3 0.3 0.3 0.3 0.3 0.3 1.5}]
-    set figures [delay::measure [waves::read $upFile] [waves::read $downFile] [waves::read $rampFile] 1.2]
-    list [near [dict get $figures delay_rise0_us] 0.3] [near [dict get $figures delay_fall7_us] 1.5] \
-        [near [dict get $figures delay_max_us] 1.5]
-} -result {1 1 1}
+# Slow sweeps trip late by lag k * 0.4^(2/3) mV, as a 0.4 mV/us ramp does through a saddle-node,
+# and the 1 mV/us ramp's outputs follow late by lag k microseconds.
+proc lagged_tables {prefix lags} {
+    set slow [lmap lag $lags {expr {0.010 + 1e-3 * $lag * pow(0.4, 2.0 / 3.0)}}]
+    lassign [sweep_tables $prefix $slow $slow 2e-5] upFile downFile
+    set rampFile [ramp_table ${prefix}_ramp.txt [lrepeat 8 0.010] [lrepeat 8 0.010] $lags]
+    return [list $upFile $downFile $rampFile]
+}
+
+proc lagged_delays {prefix lags} {
+    lassign [lagged_tables $prefix $lags] upFile downFile rampFile
+    delay::measure [waves::read $upFile] [waves::read $downFile] [waves::read $rampFile] 0.4 1.0 1.2
+}
+
+test delay-known {delays from the static trip points of a lagging bank, worst last} -body {
+    set figures [lagged_delays delay_last {0.3 0.3 0.3 0.3 0.3 0.3 0.3 1.5}]
+    list [near [dict get $figures delay_rise0_us] 0.3 0.12] [near [dict get $figures delay_fall7_us] 1.5 0.12] \
+        [near [dict get $figures delay_max_us] 1.5 0.12] [format %.1f [dict get $figures static_rise3_mv]]
+} -result {1 1 1 250.0}
 
 test delay-worst-first {the worst delay is found when it comes first} -body {
-    set up [lrepeat 8 0.010]
-    lassign [sweep_tables delay_static2 $up $up] upFile downFile
-    set rampFile [ramp_table ramp_first.txt $up $up {1.2 0.3 0.3 0.3 0.3 0.3 0.3 0.3}]
-    set figures [delay::measure [waves::read $upFile] [waves::read $downFile] [waves::read $rampFile] 1.2]
-    near [dict get $figures delay_max_us] 1.2
+    near [dict get [lagged_delays delay_first {1.2 0.3 0.3 0.3 0.3 0.3 0.3 0.3}] delay_max_us] 1.2 0.12
 } -result 1
 
+test delay-lag-corrected {a delay read from the slow trip point alone would be short by half} -body {
+    set figures [lagged_delays delay_lag [lrepeat 8 1.0]]
+    list [near [dict get $figures delay_rise4_us] 1.0 0.12] [near [dict get $figures delay_fall2_us] 1.0 0.12]
+} -result {1 1}
+
+test delay-static-both-senses {the correction moves a rising trip point down and a falling one up} -body {
+    list [format %.3f [delay::static 0.2105 0.2110 0.4 1.0]] [format %.3f [delay::static 0.1895 0.1890 0.4 1.0]]
+} -result {0.210 0.190}
+
+test delay-rates-swapped {a fast ramp no faster than the slow one fails} -body {
+    delay::static 0.2105 0.2110 1.0 0.4
+} -returnCodes error -match glob -result {*must be faster*}
+
 test delay-missing-edge {an output that never falls fails} -body {
-    set up [lrepeat 8 0.010]
-    lassign [sweep_tables delay_static3 $up $up] upFile downFile
-    set rampFile [ramp_table ramp_stuck.txt $up $up [lrepeat 8 0.3]]
+    lassign [lagged_tables delay_stuck [lrepeat 8 0.3]] upFile downFile rampFile
     set table [waves::read $rampFile]
-    dict set table v(out4) [lmap value [dict get $table v(out4)] {expr {$value > 0.6 ? 1.2 : 0.0}}]
     set values [dict get $table v(out4)]
     set first [lsearch -exact -real $values 1.2]
     dict set table v(out4) [concat [lrange $values 0 [expr {$first - 1}]] [lrepeat [expr {[llength $values] - $first}] 1.2]]
-    delay::measure [waves::read $upFile] [waves::read $downFile] $table 1.2
+    delay::measure [waves::read $upFile] [waves::read $downFile] $table 0.4 1.0 1.2
 } -returnCodes error -match glob -result {*out4 has no fall edge*}
+
+test delay-usage {a missing rate fails} -body {
+    delay::main [list a.txt b.txt c.txt -vdd 1.2 -slow_rate 0.4]
+} -returnCodes error -match glob -result {*-fast_rate is required*}
 
 # WAKE
 test wake-known {wake time and no toggle after READY} -body {
@@ -278,16 +300,29 @@ test wake-dead-bank {a bank that never wakes gives FAULT and no wake time} -body
 
 # POWER
 test power-ladder-cannot-cancel {reference current out of VREFH and back into VREFL still counts} -body {
-    set figures [power::measure [waves::read [file join $cases power_ladder_cancel.txt]] 1.2 0.40 0.12 0 4e-5 6e-5 1e-4]
+    set figures [power::measure [waves::read [file join $cases power_ladder_cancel.txt]] 1.2 0.40 0.12 0 4e-5 {6e-5 1e-4}]
     list [dict get $figures pd_na] [dict get $figures pd_vrefl_na] [dict get $figures active_uw]
 } -result {1100.000 -1000.000 12.2800}
 
 test power-bad-window {a window past the run fails} -body {
-    power::measure [waves::read [file join $cases power_ladder_cancel.txt]] 1.2 0.40 0.12 0 4e-5 6e-5 2e-4
+    power::measure [waves::read [file join $cases power_ladder_cancel.txt]] 1.2 0.40 0.12 0 4e-5 {6e-5 2e-4}
 } -returnCodes error -match glob -result {*outside the run*}
+
+test power-worst-input-last {the worst static input is taken when its window comes last} -body {
+    set figures [power::measure [waves::read [file join $cases power_two_inputs.txt]] 1.2 0.40 0.12 0 4e-5 {4.5e-5 5.5e-5 7e-5 9e-5}]
+    list [dict get $figures active_window1_uw] [dict get $figures active_window2_uw] [dict get $figures active_uw] [dict get $figures pd_na]
+} -result {12.2800 14.6800 14.6800 100.000}
+
+test power-worst-input-first {the worst static input is taken when its window comes first} -body {
+    dict get [power::measure [waves::read [file join $cases power_two_inputs.txt]] 1.2 0.40 0.12 0 4e-5 {7e-5 9e-5 4.5e-5 5.5e-5}] active_uw
+} -result 14.6800
+
+test power-odd-windows {an active window without its end fails} -body {
+    power::measure [waves::read [file join $cases power_two_inputs.txt]] 1.2 0.40 0.12 0 4e-5 {4.5e-5 5.5e-5 7e-5}
+} -returnCodes error -match glob -result {*pairs of times*}
 
 test power-usage {a window of one time fails} -body {
     power::main [list [file join $cases power_ladder_cancel.txt] -vdd 1.2 -vrefh 0.4 -vrefl 0.12 -pd 0 -active {6e-5 1e-4}]
-} -returnCodes error -match glob -result {*two times*}
+} -returnCodes error -match glob -result {*-pd takes two times*}
 
 cleanupTests
