@@ -84,8 +84,18 @@ corners: cosim
 	done; done; exit $$status
 
 # SIGN-OFF
+# The configurations run side by side, each into its own log, which is printed whole in turn.
 signoff: cosim layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; \
+	done; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    wait $$(cat build/logs/$$name.pid) || status=1; \
+	    echo; cat build/logs/$$name.log; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

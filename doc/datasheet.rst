@@ -8,9 +8,11 @@ exactly one output. Nothing in the signal path is clocked, so a flat input costs
 current. A wake-up sequencer powers the macro up in order and raises READY once the code is
 valid and settled. Powered down, the macro draws leakage alone.
 
-Every figure in this sheet comes from the schematic with estimated wire loads and no
-mismatch, unless it says otherwise. Nothing is drawn yet, so no figure is from an extracted
-layout.
+The comparator bank (the ladder, the eight comparators and the wires between them) is drawn
+as one cell. The macro figures in this sheet come from the bank's extraction with the bias
+block and the output stages from their schematics, and the block figures from the
+schematics with the drawn blocks' extracted wiring as loads. No figure includes mismatch
+unless it says so. Each table names its run.
 
 Operation
 ---------
@@ -120,22 +122,22 @@ Characteristics
      - 70
      - C
    * - Hysteresis, smallest side
-     - 8 comparators, 0.1 mV/us ramp
-     - 12.12
-     - 11.33
-     - 8.91
+     - 8 comparators, 0.4 mV/us ramp
+     - 12.38
+     - 11.63
+     - 9.14
      - mV
    * - Hysteresis, largest side
-     - 8 comparators, 0.1 mV/us ramp
-     - 12.69
-     - 12.08
-     - 9.49
+     - 8 comparators, 0.4 mV/us ramp
+     - 12.95
+     - 12.40
+     - 9.74
      - mV
    * - Delay, worst edge
-     - 1 mV/us ramp, one cell input load
-     - 0.743
-     - 1.185
-     - 0.523
+     - 1 mV/us ramp from the static trip point, one cell input load
+     - 0.902
+     - 1.280
+     - 0.769
      - us
    * - Level crossings in error
      - 1 kHz sine, 0.08 V to 0.44 V, two periods
@@ -145,26 +147,32 @@ Characteristics
      - toggles
    * - Wake-up to READY
      - 1 MHz clock, VIN 2 mV above level 3
+     - 
      - 13.70
-     - 13.70
-     - 13.70
+     - 
      - us
    * - Toggles after READY
      - static VIN
+     - 
      - 0
-     - 0
-     - 0
+     - 
      - toggles
    * - Active power
-     - static VIN of 0.26 V, with ladder and I_B
-     - 13.11
-     - 11.35
-     - 14.89
+     - worst static VIN (0.08 V), with ladder and I_B
+     - 15.28
+     - 
+     - 17.36
+     - uW
+   * - Active power
+     - static VIN of 0.26 V and 0.44 V
+     - 13.11, 11.41
+     - 
+     - 14.89, 12.98
      - uW
    * - Power-down current
      - supply and references
-     - 0.47
-     - 0.03
+     - 0.46
+     - 
      - 24.2
      - nA
    * - Ladder current
@@ -198,15 +206,17 @@ Characteristics
      - 21, 24
      - ns
 
-The trip-point sigma over 30 fixed-seed mismatch samples at slow_cold is 2.21 mV to 3.36 mV
-over the sixteen trip points (limit 6 mV), from one run of ``signoff sim signoff/prazo.toml
-trip --corner slow_cold`` on the schematic.
+The trip-point sigma over 30 fixed-seed mismatch samples at slow_cold is 1.77 mV to 3.14 mV
+over the sixteen trip points (limit 6 mV), from the extracted bank in one run of ``signoff
+run signoff/prazo.toml``.
 
-The macro rows come from ``prazo.toml`` (benches trip, delay, crossing, wake and power), and
-the ladder, tail, bias and output rows from the block benches of ``review.toml`` (ladder_block,
-comparator_op, bias_block, outstage_block), each run once at each corner with ``signoff sim``.
-Trip points are taken from ramps of 0.1 mV/us and lie an estimated 0.15 mV beyond the static
-ones.
+The macro rows come from that run of ``prazo.toml`` (benches trip, delay, crossing, wake and
+power), at the corners that each row names. The ladder, tail, bias and output rows come from
+the block benches of ``review.toml`` (ladder_block, comparator_op, bias_block,
+outstage_block), each run once at each corner with ``signoff sim`` on the schematics. Trip
+points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond the static ones at
+slow_cold. The delay runs from static trip points estimated from the 0.4 mV/us and 1 mV/us
+ramps, an estimate that reads about 0.04 us long at slow_cold.
 
 Plots
 -----
@@ -220,10 +230,35 @@ titles.
 
 .. image:: wake_slow_cold.png
 
+Layout
+------
+
+The bank is one cell of 328 um by 78 um (25,584 um² by signoff's area figure), drawn by
+``layout/bank.tcl`` from the slice (``layout/slice.tcl``) and the ladder
+(``layout/ladder.tcl``). The ladder is one row of 28 unit rppd bars at a 10 um pitch with a
+dummy at each end. The slices stand above it at a 40 um pitch, each over its own segment, so
+tap k rises straight into slice k's reference input. VIN runs as a Metal3 bus between the
+ladder and the slices. In each slice the header, tail and input pair sit at the VDD edge
+next to the ladder. The pair is split into 5u/2u units in the order dummy, M1, M2, M2, M1,
+dummy in one n-well, and the load stacks of A and B are mirror images about the slice's
+centre line. The outputs leave at the far edge.
+
+.. image:: bank_layout.png
+
+The picture is made by ``layout/png.py`` from ``build/layout/bank.gds`` (``make plots``).
+
+Operating range
+---------------
+
+Each block's shortest bench ran once at the crossings of the specification's ranges beyond
+the three sign-off corners (``make corners``): slow at 1.08 V and 0 C, fast at 1.08 V and
+70 C, slow transistors with bcs passives at 1.08 V and 0 C, and fast transistors with wcs
+passives at 1.32 V and 70 C. Every review row held at each of them. The closest was the
+diode node at the trip at fast and 1.08 V, 0.225 V against the 0.2 V floor. The results are
+listed in the design review.
+
 Not yet characterised
 ---------------------
 
-- Every figure after extraction, because nothing is drawn.
 - The model's agreement with the transistors, because there is no model yet.
-- The crossings of the operating range outside the three sign-off corners (slow and cold,
-  fast and hot at 1.08 V, passives against transistors).
+- The bias block and the output stages after extraction, because they are not drawn.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan. Their findings were worked by hand from the kit's process
 figures, and each was fixed in the plan before the first circuit. A second set of cases
-came later from a reading of the plan and the specification, with no simulation. The table
-keeps every finding with the run or test that covers it and that run's result.
+came later from a reading of the plan and the specification, with no simulation. A third set
+(L1 to L5) came from a reading of the plan's layout, model and CI time sections against the
+schematic as built, again with no simulation. The table keeps every finding with the run or
+test that covers it and that run's result.
 
 Findings
 --------
@@ -73,7 +75,10 @@ Findings
      - The drawn cell must be the eight comparators, the ladder and their shared wiring as one
        cell, checked in a configuration of kind analog whose extracted netlist serves the trip,
        hysteresis and delay rows.
-     - Not built yet. The rule stands in the pending row ``layout.bank``.
+     - ``bank:lvs`` matches the drawn bank (ladder, eight slices and the wires between them,
+       one cell) against ``spice/bank.spice``. ``bank:spec:bank_code`` checks the code at nine
+       static inputs on the extraction: 0 wrong bits at all three corners. The planted fault
+       ``missing_well_tie`` is caught by the LVS.
    * - S2
      - If pd_na is the algebraic sum of the source currents, a ladder left on in power-down
        sends 1 uA out of VREFH and back into VREFL, and the two cancel.
@@ -82,13 +87,49 @@ Findings
        source that absorbs current as zero.
      - Test ``power-ladder-cannot-cancel`` in ``tests/measure.test``, with 1 uA from VREFH into
        VREFL. Result: pd_na = 1100 nA for 100 nA from VDD, as it must.
+   * - L1
+     - Magic extracts one device per finger, so the extracted bank has about 1,300 devices and
+       the 39 slow ramps of the trip and delay benches cost about 315 core-minutes.
+     - high
+     - Folded extraction (``extracted`` key), ramps at 0.4 mV/us with a 2.5 us maximum step,
+       trtol 0.1. Samples, corners and rows unchanged.
+     - One slow_cold trip run on the extracted bank: 248 s unfolded (1,249 devices), 74 s
+       folded (347 devices), trip points within 0.04 mV of each other. CI time in the README.
+   * - L2
+     - Tap 7 reaches VREFH through an ideal 2 Ohm resistor, which LVS refuses.
+     - medium
+     - Tap 7 is the VREFH node, and slice 7's reference is wired to it.
+     - ``bank:lvs`` matches.
+   * - L3
+     - The sequencer's bench around the model has no parameters of its own in a clean clone.
+     - medium
+     - One parameter script called by every command bench that uses the model.
+     - Not built yet: the model is listed in ``signoff/pending``.
+   * - L4
+     - Once drawn, the slice and ladder schematics carry no wire loads, so block runs would
+       simulate bare nodes.
+     - medium
+     - The loads moved to ``benches/wires.spice``, which wraps the schematics for the block
+       benches. Its values are now the drawn blocks' extracted wiring (21 fF on A and B).
+     - ``review.toml`` block rows rerun with the wrapper (see Runs).
+   * - L5
+     - The delay was taken from the 0.1 mV/us ramp's trip point, which lags the static one, so
+       it read short by about 0.1 times the slow ramp's delay.
+     - medium
+     - Static trip points from two rates (0.4 and 1 mV/us) and the saddle-node law
+       lag ~ r^(2/3); the delay runs from them.
+     - Tests ``delay-known``, ``delay-lag-corrected`` and ``delay-static-both-senses`` in
+       ``tests/measure.test`` with a known lag. Row ``delay`` at every corner.
 
 Runs
 ----
 
-Each figure below is from one run of ``signoff sim CONFIG BENCH --corner CORNER`` on the
-schematic with estimated wire loads and no mismatch. The block benches use bench-side bias
-diodes, the macro benches the whole macro.
+Each figure below is from one run. The block benches (``review.toml``: comparator_op,
+comparator_ramp, wake_nobias) ran in ``signoff run signoff/review.toml``, on the slice's
+schematic wrapped with the drawn slice's extracted wiring (``benches/wires.spice``) and
+bench-side bias diodes. The macro figures (``prazo.toml``: trip, delay, power, wake) ran in
+``signoff run signoff/prazo.toml`` on the extracted bank, with the bias block and output
+stages from their schematics. No figure includes mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +151,9 @@ diodes, the macro benches the whole macro.
      - 8.95, 8.95
    * - R1
      - ``trip`` hysteresis sides of the macro, smallest and largest (mV)
-     - 12.12, 12.69
-     - 11.33, 12.08
-     - 8.91, 9.49
+     - 12.38, 12.95
+     - 11.63, 12.40
+     - 9.14, 9.74
    * - R2
      - ``comparator_op`` pair VSD at level 0, tail VDS at level 7 (V)
      - 0.225, 0.377
@@ -120,24 +161,24 @@ diodes, the macro benches the whole macro.
      - 0.295, 0.548
    * - R3
      - ``comparator_op`` slice power-down current (nA)
-     - 0.076
+     - 0.075
      - 0.005
      - 3.75
    * - R3
      - ``power`` macro power-down current pd_na (nA)
-     - 0.469
-     - 0.030
+     - 0.457
+     - 
      - 24.2
    * - R4
-     - ``comparator_ramp`` delay of one slice (us)
-     - 0.707
-     - 0.830
-     - 0.617
+     - ``comparator_ramp`` delay of one slice with 21 fF on A and B (us)
+     - 0.894
+     - 1.055
+     - 0.760
    * - R4
      - ``delay`` worst of the macro's sixteen edges (us)
-     - 0.743
-     - 1.185
-     - 0.523
+     - 0.902
+     - 1.280
+     - 0.769
    * - R5
      - ``wake_nobias`` READY and FAULT at the end of the run
      - READY 0, FAULT 1
@@ -145,9 +186,66 @@ diodes, the macro benches the whole macro.
      - READY 0, FAULT 1
    * - R6
      - ``wake`` wake-up time (us) and toggles after READY
+     - 
      - 13.70, 0
-     - 13.70, 0
-     - 13.70, 0
+     - 
+
+Range crossings
+---------------
+
+``make corners`` ran each block's shortest bench once at the crossings that the
+specification's supply, temperature and process ranges allow beyond the three sign-off
+corners, on the schematics (the slice through ``benches/wires.spice``). fast_hot_low is fast
+at 1.08 V and 70 C, slow_bcs is slow transistors with bcs passives at 1.08 V and 0 C, and
+fast_wcs is fast transistors with wcs passives at 1.32 V and 70 C. Every review row held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - ``ladder_block`` ladder current (uA), tap 0 shift by the switch (mV)
+     - 0.912, 0.238
+     - 1.100, 0.258
+     - 1.113, 0.290
+     - 0.901, 0.157
+   * - ``bias_block`` tail unit (uA), settling after EN_BIAS (us)
+     - 0.250, 1.49
+     - 0.258, 1.52
+     - 0.252, 1.49
+     - 0.262, 1.50
+   * - ``comparator_op`` diode node at the trip, level 0 (V)
+     - 0.450
+     - 0.226
+     - 0.450
+     - 0.225
+   * - ``comparator_op`` hysteresis sides, smallest and largest (mV)
+     - 11.45, 11.75
+     - 8.85, 8.95
+     - 11.45, 11.75
+     - 8.95, 8.95
+   * - ``comparator_op`` pair VSD at level 0, tail VDS at level 7 (V)
+     - 0.159, 0.220
+     - 0.264, 0.341
+     - 0.159, 0.220
+     - 0.295, 0.548
+   * - ``comparator_op`` slice power-down current (nA)
+     - 0.005
+     - 3.69
+     - 0.005
+     - 3.75
+   * - ``sequencer_demo`` wake-up time (us), FAULT peak (V)
+     - 13.20, 0.00
+     - 13.20, 0.00
+     - 13.20, 0.00
+     - 13.20, 0.00
+
+The nearest to a limit was the diode node at fast_hot_low, 0.226 V against the 0.2 V floor
+of R1. The comparator's figures are the same at slow_cold and slow_bcs, because the slice
+holds no resistor or capacitor of the kit.
 
 Notes on the results:
 
@@ -155,10 +253,18 @@ Notes on the results:
   tail off, not kept as a bench, drew 2.8 nA at fast_hot rather than 27 nA, because the
   second-stage NMOS are short-device stacks and not long single devices. The header stays, so that every power-down path still crosses
   an off short-channel device.
-- R4: the macro's worst edge at slow_cold (1.185 us, a rising output) is slower than the
-  single slice (0.830 us) and over the plan's 1 us budget, though inside the specification's
-  2 us. The falling edges take 0.59 to 0.63 us there. The cause of the difference has not
-  been traced yet.
+- R4: on the extracted bank the worst edge at slow_cold is 1.28 us (a rising output),
+  against 1.05 us for one slice with the same latch-node loads, 0.83 us for one slice with the
+  first 3 fF estimate, and 2 us in the specification. Traced with ``comparator_ramp`` at
+  slow_cold in scratch runs that were not kept as benches: the bias lines from the bias block
+  instead of bench diodes (0.831 us), a stiff reference instead of 70 kOhm (0.764 us), 1.2 pF
+  more on VIN (0.825 us), and a ramp of 60 us instead of 8 us (0.825 us) left the delay where
+  it was, while 18 fF more on A and B raised it to 1.043 us. The cause is the wiring on the
+  latch nodes of the drawn slice, about 21 fF each of which 12 fF go to VSS. The rest of the
+  gap to the macro's figure is the estimate of the static trip point. A third ramp at
+  0.04 mV/us on comparator 0 of the extracted macro, also a scratch run, put that point
+  0.04 mV above the two-rate estimate, so the macro's delay reads about 0.04 us long. The
+  plan's 1 us budget for one slice is missed at slow_cold and stands in ``signoff/pending``.
 - R5: a copy with slice 7 clamped low in power-down like the others, run once at tt with
   ``wake_nobias``, ended with READY high and FAULT low (wake_us = 13.70), so the row
   ``dead_bank_ready`` catches that slip at tt. It is not a planted fault in sign-off, because
@@ -169,6 +275,7 @@ Notes on the results:
   is set by the sequencer alone. N_SETTLE stays at 3 cycles, more than twice that settling.
   With VIN 2 mV above level 3, inside that comparator's hysteresis, slice 3 powers up low at
   slow_cold and the code settles at 00000111. That is a valid code, and within the hysteresis
-  of VIN. Sign-off notes that the wake bench's operating point converges only through
-  ngspice's transient fallback. The macro is powered down at that point, and EN_BIAS rises
-  about 5 us later.
+  of VIN. The wake bench's operating point once converged only through ngspice's transient
+  fallback, because the powered-down slices' inner nodes are held by leakage alone. A 1 TOhm
+  shunt on every node of that bench now lets it converge by gmin stepping (see Design
+  failures), and the ``prazo.toml`` run shows no transient fallback in any bench.

@@ -178,3 +178,15 @@ stepped away. The same deck with VIN at 0.26 V instead of 0.242 V happened to co
 shows how near to singular the matrix is. The wake bench now sets ``rshunt=1e12``, a 1 TOhm
 shunt on every node, and its operating point converges by dynamic gmin stepping. The bench
 measures no current, so the shunts move none of its figures.
+
+Latch nodes heavier once drawn
+------------------------------
+
+The drawn slice carries about 21 fF of wiring on each latch node (A and B), 12 fF of it to
+VSS, against the 3 fF estimated for the schematic. With that load one slice takes 1.05 us at
+slow_cold under a 1 mV/us ramp (``comparator_ramp`` in ``review.toml``), over the plan's 1 us
+budget, and the extracted macro's worst edge is 1.28 us, inside the specification's 2 us. It
+is not mended yet, and the budget row stands in ``signoff/pending``. The capacitance has not
+been broken down by layer. Each latch node has about 15 um² of Metal1 in its drain straps and
+about 10 um² of Metal2 or Metal3 in its riser, which by area alone accounts for well under
+half of it.

@@ -8,8 +8,11 @@ and its cross-coupled NMOS loads are 7/5 of its diode loads, counted in unit fin
 side of the hysteresis is close to n·UT·ln(7/5). A SystemVerilog sequencer clocked at 1 MHz
 wakes the macro in order and raises READY once the code is a settled thermometer code.
 
-Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors. Nothing is drawn
-yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors. The comparator
+bank (the ladder, the eight slices and every wire between them) is drawn as one cell, `bank`,
+by a short Magic Tcl script from the kit's device generators. Every macro run simulates the
+bank's extraction, while the bias block and the output stages are simulated from their
+schematics with estimated wire loads.
 
 ```
  VREFH ──┬───────────────────────────── T7 ─┐
@@ -26,44 +29,49 @@ yet, so every figure below comes from the schematic with estimated wire loads.
 
 ## Results
 
-Figures from the schematic, with estimated wire loads, from one run each of
-`signoff sim signoff/prazo.toml BENCH --corner CORNER --samples 0` (no mismatch). Corners:
-tt is typical, 1.2 V, 27 C; slow_cold is slow, 1.08 V, 0 C; fast_hot is fast, 1.32 V, 70 C.
+Figures from one run of `signoff run signoff/prazo.toml` on the extracted bank (Magic's C-only
+extraction, folded back into multi-finger devices), with the bias block and the output stages
+from their schematics. Corners: tt is typical, 1.2 V, 27 C; slow_cold is slow, 1.08 V, 0 C;
+fast_hot is fast, 1.32 V, 70 C.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | crossings_typical, crossings: missing, extra or out-of-order toggles in two periods of a 1 kHz sine, 0.08 V to 0.44 V | 0 | 0 | 0 | 0 | crossing |
-| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 12.12 mV | 11.33 mV | 8.91 mV | trip |
-| hysteresis_max: largest side | at most 16 mV | 12.69 mV | 12.08 mV | 9.49 mV | trip |
-| delay: worst of sixteen edges under a 1 mV/us ramp | at most 2 us | 0.743 us | 1.185 us | 0.523 us | delay |
-| wake_time: WAKE to READY, VIN 2 mV above level 3 (binding at slow_cold) | at most 20 us | 13.70 us | 13.70 us | 13.70 us | wake |
-| wake_toggles: output toggles after READY (binding at slow_cold) | 0 | 0 | 0 | 0 | wake |
-| active_power: supply, references and I_B, static input (binding at tt) | at most 35 uW | 13.11 uW | 11.35 uW | 14.89 uW | power |
-| pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | 0.47 nA | 0.03 nA | 24.2 nA | power |
-| pd_current_typical: stretch row at tt | at most 100 nA | 0.47 nA | | | power |
+| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 12.38 mV | 11.63 mV | 9.14 mV | trip |
+| hysteresis_max: largest side | at most 16 mV | 12.95 mV | 12.40 mV | 9.74 mV | trip |
+| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.902 us | 1.280 us | 0.769 us | delay |
+| wake_time: WAKE to READY, VIN 2 mV above level 3 (binding at slow_cold) | at most 20 us | | 13.70 us | | wake |
+| wake_toggles: output toggles after READY (binding at slow_cold) | 0 | | 0 | | wake |
+| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 15.28 uW | | 17.36 uW | power |
+| pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | 0.46 nA | | 24.2 nA | power |
+| pd_current_typical: stretch row at tt | at most 100 nA | 0.46 nA | | | power |
+| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.77 to 3.14 mV | | trip |
 
-The trip points are taken from ramps of 0.1 mV/us, so they lie an estimated 0.15 mV beyond the
-static ones. The hysteresis figures include that. The trip-point sigma rows take the 30-sample
-Monte Carlo with fixed seeds at slow_cold. One run of
-`signoff sim signoff/prazo.toml trip --corner slow_cold` on the schematic gave sigmas of
-2.21 mV to 3.36 mV over the sixteen trip points, the largest on the falling trip point of
-comparator 6, against the limit of 6 mV. The specification asks for that figure after
-extraction, which waits for the layout.
+The trip points come from ramps of 0.4 mV/us, so they lie about 0.5 mV beyond the static ones
+at slow_cold, and the hysteresis figures include that. The delay runs from static trip points
+found from the 0.4 mV/us and 1 mV/us ramps. The worst static input for active power is the
+bottom of the VIN range, where every slice keeps current in its second stage.
 
-Not yet measured or not yet met, each with its reason in `signoff/pending`: every figure
-after extraction (nothing is drawn), the model's agreement (no model yet), and the sequencer's
-bench, reset test and flow rows in sign-off. `make check` prints that list.
+The bank alone (`signoff/bank.toml`) passes the kit's DRC with no error and matches its
+schematic in LVS, and gives the right code at nine static inputs at all three corners.
+
+Not yet built, each with its reason in `signoff/pending`: the real-number model and its
+agreement row, the sequencer's bench and reset rows in sign-off, the sequencer's OpenROAD
+flow, and the circuit fault that must move a figure of the model. `make check` prints that list.
 
 ## Running it
 
 On a fresh machine of this kind, from the project's root:
 
 ```
+make layout      # the bank's GDS, its extraction and the folded netlist, in build/layout
 make benches     # every macro bench at tt, printing its figures (CORNER=slow_cold for another)
+make corners     # each block's shortest bench at the range crossings, outside CI
+make plots       # the datasheet's plots from fresh runs
 make check       # what CI runs: build, tests, signoff run on every configuration, pending list
 ```
 
-`bash .ci/run` installs what is missing and then runs `make check`.
+`bash .ci/run` installs what is missing and then runs `make check`. CI_TIME_PLACEHOLDER
 
 ## Ports
 
@@ -86,19 +94,20 @@ N_TIMEOUT = 32 clock cycles.
 
 | Folder | Contents |
 |---|---|
-| spice/ | ladder, bias, comparator, outstage, and the top level prazo |
-| benches/ | ngspice decks: macro benches and block benches |
+| spice/ | ladder, comparator, bank (ladder and eight slices), bias, outstage, and the top level prazo |
+| layout/ | the Magic scripts of the slice, the ladder and the bank, and the GDS and picture steps |
+| benches/ | ngspice decks: macro benches, block benches and the bench-side wire loads |
 | rtl/, tb/ | the sequencer, its testbench and its d_cosim wrapper |
-| scripts/ | Tcl measurements that the benches call, tested in tests/ |
+| scripts/ | Tcl measurements that the benches call, and the script that folds the extracted netlist, tested in tests/ |
 | signoff/ | configurations, the copy of the locked limits, and the pending list |
 | doc/ | design review, design failures, datasheet |
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog support, Icarus Verilog,
-Verilator, Yosys with read_slang, Tcl 8.6 with tcltest, GNU make (and gnuplot for
-`make plots` alone), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges each
+Verilator, Yosys with read_slang, Magic, Netgen, KLayout, a Python (`$PYTHON_EXE`) with the
+klayout module, Tcl 8.6 with tcltest, GNU make (and gnuplot for `make plots` alone), the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges each
 configuration in `signoff/` against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
