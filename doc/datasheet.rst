@@ -221,8 +221,10 @@ ramps, an estimate that reads about 0.04 us long at slow_cold.
 Plots
 -----
 
-The plots are made by ``scripts/plots.tcl`` (``make plots``) from the runs named in their
-titles.
+The plots are made by ``scripts/plots.tcl`` (``make plots``) from one ``signoff sim`` run
+each on the extracted bank: ``crossing`` at tt, ``wake`` at slow_cold and ``trip`` at the
+three corners. In the wake-up, OUT3 to OUT6 pulse high for about 0.3 us as the slices power
+up, well before READY, which waits for two equal valid codes after the settling count.
 
 .. image:: crossing_tt.png
 

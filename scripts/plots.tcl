@@ -42,7 +42,7 @@ proc plots::crossing {file output vdd} {
     plots::gnuplot [string cat \
         "set terminal pngcairo noenhanced size 800,560 font 'sans,10'\n" \
         "set output '$output'\n" \
-        "set multiplot layout 2,1 title 'Level crossings of a 1 kHz sine at tt, schematic (scripts/plots.tcl)'\n" \
+        "set multiplot layout 2,1 title 'Level crossings of a 1 kHz sine at tt, extracted bank (scripts/plots.tcl)'\n" \
         "set xrange \[0:2.05\]\nset size 1,0.35\nset origin 0,0.62\nset ylabel 'VIN (V)'\nset format x ''\nset grid\n" \
         "set ytics (0.12, 0.16, 0.20, 0.24, 0.28, 0.32, 0.36, 0.40)\n" \
         "plot '$data' using 1:2 with lines lw 2 title ''\n" \
@@ -78,7 +78,7 @@ proc plots::hysteresis {output args} {
     plots::gnuplot [string cat \
         "set terminal pngcairo noenhanced size 800,420 font 'sans,10'\n" \
         "set output '$output'\n" \
-        "set title 'Trip points less the ideal level, schematic, no mismatch (scripts/plots.tcl)'\n" \
+        "set title 'Trip points less the ideal level, extracted bank, 0.4 mV/us ramps, no mismatch (scripts/plots.tcl)'\n" \
         "set xlabel 'comparator'\nset ylabel 'mV'\nset grid\nset key outside right\n" \
         "set yrange \[-18:18\]\nset xtics 1\n" \
         "plot [join $series ", "], 4 dt 2 lc rgb 'gray' title 'limits', -4 dt 2 lc rgb 'gray' title '', 16 dt 2 lc rgb 'gray' title '', -16 dt 2 lc rgb 'gray' title ''\n"]
@@ -102,7 +102,7 @@ proc plots::wake {file output vdd} {
     plots::gnuplot [string cat \
         "set terminal pngcairo noenhanced size 800,480 font 'sans,10'\n" \
         "set output '$output'\n" \
-        "set title 'Wake-up at slow_cold with VIN 2 mV above level 3, schematic (scripts/plots.tcl)'\n" \
+        "set title 'Wake-up at slow_cold with VIN 2 mV above level 3, extracted bank (scripts/plots.tcl)'\n" \
         "set xlabel 'time (us)'\nset grid x\nset yrange \[-0.5:11\]\n" \
         "set ytics ([join $labels ", "])\n" \
         "plot [join $lines ", "]\n"]
