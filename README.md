@@ -71,7 +71,11 @@ make plots       # the datasheet's plots from fresh runs
 make check       # what CI runs: build, tests, signoff run on every configuration, pending list
 ```
 
-`bash .ci/run` installs what is missing and then runs `make check`. CI_TIME_PLACEHOLDER
+`bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean
+clone of this tree, with an empty HOME and on 8 cores, took 991 s (16.5 minutes) and ended
+with bank SIGNOFF PASS, prazo and review SIGNOFF OPEN and the pending list. Its ngspice runs
+added up to 149 core-minutes, counted while three configurations shared the cores, so a
+2-core machine stays well inside two hours.
 
 ## Ports
 
