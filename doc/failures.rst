@@ -186,7 +186,15 @@ The drawn slice carries about 21 fF of wiring on each latch node (A and B), 12 f
 VSS, against the 3 fF estimated for the schematic. With that load one slice takes 1.05 us at
 slow_cold under a 1 mV/us ramp (``comparator_ramp`` in ``review.toml``), over the plan's 1 us
 budget, and the extracted macro's worst edge is 1.28 us, inside the specification's 2 us. It
-is not mended yet, and the budget row stands in ``signoff/pending``. The capacitance has not
-been broken down by layer. Each latch node has about 15 um² of Metal1 in its drain straps and
-about 10 um² of Metal2 or Metal3 in its riser, which by area alone accounts for well under
-half of it.
+is not mended yet, and the budget row stands in ``signoff/pending``.
+
+An estimate from the geometry in ``layout/slice.tcl`` and the figures of the kit's Magic
+extraction rules (poly 87 aF/um² and 44.5 aF/um of fringe, Metal1 35 aF/um² and 39.6 aF/um)
+puts most of the 12 fF to VSS in the poly that joins the gates. Node A gates 70 unit fingers
+(M3, M5 and M7 stacks), whose joining bars and spine add up to about 170 um of poly edge, or
+about 8 fF. The Metal1 drain straps (about 15 um²) give about 2.5 fF and the Metal3 riser
+about 1.5 fF. Running the gate poly vertically through each stack instead of one bar under
+each device gives about the same edge length, so the layout alone cannot remove much of it.
+Fewer and wider unit fingers would, but that changes the loads' sizing and with it the
+diode-node window of the design review's R1, so it is left for a later change of the
+circuit. This estimate was not checked by a separate extraction.
