@@ -17,7 +17,7 @@ Ven en_drive 0 PWL(0 0 10u 0 10.01u {vdd} 40u {vdd} 40.01u 0)
 Xbuffer en_bias en_drive vlogic 0 sg13g2_buf_1
 
 * IBIAS SINK
-Ireference vbench sink_gate 0.5u
+Ireference vbench sink_gate 0.625u
 Xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsink sink_drain sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow and long, in strong inversion, so that I_B depends little on the pin voltage
 Vpin_meter ibias sink_drain 0
@@ -77,6 +77,11 @@ Xstarve_n5 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=
 Xstarve_n6 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstarve_n7 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* OPERATING POINT
+* In power-down the level-shift bars carry no current, and at slow transistors with bcs passives
+* the operating point found their inner nodes singular. A 1 POhm shunt on every node settles
+* them and adds about 1 fA a node to the currents this bench measures.
+.option rshunt=1e15
 .option method=gear reltol=1e-4
 
 .control

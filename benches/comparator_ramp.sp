@@ -12,11 +12,11 @@ VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 
 * BIAS LINES
-IBP vbp 0 0.25u
+IBP vbp 0 0.3125u
 XDBP vbp vbp vddb vddb sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-ISP vsp 0 0.25u
+ISP vsp 0 0.3125u
 XDSP vsp vsp vddb vddb sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-ISN vddb vsn 0.25u
+ISN vddb vsn 0.3125u
 XDSN vsn vsn 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ENABLE

@@ -20,7 +20,7 @@ Operation
 The ladder is seven segments of 40 kOhm in rppd between VREFH and VREFL, with an NMOS switch at
 the VREFL end. Tap k feeds comparator k.
 
-Each comparator has a PMOS input pair on a 1 uA tail, with VIN on one side and its tap on the
+Each comparator has a PMOS input pair on a 1.25 uA tail, with VIN on one side and its tap on the
 other. The pair runs in weak inversion and its n-well sits at VDD. Its loads are NMOS diodes
 and cross-coupled NMOS in the ratio 7/5, counted in unit fingers. The latch formed by the
 cross-coupled loads flips where the pair's current ratio reaches 7/5, so each side of the
@@ -28,9 +28,9 @@ hysteresis is close to n·UT·ln(7/5), a layout ratio times a thermal voltage. E
 stack of five 0.5 um devices, which keeps the higher threshold of a short channel. This holds
 the diode node near 0.2 V or more at fast_hot, where a long single device would let the off
 side conduct and the hysteresis collapse. A second stage turns the latch state into a
-rail-to-rail signal, and an inverter starved to 0.25 uA from each rail drives the output.
+rail-to-rail signal, and an inverter starved to 0.31 uA from each rail drives the output.
 
-The bias block takes I_B = 0.5 uA through a low-voltage cascoded PMOS diode and gives the tail
+The bias block takes I_B = 0.625 uA through a low-voltage cascoded PMOS diode and gives the tail
 line and the two starve lines. It has no amplifier and no self-biased loop, so it needs no
 stability or start-up analysis.
 
@@ -89,7 +89,7 @@ Pins
      - 0.40 V and 0.12 V, each through 100 Ohm
    * - IBIAS
      - in
-     - I_B of 0.5 uA pulled out of the pin by an external sink
+     - I_B of 0.625 uA pulled out of the pin by an external sink
    * - EN_BIAS, EN_LADDER, EN_COMP
      - in
      - active-high enables
@@ -123,21 +123,21 @@ Characteristics
      - C
    * - Hysteresis, smallest side
      - 8 comparators, 0.4 mV/us ramp
-     - 12.38
-     - 11.63
-     - 9.14
+     - 12.88
+     - 12.06
+     - 9.74
      - mV
    * - Hysteresis, largest side
      - 8 comparators, 0.4 mV/us ramp
-     - 12.95
-     - 12.40
-     - 9.74
+     - 13.48
+     - 12.89
+     - 10.34
      - mV
    * - Delay, worst edge
      - 1 mV/us ramp from the static trip point, one cell input load
-     - 0.902
-     - 1.280
-     - 0.769
+     - 0.855
+     - 1.236
+     - 0.713
      - us
    * - Level crossings in error
      - 1 kHz sine, 0.08 V to 0.44 V, two periods
@@ -159,15 +159,15 @@ Characteristics
      - toggles
    * - Active power
      - worst static VIN (0.08 V), with ladder and I_B
-     - 15.28
+     - 18.70
      - 
-     - 17.36
+     - 21.24
      - uW
    * - Active power
      - static VIN of 0.26 V and 0.44 V
-     - 13.11, 11.41
+     - 16.05, 13.99
      - 
-     - 14.89, 12.98
+     - 18.21, 15.89
      - uW
    * - Power-down current
      - supply and references
@@ -183,9 +183,9 @@ Characteristics
      - uA
    * - Tail current a slice
      - 
-     - 0.997
-     - 0.988
-     - 1.012
+     - 1.244
+     - 1.232
+     - 1.262
      - uA
    * - Tap 0 shift by the switch
      - 
@@ -195,18 +195,18 @@ Characteristics
      - mV
    * - Bias lines settled to 1%
      - after EN_BIAS
-     - 1.48
-     - 1.49
-     - 1.50
+     - 1.31
+     - 1.31
+     - 1.34
      - us
    * - Output rise, fall
      - one sg13g2 cell input
-     - 18, 21
-     - 16, 19
-     - 21, 24
+     - 14, 17
+     - 13, 15
+     - 17, 19
      - ns
 
-The trip-point sigma over 30 fixed-seed mismatch samples at slow_cold is 1.77 mV to 3.14 mV
+The trip-point sigma over 30 fixed-seed mismatch samples at slow_cold is 1.74 mV to 3.10 mV
 over the sixteen trip points (limit 6 mV), from the extracted bank in one run of ``signoff
 run signoff/prazo.toml``.
 
@@ -256,8 +256,9 @@ Each block's shortest bench ran once at the crossings of the specification's ran
 the three sign-off corners (``make corners``): slow at 1.08 V and 0 C, fast at 1.08 V and
 70 C, slow transistors with bcs passives at 1.08 V and 0 C, and fast transistors with wcs
 passives at 1.32 V and 70 C. Every review row held at each of them. The closest was the
-diode node at the trip at fast and 1.08 V, 0.225 V against the 0.2 V floor. The results are
-listed in the design review.
+diode node at the trip at fast and 1.08 V, 0.240 V against the 0.2 V floor. The results are
+listed in the design review. The review configuration holds its rows at the slow
+transistors with bcs passives in CI as well.
 
 Not yet characterised
 ---------------------

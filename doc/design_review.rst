@@ -141,29 +141,29 @@ stages from their schematics. No figure includes mismatch.
      - fast_hot
    * - R1
      - ``comparator_op`` diode node at the trip, level 0 and level 7 (V)
-     - 0.345, 0.345
-     - 0.450, 0.449
-     - 0.225, 0.226
+     - 0.359, 0.359
+     - 0.463, 0.462
+     - 0.240, 0.241
    * - R1
      - ``comparator_op`` hysteresis sides, smallest and largest (mV)
-     - 12.15, 12.35
-     - 11.45, 11.75
-     - 8.95, 8.95
+     - 12.75, 12.95
+     - 11.95, 12.35
+     - 9.65, 9.65
    * - R1
      - ``trip`` hysteresis sides of the macro, smallest and largest (mV)
-     - 12.38, 12.95
-     - 11.63, 12.40
-     - 9.14, 9.74
+     - 12.88, 13.48
+     - 12.06, 12.89
+     - 9.74, 10.34
    * - R2
      - ``comparator_op`` pair VSD at level 0, tail VDS at level 7 (V)
-     - 0.225, 0.377
-     - 0.159, 0.220
-     - 0.295, 0.548
+     - 0.219, 0.368
+     - 0.153, 0.212
+     - 0.290, 0.538
    * - R3
      - ``comparator_op`` slice power-down current (nA)
-     - 0.075
+     - 0.076
      - 0.005
-     - 3.75
+     - 3.80
    * - R3
      - ``power`` macro power-down current pd_na (nA)
      - 0.457
@@ -171,14 +171,14 @@ stages from their schematics. No figure includes mismatch.
      - 24.2
    * - R4
      - ``comparator_ramp`` delay of one slice with 21 fF on A and B (us)
-     - 0.894
-     - 1.055
-     - 0.760
+     - 0.818
+     - 0.948
+     - 0.700
    * - R4
      - ``delay`` worst of the macro's sixteen edges (us)
-     - 0.902
-     - 1.280
-     - 0.769
+     - 0.855
+     - 1.236
+     - 0.713
    * - R5
      - ``wake_nobias`` READY and FAULT at the end of the run
      - READY 0, FAULT 1
@@ -213,39 +213,42 @@ fast_wcs is fast transistors with wcs passives at 1.32 V and 70 C. Every review 
      - 1.113, 0.290
      - 0.901, 0.157
    * - ``bias_block`` tail unit (uA), settling after EN_BIAS (us)
-     - 0.250, 1.49
-     - 0.258, 1.52
-     - 0.252, 1.49
-     - 0.262, 1.50
+     - 0.308, 1.31
+     - 0.318, 1.35
+     - 0.310, 1.31
+     - 0.323, 1.34
    * - ``comparator_op`` diode node at the trip, level 0 (V)
-     - 0.450
-     - 0.226
-     - 0.450
-     - 0.225
+     - 0.463
+     - 0.240
+     - 0.463
+     - 0.240
    * - ``comparator_op`` hysteresis sides, smallest and largest (mV)
-     - 11.45, 11.75
-     - 8.85, 8.95
-     - 11.45, 11.75
-     - 8.95, 8.95
+     - 11.95, 12.35
+     - 9.55, 9.65
+     - 11.95, 12.35
+     - 9.65, 9.65
    * - ``comparator_op`` pair VSD at level 0, tail VDS at level 7 (V)
-     - 0.159, 0.220
-     - 0.264, 0.341
-     - 0.159, 0.220
-     - 0.295, 0.548
+     - 0.153, 0.212
+     - 0.258, 0.332
+     - 0.153, 0.212
+     - 0.290, 0.538
    * - ``comparator_op`` slice power-down current (nA)
      - 0.005
-     - 3.69
+     - 3.74
      - 0.005
-     - 3.75
+     - 3.80
    * - ``sequencer_demo`` wake-up time (us), FAULT peak (V)
      - 13.20, 0.00
      - 13.20, 0.00
      - 13.20, 0.00
      - 13.20, 0.00
 
-The nearest to a limit was the diode node at fast_hot_low, 0.226 V against the 0.2 V floor
+The nearest to a limit was the diode node at fast_hot_low, 0.240 V against the 0.2 V floor
 of R1. The comparator's figures are the same at slow_cold and slow_bcs, because the slice
-holds no resistor or capacitor of the kit.
+holds no resistor or capacitor of the kit. These are the runs with I_B = 0.625 uA. The first
+run of ``make corners`` with that bias stopped in the bias block's power-down operating
+point at slow_bcs (see Design failures). After the bench was mended, slow_bcs became a
+corner of ``review.toml``, where every review row holds in CI.
 
 Notes on the results:
 
@@ -253,18 +256,19 @@ Notes on the results:
   tail off, not kept as a bench, drew 2.8 nA at fast_hot rather than 27 nA, because the
   second-stage NMOS are short-device stacks and not long single devices. The header stays, so that every power-down path still crosses
   an off short-channel device.
-- R4: on the extracted bank the worst edge at slow_cold is 1.28 us (a rising output),
-  against 1.05 us for one slice with the same latch-node loads, 0.83 us for one slice with the
-  first 3 fF estimate, and 2 us in the specification. Traced with ``comparator_ramp`` at
-  slow_cold in scratch runs that were not kept as benches: the bias lines from the bias block
-  instead of bench diodes (0.831 us), a stiff reference instead of 70 kOhm (0.764 us), 1.2 pF
-  more on VIN (0.825 us), and a ramp of 60 us instead of 8 us (0.825 us) left the delay where
-  it was, while 18 fF more on A and B raised it to 1.043 us. The cause is the wiring on the
-  latch nodes of the drawn slice, about 21 fF each of which 12 fF go to VSS. The rest of the
-  gap to the macro's figure is the estimate of the static trip point. A third ramp at
-  0.04 mV/us on comparator 0 of the extracted macro, also a scratch run, put that point
-  0.04 mV above the two-rate estimate, so the macro's delay reads about 0.04 us long. The
-  plan's 1 us budget for one slice is missed at slow_cold and stands in ``signoff/pending``.
+- R4: with the first bias (I_B = 0.5 uA, I0 = 1 uA) the extracted macro's worst edge at
+  slow_cold was 1.28 us (a rising output), against 1.05 us for one slice with the same
+  latch-node loads, 0.83 us for one slice with the first 3 fF estimate, and 2 us in the
+  specification. Traced with ``comparator_ramp`` at slow_cold in scratch runs that were not
+  kept as benches: the bias lines from the bias block instead of bench diodes (0.831 us), a
+  stiff reference instead of 70 kOhm (0.764 us), 1.2 pF more on VIN (0.825 us), and a ramp of
+  60 us instead of 8 us (0.825 us) left the delay where it was, while 18 fF more on A and B
+  raised it to 1.043 us. The cause is the wiring on the latch nodes of the drawn slice, about
+  21 fF each of which 12 fF go to VSS. The rest of the gap to the macro's figure is the
+  estimate of the static trip point. A third ramp at 0.04 mV/us on comparator 0 of the
+  extracted macro, also a scratch run, put that point 0.04 mV above the two-rate estimate, so
+  the macro's delay reads about 0.04 us long. I_B is now 0.625 uA (I0 = 1.25 uA), which
+  brings one slice back inside the plan's 1 us budget (see Design failures).
 - R5: a copy with slice 7 clamped low in power-down like the others, run once at tt with
   ``wake_nobias``, ended with READY high and FAULT low (wake_us = 13.70), so the row
   ``dead_bank_ready`` catches that slip at tt. It is not a planted fault in sign-off, because

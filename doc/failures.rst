@@ -185,8 +185,7 @@ Latch nodes heavier once drawn
 The drawn slice carries about 21 fF of wiring on each latch node (A and B), 12 fF of it to
 VSS, against the 3 fF estimated for the schematic. With that load one slice takes 1.05 us at
 slow_cold under a 1 mV/us ramp (``comparator_ramp`` in ``review.toml``), over the plan's 1 us
-budget, and the extracted macro's worst edge is 1.28 us, inside the specification's 2 us. It
-is not mended yet, and the budget row stands in ``signoff/pending``.
+budget, and the extracted macro's worst edge was 1.28 us, inside the specification's 2 us.
 
 An estimate from the geometry in ``layout/slice.tcl`` and the figures of the kit's Magic
 extraction rules (poly 87 aF/um² and 44.5 aF/um of fringe, Metal1 35 aF/um² and 39.6 aF/um)
@@ -198,3 +197,28 @@ each device gives about the same edge length, so the layout alone cannot remove 
 Fewer and wider unit fingers would, but that changes the loads' sizing and with it the
 diode-node window of the design review's R1, so it is left for a later change of the
 circuit. This estimate was not checked by a separate extraction.
+
+The mend raises the tail current instead. Delay grows as
+(C/gm)^(2/3), and gm follows the current in weak inversion, so I_B went from 0.5 uA to
+0.625 uA and with it I0 from 1 uA to 1.25 uA and the starve lines from 0.25 uA to 0.31 uA. In
+scratch runs of ``comparator_ramp`` and ``comparator_op`` at slow_cold with the bench diodes
+scaled to match, one slice took 0.948 us, the pair's VSD at level 0 fell from 0.159 V to
+0.153 V (floor 0.118 V) and the tail's VDS at level 7 from 0.220 V to 0.212 V (floor
+0.15 V). The bench's IBIAS sink pulls 0.612 uA at slow_cold, 2% short, because the pin sits
+0.05 V lower with the larger drop across the bias block's level-shift bars.
+
+In ``signoff run signoff/review.toml`` one slice now takes 0.948 us at slow_cold, and in
+``signoff run signoff/prazo.toml`` the extracted macro's worst edge takes 1.236 us. Active
+power at tt with the worst static input rose from 15.28 uW to 18.70 uW, against 35 uW.
+
+Bias block operating point at slow_bcs
+--------------------------------------
+
+With I_B = 0.625 uA the first ``make corners`` run stopped in the bias block's bench at slow
+transistors with bcs passives: the power-down operating point reported a singular matrix at
+the inner nodes of the level-shift rppd bars, which carry no current there, and gmin and
+source stepping failed. The same deck converged with I_B = 0.5 uA, so the failure sits at the
+edge of what Newton can settle rather than in the circuit. The bench now sets
+``rshunt=1e15``, which settles those nodes and moves its power-down figure by less than
+0.001 nA (0.01279 nA with the shunt, 0.01274 nA with I_B = 0.5 uA and none). slow_bcs is now a corner of
+``review.toml``, so every review row holds there in CI.

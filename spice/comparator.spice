@@ -3,10 +3,10 @@
 * ENABLE AND HEADER
 XMENP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, drives one gate
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
-XMH VDDS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 mV drop at 1 uA, short channel for low leakage when off
+XMH VDDS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 mV drop at 1.25 uA, short channel for low leakage when off
 
 * TAIL
-XMT TAIL VBP VDDS VDD sg13_lv_pmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u  $ four PMOS units of 1u/4u, 0.25 uA each from VBP
+XMT TAIL VBP VDDS VDD sg13_lv_pmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u  $ four PMOS units of 1u/4u, 0.31 uA each from VBP, I0 = 1.25 uA
 
 * INPUT PAIR
 XM1 A VIN TAIL VDD sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 20 um2 for 0.7 mV pair mismatch, well at VDD

@@ -37,15 +37,15 @@ fast_hot is fast, 1.32 V, 70 C.
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | crossings_typical, crossings: missing, extra or out-of-order toggles in two periods of a 1 kHz sine, 0.08 V to 0.44 V | 0 | 0 | 0 | 0 | crossing |
-| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 12.38 mV | 11.63 mV | 9.14 mV | trip |
-| hysteresis_max: largest side | at most 16 mV | 12.95 mV | 12.40 mV | 9.74 mV | trip |
-| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.902 us | 1.280 us | 0.769 us | delay |
+| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 12.88 mV | 12.06 mV | 9.74 mV | trip |
+| hysteresis_max: largest side | at most 16 mV | 13.48 mV | 12.89 mV | 10.34 mV | trip |
+| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.855 us | 1.236 us | 0.713 us | delay |
 | wake_time: WAKE to READY, VIN 2 mV above level 3 (binding at slow_cold) | at most 20 us | | 13.70 us | | wake |
 | wake_toggles: output toggles after READY (binding at slow_cold) | 0 | | 0 | | wake |
-| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 15.28 uW | | 17.36 uW | power |
+| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 18.70 uW | | 21.24 uW | power |
 | pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | 0.46 nA | | 24.2 nA | power |
 | pd_current_typical: stretch row at tt | at most 100 nA | 0.46 nA | | | power |
-| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.77 to 3.14 mV | | trip |
+| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.74 to 3.10 mV | | trip |
 
 The trip points come from ramps of 0.4 mV/us, so they lie about 0.5 mV beyond the static ones
 at slow_cold, and the hysteresis figures include that. The delay runs from static trip points
@@ -84,7 +84,7 @@ added up to 149 core-minutes, counted while three configurations shared the core
 | VDD, VSS | supply | 1.08 V to 1.32 V, 0 C to 70 C |
 | VIN | in | signal, 0.08 V to 0.44 V, from a 10 kOhm source |
 | VREFH, VREFL | in | references of 0.40 V and 0.12 V, each through 100 Ohm |
-| IBIAS | in | bias current sink. The bench pulls I_B = 0.5 uA out of the pin through an NMOS mirror; I_B comes from VDD through the macro and counts in its power |
+| IBIAS | in | bias current sink. The bench pulls I_B = 0.625 uA out of the pin through an NMOS mirror; I_B comes from VDD through the macro and counts in its power |
 | EN_BIAS, EN_LADDER, EN_COMP | in | active-high enables from the sequencer, driven by sg13g2 buffers |
 | OUT0 to OUT7 | out | OUTk is high while VIN is above level k, and each drives one sg13g2 cell input. While EN_COMP is low the outputs hold OUT7 high and OUT0 to OUT6 low, which is no thermometer code |
 
