@@ -72,10 +72,11 @@ make check       # what CI runs: build, tests, signoff run on every configuratio
 ```
 
 `bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean
-clone of this tree, with an empty HOME and on 8 cores, took 991 s (16.5 minutes) and ended
-with bank SIGNOFF PASS, prazo and review SIGNOFF OPEN and the pending list. Its ngspice runs
-added up to 149 core-minutes, counted while three configurations shared the cores, so a
-2-core machine stays well inside two hours.
+clone of this tree, with an empty HOME and on 8 cores, took 1155 s (19.3 minutes) and ended
+with bank and review SIGNOFF PASS, prazo SIGNOFF OPEN and the pending list. The run times of
+its ngspice runs add up to 183 minutes. That is an upper bound on their CPU time, because the
+three configurations run side by side with more simulations than cores, so a 2-core machine
+stays inside two hours.
 
 ## Ports
 
