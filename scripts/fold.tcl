@@ -46,8 +46,10 @@ proc fold::netlist {text} {
                 error "fold: no $required= in: $line"
             }
         }
-        if {[dict exists $values ng] && [dict get $values ng] != 1} {
-            error "fold: a device with ng already set: $line"
+        foreach count {ng m} {
+            if {[dict exists $values $count] && [dict get $values $count] != 1} {
+                error "fold: a device with $count already set: $line"
+            }
         }
         set ends [lsort [list $drain $source]]
         set key [list $model $gate $bulk $ends [fold::number [dict get $values l]]]

@@ -43,6 +43,10 @@ test fold-garbled {a parameter without its equals sign fails} -body {
     fold::netlist [read_case fold_garbled.spice]
 } -returnCodes error -match glob -result {*'as' is no parameter*}
 
+test fold-multiplier {a device that already stands for several is refused, not folded} -body {
+    fold::netlist ".subckt cell A B G VSS\nX0 A G B VSS sg13_lv_nmos w=0.15u l=0.5u m=2\n.ends cell"
+} -returnCodes error -match glob -result {*with m already set*}
+
 test fold-missing {a missing netlist fails} -body {
     fold::main [list [file join $cases no_such.spice] [file join [temporaryDirectory] out.spice]]
 } -returnCodes error -match glob -result {*no readable netlist*}
