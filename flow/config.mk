@@ -1,0 +1,34 @@
+export DESIGN_NAME = sequencer
+export PLATFORM    = ihp-sg13g2
+
+FLOW_SOURCES := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+
+export VERILOG_FILES   = $(FLOW_SOURCES)/../rtl/sequencer.sv
+export SDC_FILE        = $(FLOW_SOURCES)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The SDC is sourced again once the tree is built, and ORFS unsets SDC_FILE by then.
+export SEQUENCER_SDC = $(FLOW_SOURCES)/constraint.sdc
+
+# CORNERS
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.6
+
+# CLOCK TREE
+# Liberty limits every net to a fanout of 8, the clock included.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_SOURCES)/post_cts.tcl
+
+# ROUTING
+export MAKE_TRACKS   = $(FLOW_SOURCES)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
+
+# Decap cells are left out of the fill, which the platform's list would otherwise place.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,133 @@
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
+namespace eval flow {}
+
+# CORNER REPORTS
+# flow/report.tcl writes one 'key value' line for each item. An empty or half-written report,
+# a report from the other corner or an unrouted design fails here.
+proc flow::corner_report {path corner} {
+    if {![file readable $path]} {
+        error "flow: no readable $corner report $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set keys {corner liberty routed setup_slack_ns hold_slack_ns antenna_violations}
+    set report [dict create]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        lassign $words key value
+        if {[llength $words] != 2 || $key ni $keys} {
+            error "flow: $path line $number is not a report item: '[string trim $line]'"
+        }
+        if {[dict exists $report $key]} {
+            error "flow: $path gives $key twice"
+        }
+        dict set report $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $report $key]} {
+            error "flow: $path has no $key"
+        }
+    }
+
+    if {[dict get $report corner] ne $corner} {
+        error "flow: $path holds corner [dict get $report corner], not $corner"
+    }
+    if {![string match "*_${corner}_*" [dict get $report liberty]]} {
+        error "flow: $path was timed with [dict get $report liberty], which is no $corner Liberty"
+    }
+    if {[dict get $report routed] ne "1"} {
+        error "flow: $path comes from a design that is not fully routed"
+    }
+    # OpenSTA gives a huge slack where no path is constrained.
+    foreach key {setup_slack_ns hold_slack_ns} {
+        set value [dict get $report $key]
+        if {![string is double -strict $value]} {
+            error "flow: $path gives $key '$value', which is no number"
+        }
+        if {abs($value) >= 1e6} {
+            error "flow: $path gives $key $value, so no path was timed"
+        }
+    }
+    set antennas [dict get $report antenna_violations]
+    if {![string is integer -strict $antennas] || $antennas < 0} {
+        error "flow: $path gives antenna_violations '$antennas', which is no count"
+    }
+    return $report
+}
+
+# ROUTE DRC REPORT
+# The detailed router writes three lines for each violation, a type, its sources and its box,
+# and an empty file when there is none.
+proc flow::drc_count {path} {
+    if {![file readable $path]} {
+        error "flow: no readable route DRC report $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set count 0
+    set boxes 0
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^violation type: \S} $line]} {
+            if {$count != $boxes} {
+                error "flow: $path line $number starts a violation before the last one's box"
+            }
+            incr count
+        } elseif {$count > $boxes && [regexp {^\s+srcs:} $line]} {
+            continue
+        } elseif {$count > $boxes && [regexp {^\s+bbox = \([-0-9., ]+\) - \([-0-9., ]+\) on Layer \S+$} $line]} {
+            incr boxes
+        } else {
+            error "flow: $path line $number is not part of a violation: '[string trim $line]'"
+        }
+    }
+    if {$count != $boxes} {
+        error "flow: $path ends inside a violation"
+    }
+    return $count
+}
+
+# FIGURES
+# Each corner's slack is the worse of setup and hold. The antenna check reads the layout alone,
+# so both corners must give the same count.
+proc flow::figures {slowPath fastPath drcPath} {
+    set slow [flow::corner_report $slowPath slow]
+    set fast [flow::corner_report $fastPath fast]
+    set antennas [dict get $slow antenna_violations]
+    if {[dict get $fast antenna_violations] != $antennas} {
+        error "flow: the slow and fast reports disagree on antenna violations ($antennas and [dict get $fast antenna_violations]), so they come from different layouts"
+    }
+    set figures [dict create]
+    foreach name {slow fast} report [list $slow $fast] {
+        set worst [expr {min([dict get $report setup_slack_ns], [dict get $report hold_slack_ns])}]
+        dict set figures slack_${name}_ns [format %.4f $worst]
+    }
+    dict set figures violations [expr {[flow::drc_count $drcPath] + $antennas}]
+    return $figures
+}
+
+proc flow::main {arguments} {
+    lassign [waves::options $arguments 0 {slow fast drc}] files options
+    set figures [flow::figures [dict get $options slow] [dict get $options fast] [dict get $options drc]]
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    waves::run flow::main $::argv
+}
