@@ -1,6 +1,6 @@
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := trip delay power crossing wake
+BENCHES := trip delay power crossing wake model logic
 CORNER ?= tt
 SIM = signoff sim signoff/prazo.toml
 RUNS = build/signoff/prazo.sim
@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 PYTHON_EXE ?= python3
 LAYOUT = build/layout
 
-.PHONY: all cosim layout test test-scripts test-rtl lint benches corners plots signoff check pending clean
+.PHONY: all cosim layout test test-scripts test-rtl lint benches corners plots params ecg flow signoff check pending clean
 
 all: cosim layout
 
@@ -41,12 +41,14 @@ test: test-scripts test-rtl lint
 test-scripts:
 	tclsh tests/all.tcl
 
-build/tb/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+# The sequencer's testbench runs around the macro model with the committed typical parameters;
+# the logic bench of signoff/prazo.toml runs it with parameters made at that corner.
+build/tb/sequencer_tb.vvp: rtl/sequencer.sv model/prazo.sv tb/sequencer_tb.sv
 	mkdir -p build/tb
-	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv tb/sequencer_tb.sv
+	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv model/prazo.sv tb/sequencer_tb.sv
 
 test-rtl: build/tb/sequencer_tb.vvp
-	vvp -n build/tb/sequencer_tb.vvp
+	vvp -n build/tb/sequencer_tb.vvp +prazo_params=model/params/tt.txt
 
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
@@ -57,21 +59,55 @@ benches: cosim layout
 	for bench in $(BENCHES); do $(SIM) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # DATASHEET PLOTS
-# Runs the benches that the plots show, one after another, and keeps what each wrote.
-plots: cosim layout
+# The macro's plots are read from the last whole run of signoff/prazo.toml ('make signoff' or
+# CI), SIGNED, so that they show the signed-off runs. The slice's delay against ramp rate and
+# its noise come from runs of their own, and the power split from the committed parameters.
+SIGNED ?= build/signoff/prazo/spec
+CORNER_SIM = signoff sim benches/corners.toml
+
+plots: layout
+	test -d $(SIGNED)/trip/slow_cold_sample_30 || { echo "error: $(SIGNED) holds no whole sign-off run" >&2; exit 1; }
 	mkdir -p build/plots
-	$(SIM) crossing --corner tt --samples 0
-	cp $(RUNS).crossing/spec/crossing/tt/crossing.txt build/plots/crossing_tt.txt
-	$(SIM) wake --corner slow_cold --samples 0
-	cp $(RUNS).wake/spec/wake/slow_cold/wake.txt build/plots/wake_slow_cold.txt
 	for corner in tt slow_cold fast_hot; do \
-	    $(SIM) trip --corner $$corner --samples 0 || exit 1; \
-	    cp $(RUNS).trip/spec/trip/$$corner/post.log build/plots/trip_$$corner.log; \
+	    $(CORNER_SIM) delay_rates --corner $$corner --samples 0 || exit 1; \
+	    cp build/signoff/corners.sim.delay_rates/spec/delay_rates/$$corner/post.log build/plots/rates_$$corner.log; \
+	    $(CORNER_SIM) slice_noise --corner $$corner --samples 0 > build/plots/noise_$$corner.log || exit 1; \
+	    cat build/plots/noise_$$corner.log; \
 	done
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/bank.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/bank_layout.png
-	tclsh scripts/plots.tcl -crossing build/plots/crossing_tt.txt -wake build/plots/wake_slow_cold.txt \
-	    -trip_tt build/plots/trip_tt.log -trip_slow_cold build/plots/trip_slow_cold.log \
-	    -trip_fast_hot build/plots/trip_fast_hot.log -out doc
+	tclsh scripts/plots.tcl -crossing $(SIGNED)/crossing/tt/crossing.txt -wake $(SIGNED)/wake/slow_cold/wake.txt \
+	    -trip_tt $(SIGNED)/trip/tt/post.log -trip_slow_cold $(SIGNED)/trip/slow_cold/post.log \
+	    -trip_fast_hot $(SIGNED)/trip/fast_hot/post.log -samples '$(SIGNED)/trip/slow_cold_sample_*/post.log' \
+	    -rates build/plots -params model/params -out doc
+
+# MODEL PARAMETER SETS
+# The sets for the chip's own simulations, each from the model bench's block runs at its corner.
+PARAM_CORNERS := tt slow_cold fast_hot
+
+params: layout
+	mkdir -p model/params
+	for corner in $(PARAM_CORNERS); do \
+	    $(SIM) model --corner $$corner --samples 0 || exit 1; \
+	    { echo "# Copied by 'make params' from the model bench's run at $$corner."; \
+	      cat $(RUNS).model/spec/model/$$corner/params/params.txt; } > model/params/$$corner.txt; \
+	done
+
+# ECG RECORD ON THE MODEL
+# Ten seconds of the synthetic ECG in tests/cases, with the typical parameters, outside CI.
+build/model/ecg_events.txt: model/prazo.sv tb/prazo_ecg_tb.sv tests/cases/ecg_10s.txt model/params/tt.txt
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/ecg.vvp model/prazo.sv tb/prazo_ecg_tb.sv
+	vvp -n build/model/ecg.vvp +prazo_params=model/params/tt.txt +record=tests/cases/ecg_10s.txt +events=$@
+
+ecg: build/model/ecg_events.txt
+	tclsh scripts/events.tcl tests/cases/ecg_10s.txt build/model/ecg_events.txt -vrefl 0.12 -vrefh 0.40 \
+	    | tee build/model/ecg_figures.txt
+
+# SEQUENCER FLOW
+# A fresh folder each run, because the flow's make would reuse stale results.
+flow:
+	rm -rf build/flow
+	bash flow/run.sh build/flow
 
 # RANGE CROSSINGS
 # Each block's shortest bench once at each crossing of the specification's ranges, outside CI.

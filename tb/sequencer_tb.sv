@@ -1,4 +1,4 @@
-// Self-checking testbench of the wake-up sequencer around a behavioural bank.
+// Self-checking testbench of the wake-up sequencer around the real-number model of the macro.
 
 `timescale 1ns / 1ps
 
@@ -26,8 +26,9 @@ module sequencer_tb;
     logic       CLK = 1'b0;
     logic       RST_N;
     logic       WAKE = 1'b0;
-    logic [7:0] CODE;
-    logic       EN_BIAS, EN_LADDER, EN_COMP, READY, FAULT;
+    wire  [7:0] CODE;
+    logic       EN_BIAS, EN_LADDER, EN_COMP;
+    logic       READY, FAULT;
 
     wire [4:0] outs = {EN_BIAS, EN_LADDER, EN_COMP, READY, FAULT};
 
@@ -41,23 +42,41 @@ module sequencer_tb;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
-    // BANK MODEL
+    // MACRO MODEL
+    // Each case sets the macro's input, and two break its wiring in the bench, to give a bank
+    // that cannot wake and one whose code is no thermometer code.
     typedef enum {
-        BANK_NORMAL,   // walks 0, 1, 3, 7, ... up to its level, one step per bank_step
-        BANK_HOLD,     // holds hold_level until hold_time, then jumps to its level
-        BANK_DEAD,     // power-down pattern whatever the enables
-        BANK_CHATTER,  // alternates two valid codes every cycle
-        BANK_STUCK     // an invalid code that is not the power-down pattern
+        BANK_NORMAL,   // VIN in the band of bank_level
+        BANK_HOLD,     // VIN in the band of hold_level until hold_time after EN_COMP
+        BANK_WALK,     // VIN climbs one level per bank_step from EN_COMP, up to bank_level
+        BANK_DEAD,     // EN_COMP never reaches the macro, so it keeps the power-down pattern
+        BANK_CHATTER,  // VIN crosses level 3 every cycle
+        BANK_SWAPPED   // VREFH and VREFL swapped, so the taps fall with k
     } bank_mode_t;
+
+    localparam real VREFL_BENCH = 0.12;
+    localparam real VREFH_BENCH = 0.40;
+    localparam real STEP_BENCH  = (VREFH_BENCH - VREFL_BENCH) / 7.0;
 
     bank_mode_t bank_mode   = BANK_NORMAL;
     int         bank_level  = 5;
-    int         bank_step   = 270;
+    int         bank_step   = 1100;
     int         hold_level  = 3;
     int         hold_time   = 2500;
-    logic       force_code  = 1'b0;           // drive forced_code regardless of the enables
-    logic [7:0] forced_code = 8'h1f;
     time        comp_rise   = 0;
+
+    real  vin = 0.30, vrefh = VREFH_BENCH, vrefl = VREFL_BENCH;
+    real  vdd = 1.2, vss = 0.0, ibias = 0.625e-6;
+    logic comp_to_macro;
+
+    assign comp_to_macro = bank_mode == BANK_DEAD ? 1'b0 : EN_COMP;
+
+    prazo macro (
+        .VDD(vdd), .VSS(vss), .VIN(vin), .VREFH(vrefh), .VREFL(vrefl), .IBIAS(ibias),
+        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER), .EN_COMP(comp_to_macro),
+        .OUT0(CODE[0]), .OUT1(CODE[1]), .OUT2(CODE[2]), .OUT3(CODE[3]),
+        .OUT4(CODE[4]), .OUT5(CODE[5]), .OUT6(CODE[6]), .OUT7(CODE[7])
+    );
 
     always @(posedge EN_COMP) comp_rise = $time;
 
@@ -67,32 +86,33 @@ module sequencer_tb;
         return value[7:0];
     endfunction
 
-    function automatic logic [7:0] bank_code();
+    // The middle of the band in which the code holds level ones.
+    function automatic real band(int level);
+        return VREFL_BENCH + (level - 0.5) * STEP_BENCH;
+    endfunction
+
+    function automatic real bank_input();
         time elapsed;
-        int  level;
-        if (force_code)
-            return forced_code;
-        if (EN_BIAS !== 1'b1 || EN_LADDER !== 1'b1 || EN_COMP !== 1'b1 || bank_mode == BANK_DEAD)
-            return POWER_DOWN_CODE;
-        elapsed = $time - comp_rise;
+        real climb;
+        elapsed = EN_COMP === 1'b1 ? $time - comp_rise : 0;
         case (bank_mode)
-            BANK_NORMAL: begin
-                level = int'(elapsed / bank_step);
-                return thermometer(level < bank_level ? level : bank_level);
+            BANK_HOLD:    return elapsed < hold_time ? band(hold_level) : band(bank_level);
+            BANK_WALK: begin
+                climb = band(0) + STEP_BENCH * elapsed / bank_step;
+                return climb < band(bank_level) ? climb : band(bank_level);
             end
-            BANK_HOLD:    return elapsed < hold_time ? thermometer(hold_level) : thermometer(bank_level);
-            BANK_CHATTER: return ((elapsed + PERIOD / 2) / PERIOD) % 2 ? 8'h0f : 8'h07;
-            BANK_STUCK:   return 8'h05;
-            default:      return POWER_DOWN_CODE;
+            BANK_CHATTER: return ((elapsed + PERIOD / 2) / PERIOD) % 2 ? band(4) : band(3);
+            default:      return band(bank_level);
         endcase
     endfunction
 
-    // Update off the clock grid, so that a code never changes on a clock edge.
+    // VIN moves every 10 ns, off the clock grid.
     initial begin
-        CODE = POWER_DOWN_CODE;
         #5;
         forever begin
-            CODE = bank_code();
+            vin = bank_input();
+            vrefh = bank_mode == BANK_SWAPPED ? VREFL_BENCH : VREFH_BENCH;
+            vrefl = bank_mode == BANK_SWAPPED ? VREFH_BENCH : VREFL_BENCH;
             #10;
         end
     end
@@ -277,7 +297,7 @@ module sequencer_tb;
         // valid code on the inputs, so that nothing but the reset holds the outputs low.
         start_case("reset");
         WAKE = 1'b1;
-        force_code = 1'b1;
+        force CODE = 8'b0001_1111;
         #1;
         RST_N = 1'b0;
         reset_applied = 1'b1;
@@ -290,7 +310,7 @@ module sequencer_tb;
             check(outs === 5'b0, "output not low during reset");
         end
         WAKE = 1'b0;
-        force_code = 1'b0;
+        release CODE;
         RST_N = 1'b1;
         repeat (20) begin
             wait_edges(1);
@@ -367,13 +387,13 @@ module sequencer_tb;
         // SLOW SETTLING
         // The bank walks one level each 1.1 us up to all ones, past N_SETTLE.
         start_case("slow_settling");
-        bank_mode = BANK_NORMAL;
+        bank_mode = BANK_WALK;
         bank_level = 8;
         bank_step = 1100;
         wake_up(comp_edge);
         expect_ready(comp_edge);
         check(dut.code_sync === 8'hff, "READY before the bank settled");
-        bank_step = 270;
+        bank_mode = BANK_NORMAL;
         go_idle();
         end_case();
 
@@ -398,7 +418,9 @@ module sequencer_tb;
 
         // STUCK INVALID CODE
         start_case("stuck_invalid_code");
-        bank_mode = BANK_STUCK;
+        // With the references swapped, VIN in the band of level 5 sets comparators 3 to 7.
+        bank_mode = BANK_SWAPPED;
+        bank_level = 5;
         wake_up(comp_edge);
         expect_fault(comp_edge);
         go_idle();

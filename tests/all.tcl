@@ -21,9 +21,12 @@ file mkdir $scratch
 set log [file join $scratch tcltest.log]
 tcltest::configure -singleproc 1 -testdir $here -tmpdir $scratch -verbose {pass error} -outfile $log
 
-foreach file [lsort [glob -directory $here *.test]] {
-    if {[catch {source $file} message]} {
-        puts "error: $file did not run: $message"
+# Test bodies run at global scope, so the runner keeps its own names in a namespace.
+namespace eval runner {}
+set runner::files [lsort [glob -directory $here *.test]]
+foreach runner::file $runner::files {
+    if {[catch {source $runner::file} runner::message]} {
+        puts "error: $runner::file did not run: $runner::message"
         exit 1
     }
 }
@@ -33,6 +36,15 @@ set handle [open $log r]
 set text [read $handle]
 close $handle
 puts -nonewline $text
+
+# Every file must reach its own summary, or one that stopped early would pass unseen.
+foreach runner::file $runner::files {
+    set runner::name [file tail $runner::file]
+    if {![regexp -line "^[string map {. \\.} $runner::name]:\\s+Total\\s+\\d+" $text]} {
+        puts "error: $runner::name printed no summary line, so some of its cases did not run"
+        exit 1
+    }
+}
 
 set passed [regexp -all -line {^\+\+\+\+ \S+ PASSED} $text]
 set failedNames [lmap {whole name} [regexp -all -inline -line {^==== (\S+) .* FAILED$} $text] {set name}]

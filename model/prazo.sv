@@ -1,0 +1,318 @@
+// Real-number model of the Prazo macro, with its parameters from block runs at one corner.
+
+`timescale 1ns / 1ps
+
+module prazo #(
+    parameter string PARAMS = ""    // parameter file; +prazo_params=FILE takes precedence
+) (
+    input  real  VDD,
+    input  real  VSS,
+    input  real  VIN,
+    input  real  VREFH,
+    input  real  VREFL,
+    input  real  IBIAS,             // current pulled out of the pin, A
+    input  logic EN_BIAS,
+    input  logic EN_LADDER,
+    input  logic EN_COMP,
+    output logic OUT0,
+    output logic OUT1,
+    output logic OUT2,
+    output logic OUT3,
+    output logic OUT4,
+    output logic OUT5,
+    output logic OUT6,
+    output logic OUT7
+);
+
+    localparam logic [7:0] POWER_DOWN = 8'b1000_0000;
+
+    // VIN is read as linear between updates that lie at most this far apart; a longer hold
+    // ends in a step, which is taken as a ramp over STEP_TIME.
+    localparam real LINEAR_SPAN = 20e-6;
+    localparam real STEP_TIME   = 1e-6;
+    localparam real RATE_MIN    = 10.0;       // V/s, where the delay law stops growing
+    localparam real RATE_MAX    = 1e6;        // V/s, where it stops shrinking
+    localparam real RATE_REF    = 1e3;        // V/s, 1 mV/us, at which delays are given
+    localparam real VDD_MIN     = 1.08;
+    localparam real VDD_MAX     = 1.32;
+    localparam real VDD_OFF     = 0.6;        // below this the macro is unpowered
+
+    // PARAMETERS
+    string corner = "";
+    real   tap_error  [8];       // LSB
+    real   side_up    [8];       // V above the tap
+    real   side_down  [8];       // V below the tap
+    real   delay_up   [8];       // s at RATE_REF
+    real   delay_down [8];
+    real   settle_bias, settle_ladder, settle_comp;
+    real   current_reference;    // A, the I_B of the block runs
+    real   current_ladder, current_bias, current_slices, current_outputs;
+
+    function automatic void read_params();
+        string path, line, name;
+        int    handle, index, count, found;
+        real   value;
+
+        path = PARAMS;
+        void'($value$plusargs("prazo_params=%s", path));
+        if (path == "")
+            $fatal(1, "prazo: no parameter file; give +prazo_params=FILE or the PARAMS parameter");
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "prazo: cannot open the parameter file %s", path);
+
+        count = 0;
+        while ($fgets(line, handle) != 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
+            found = $sscanf(line, "%s", name);
+            if (name == "tap_error" || name == "side_up" || name == "side_down"
+                    || name == "delay_up" || name == "delay_down") begin
+                found = $sscanf(line, "%s %d %g", name, index, value);
+                if (found != 3 || index < 0 || index > 7)
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+                if (name == "tap_error")
+                    tap_error[index] = value;
+                else if (name == "side_up")
+                    side_up[index] = value;
+                else if (name == "side_down")
+                    side_down[index] = value;
+                else if (name == "delay_up")
+                    delay_up[index] = value;
+                else
+                    delay_down[index] = value;
+                count++;
+            end else if (name == "corner") begin
+                found = $sscanf(line, "%s %s", name, corner);
+                count++;
+            end else if (name == "vdd" || name == "temp" || name == "vrefl" || name == "vrefh") begin
+                // the block runs' conditions, kept for the reader
+            end else begin
+                found = $sscanf(line, "%s %g", name, value);
+                if (found != 2)
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+                if (name == "settle_bias")
+                    settle_bias = value;
+                else if (name == "settle_ladder")
+                    settle_ladder = value;
+                else if (name == "settle_comp")
+                    settle_comp = value;
+                else if (name == "current_reference")
+                    current_reference = value;
+                else if (name == "current_ladder")
+                    current_ladder = value;
+                else if (name == "current_bias")
+                    current_bias = value;
+                else if (name == "current_slices")
+                    current_slices = value;
+                else if (name == "current_outputs")
+                    current_outputs = value;
+                else
+                    $fatal(1, "prazo: %s: unknown parameter '%s'", path, name);
+                count++;
+            end
+        end
+        $fclose(handle);
+        if (count != 5 * 8 + 9)
+            $fatal(1, "prazo: %s holds %0d of the %0d parameters", path, count, 5 * 8 + 9);
+        for (int k = 0; k < 8; k++)
+            if (side_up[k] <= 0.0 || side_down[k] <= 0.0 || delay_up[k] <= 0.0 || delay_down[k] <= 0.0)
+                $fatal(1, "prazo: %s: comparator %0d has a side or delay that is not positive", path, k);
+        $display("prazo: parameters of corner %s from %s", corner, path);
+    endfunction
+
+    // SUPPLY, BIAS CURRENT AND REFERENCES
+    // The parameters hold at the block runs' I_B; far from it the comparators are undefined.
+    bit warned_vdd = 0, warned_bias = 0, warned_refs = 0, warned_order = 0;
+
+    function automatic logic powered();
+        return VDD - VSS >= VDD_OFF;
+    endfunction
+
+    function automatic logic bias_fed();
+        return IBIAS >= 0.5 * current_reference && IBIAS <= 2.0 * current_reference;
+    endfunction
+
+    always @(VDD or VSS or IBIAS or VREFH or VREFL) begin
+        if (powered() && !warned_vdd && (VDD - VSS < VDD_MIN - 1e-6 || VDD - VSS > VDD_MAX + 1e-6)) begin
+            $warning("prazo: supply %g V lies outside %g V to %g V", VDD - VSS, VDD_MIN, VDD_MAX);
+            warned_vdd = 1;
+        end
+        if (!bias_fed() && IBIAS != 0.0 && !warned_bias) begin
+            $warning("prazo: IBIAS %g A lies outside half to twice the characterised %g A", IBIAS, current_reference);
+            warned_bias = 1;
+        end
+        if (VREFH <= VREFL && !warned_refs) begin
+            $warning("prazo: VREFH (%g V) is not above VREFL (%g V)", VREFH, VREFL);
+            warned_refs = 1;
+        end
+    end
+
+    // ENABLE SETTLING
+    // Each enable's block is ready once the enable has been high for its settling time. A
+    // wake count changes at each deadline, so that the readiness is looked at again then.
+    real bias_since = -1.0, ladder_since = -1.0, comp_since = -1.0;
+    int  deadline = 0, wake = 0;
+    logic bias_ready, ladder_ready, comp_ready, comp_live;
+
+    // An enable already high at time zero gives no event, so it is looked at once here.
+    initial begin
+        read_params();
+        #0;
+        if (EN_BIAS === 1'b1 && bias_since < 0.0)
+            bias_since = $realtime;
+        if (EN_LADDER === 1'b1 && ladder_since < 0.0)
+            ladder_since = $realtime;
+        deadline++;
+        wake <= deadline;
+        wake <= #(settle_bias * 1e9) deadline + 1;
+        wake <= #(settle_ladder * 1e9) deadline + 2;
+        deadline += 2;
+    end
+
+    always @(EN_BIAS) begin
+        bias_since = EN_BIAS === 1'b1 ? $realtime : -1.0;
+        deadline++;
+        wake <= #(settle_bias * 1e9) deadline;
+    end
+
+    always @(EN_LADDER) begin
+        ladder_since = EN_LADDER === 1'b1 ? $realtime : -1.0;
+        deadline++;
+        wake <= #(settle_ladder * 1e9) deadline;
+    end
+
+    always @(EN_BIAS or EN_LADDER or wake or IBIAS) begin
+        bias_ready   = bias_since >= 0.0 && $realtime - bias_since >= settle_bias * 1e9 - 1e-3 && bias_fed();
+        ladder_ready = ladder_since >= 0.0 && $realtime - ladder_since >= settle_ladder * 1e9 - 1e-3;
+    end
+
+    // The comparators resolve settle_comp after EN_COMP finds the bias ready.
+    always @(EN_COMP or bias_ready) begin
+        if (EN_COMP === 1'b1 && bias_ready === 1'b1) begin
+            if (comp_since < 0.0) begin
+                comp_since = $realtime;
+                deadline++;
+                wake <= #(settle_comp * 1e9) deadline;
+            end
+        end else begin
+            comp_since = -1.0;
+        end
+        if (EN_COMP === 1'b1 && EN_BIAS !== 1'b1 && !warned_order) begin
+            $warning("prazo: EN_COMP is high while EN_BIAS is not");
+            warned_order = 1;
+        end
+    end
+
+    always @(comp_since or wake)
+        comp_ready = comp_since >= 0.0 && $realtime - comp_since >= settle_comp * 1e9 - 1e-3;
+
+    // TAPS
+    // tap k = VREFL + (k + e_k)(VREFH - VREFL)/7 while the ladder is on; with its switch open
+    // no current flows and every tap rises to VREFH.
+    real tap [8];
+
+    always @(VREFH or VREFL or ladder_ready)
+        for (int k = 0; k < 8; k++)
+            tap[k] = ladder_ready === 1'b1 ? VREFL + (k + tap_error[k]) * (VREFH - VREFL) / 7.0 : VREFH;
+
+    // COMPARATORS
+    // state[k] is the latch's decision, taken when VIN passes tap k plus side_up or less
+    // side_down. Its output follows after the delay law, d = delay (RATE_REF / rate)^(1/3),
+    // timed from the interpolated crossing. Scheduled edges carry a generation, and a change
+    // of mode starts a new one, so that no stale edge lands after a power-down.
+    logic [7:0] state;
+    logic [7:0] code;
+    int         generation = 0;
+    real        last_edge [8];
+    real        vin_before = 0.0, vin_time = -1.0;
+    logic       was_live = 1'b0;
+    logic [39:0] request [8];       // {generation, value} of the next output edge
+
+    function automatic real delay_at(real nominal, real rate);
+        real bounded;
+        bounded = rate < RATE_MIN ? RATE_MIN : (rate > RATE_MAX ? RATE_MAX : rate);
+        return nominal * $pow(RATE_REF / bounded, 1.0 / 3.0);
+    endfunction
+
+    task automatic decide(input int k, input logic value, input real threshold, input real nominal);
+        real now, span, crossing, rate, fire;
+        now = $realtime * 1e-9;
+        span = now - vin_time;
+        if (vin_time >= 0.0 && span > 0.0 && span <= LINEAR_SPAN && VIN != vin_before) begin
+            rate = (VIN > vin_before ? VIN - vin_before : vin_before - VIN) / span;
+            crossing = vin_time + (threshold - vin_before) / (VIN - vin_before) * span;
+            if (crossing < vin_time)
+                crossing = vin_time;
+            if (crossing > now)
+                crossing = now;
+        end else begin
+            rate = (VIN > threshold ? VIN - threshold : threshold - VIN) / STEP_TIME;
+            crossing = now;
+        end
+        fire = crossing + delay_at(nominal, rate);
+        if (fire < now)
+            fire = now;
+        if (fire < last_edge[k])
+            fire = last_edge[k];
+        last_edge[k] = fire;
+        state[k] = value;
+        request[k] <= #((fire - now) * 1e9) {generation[31:0], value, 7'b0};
+    endtask
+
+    assign comp_live = comp_ready === 1'b1 && bias_ready === 1'b1;
+
+    always @(VIN or tap[0] or tap[7] or comp_live or EN_COMP or EN_BIAS or VDD or VSS or IBIAS) begin
+        if (!powered() || EN_COMP === 1'bx || EN_COMP === 1'bz
+                || (EN_COMP === 1'b1 && (!bias_fed() || EN_BIAS !== 1'b1))) begin
+            generation++;
+            was_live = 1'b0;
+            code = 8'bx;
+        end else if (!comp_live) begin
+            generation++;
+            was_live = 1'b0;
+            code = POWER_DOWN;
+        end else if (!was_live) begin
+            // A slice wakes with no history and resolves from the sign of VIN less its tap.
+            generation++;
+            was_live = 1'b1;
+            for (int k = 0; k < 8; k++) begin
+                state[k] = VIN > tap[k];
+                last_edge[k] = $realtime * 1e-9;
+            end
+            code = state;
+        end else begin
+            for (int k = 0; k < 8; k++) begin
+                if (state[k] !== 1'b1 && VIN > tap[k] + side_up[k])
+                    decide(k, 1'b1, tap[k] + side_up[k], delay_up[k]);
+                else if (state[k] !== 1'b0 && VIN < tap[k] - side_down[k])
+                    decide(k, 1'b0, tap[k] - side_down[k], delay_down[k]);
+            end
+        end
+        if (vin_time < 0.0 || VIN != vin_before) begin
+            vin_before = VIN;
+            vin_time = $realtime * 1e-9;
+        end
+    end
+
+    // SUPPLY CURRENTS
+    // The block runs' currents in each mode, for the chip's power estimates. The bias current
+    // includes I_B, which comes from VDD through the macro.
+    real supply_current, reference_current;
+
+    always @(EN_BIAS or comp_live or ladder_ready) begin
+        supply_current = (EN_BIAS === 1'b1 ? current_bias : 0.0)
+                         + (comp_live === 1'b1 ? current_slices + current_outputs : 0.0);
+        reference_current = ladder_ready === 1'b1 ? current_ladder : 0.0;
+    end
+
+    // OUTPUT EDGES
+    for (genvar k = 0; k < 8; k++) begin : gen_edge
+        always @(request[k])
+            if (request[k][39:8] == generation[31:0] && was_live)
+                code[k] = request[k][7];
+    end
+
+    assign {OUT7, OUT6, OUT5, OUT4, OUT3, OUT2, OUT1, OUT0} = code;
+
+endmodule

@@ -1,0 +1,310 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+foreach script {params model_error logic} {
+    source [file join $here .. scripts $script.tcl]
+}
+
+proc write_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc write_rows {name names rows} {
+    set text "[join $names " "]\n"
+    foreach row $rows {
+        append text [join [lmap value $row {format %.12e $value}] " "] "\n"
+    }
+    return [write_file $name $text]
+}
+
+# TRIP FIGURES
+proc trip_text {shift {skip {}}} {
+    set lines {}
+    for {set k 0} {$k < 8} {incr k} {
+        foreach side {up down} sign {1 -1} {
+            set name ${side}${k}_mv
+            if {$name eq $skip} {
+                continue
+            }
+            set value [expr {$sign * (13.0 + 0.1 * $k)}]
+            if {[dict exists $shift $name]} {
+                set value [expr {$value + [dict get $shift $name]}]
+            }
+            lappend lines "$name = [format %.3f $value]"
+        }
+    }
+    lappend lines "hyst_min_mv = 13.000"
+    return "[join $lines \n]\n"
+}
+
+test model-error-known "the largest distance, whatever its sign" -body {
+    set model [write_file model.figures [trip_text {up3_mv 0.7 down5_mv -1.2}]]
+    set macro [write_file macro.figures [trip_text {}]]
+    format %.3f [model_error::largest [model_error::figures $model] [model_error::figures $macro]]
+} -result 1.200
+
+test model-error-both-orders "the same worst in either order of the two points" -body {
+    set first [write_file first.figures [trip_text {up0_mv 2.5 down7_mv 0.4}]]
+    set second [write_file second.figures [trip_text {up0_mv 0.4 down7_mv 2.5}]]
+    set macro [write_file macro.figures [trip_text {}]]
+    list [format %.3f [model_error::largest [model_error::figures $first] [model_error::figures $macro]]] \
+        [format %.3f [model_error::largest [model_error::figures $second] [model_error::figures $macro]]]
+} -result {2.500 2.500}
+
+test model-error-missing-point "a missing trip point fails" -body {
+    model_error::figures [write_file short.figures [trip_text {} down6_mv]]
+} -returnCodes error -match glob -result "*has no down6_mv"
+
+test model-error-garbled "a line that is no figure fails" -body {
+    model_error::figures [write_file garbled.figures "[trip_text {}]up9_mv = n/a\n"]
+} -returnCodes error -match glob -result "*which is no figure"
+
+test model-error-no-file "a missing file fails" -body {
+    model_error::figures [file join [temporaryDirectory] absent.figures]
+} -returnCodes error -match glob -result "*no readable file*"
+
+# LADDER
+# Taps with known errors that settle 0.1 us after the enable at 1 us.
+proc ladder_rows {errors {settle 1.1e-6}} {
+    set rows {}
+    foreach t {0 0.5e-6 1e-6 1.05e-6 1.1e-6 2e-6 4e-6} {
+        set row [list $t 0.3999 0.1201]
+        for {set k 0} {$k < 7} {incr k} {
+            set final [expr {0.1201 + ($k + [lindex $errors $k]) * (0.3999 - 0.1201) / 7.0}]
+            lappend row [expr {$t < $settle ? 0.3999 : $final}]
+        }
+        lappend row -1.0e-6
+        lappend rows $row
+    }
+    return $rows
+}
+set ladderNames {time v(vrefh) v(vrefl) v(xbank.t0) v(xbank.t1) v(xbank.t2) v(xbank.t3) v(xbank.t4) v(xbank.t5) v(xbank.t6) i(vrefh)}
+
+test params-ladder-known "tap errors in LSB, settling and ladder current" -body {
+    set figures [params::ladder [waves::read [write_rows ladder.txt $ladderNames [ladder_rows {0.005 0 0 -0.002 0 0 0.001}]]]]
+    lmap name {tap_error.0 tap_error.3 tap_error.6 tap_error.7 settle_ladder current_ladder} {
+        format %.4g [dict get $figures $name]
+    }
+} -result {0.005 -0.002 0.001 0 1e-07 1e-06}
+
+test params-ladder-never-settles "taps still moving at the end fail" -body {
+    params::ladder [waves::read [write_rows ladder.txt $ladderNames [ladder_rows {0 0 0 0 0 0 0} 4e-6]]]
+} -returnCodes error -match glob -result "*never settle*"
+
+test params-ladder-missing-tap "a missing tap fails" -body {
+    set rows [lmap row [ladder_rows {0 0 0 0 0 0 0}] {lreplace $row 9 9}]
+    params::ladder [waves::read [write_rows ladder.txt [lreplace $ladderNames 9 9] $rows]]
+} -returnCodes error -match glob -result "*no vector v(xbank.t6)*"
+
+# BIAS AND WAKE-UP
+# The bias lines settle 0.5 us after EN_BIAS at 2 us; output k flips 0.1 (k + 1) us after
+# EN_COMP at 12 us, so the slowest is output 7 at 0.8 us.
+proc bias_rows {{stuck -1}} {
+    set rows {}
+    set times {0 2e-6 2.25e-6 2.5e-6 5e-6 11.9e-6 12e-6}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend times [expr {12e-6 + 0.1e-6 * ($k + 1) - 1e-9}] [expr {12e-6 + 0.1e-6 * ($k + 1) + 1e-9}]
+    }
+    lappend times 25e-6
+    foreach t [lsort -real -unique $times] {
+        set line [expr {$t < 2e-6 ? 1.2 : ($t < 2.5e-6 ? 0.9 : 0.7)}]
+        set row [list $t 0 0 $line $line [expr {1.2 - $line}]]
+        for {set k 0} {$k < 8} {incr k} {
+            set flipped [expr {$t > 12e-6 + 0.1e-6 * ($k + 1) && $k != $stuck}]
+            if {$k == 7} {
+                lappend row [expr {$flipped ? 0.0 : 1.2}]
+            } else {
+                lappend row [expr {$flipped ? 1.2 : 0.0}]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+set biasNames {time v(en_bias) v(en_comp) v(vbp) v(vsp) v(vsn) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)}
+
+test params-bias-known "bias settling and the slowest output after EN_COMP" -body {
+    set figures [params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows]]] 1.2]
+    list [format %.3g [dict get $figures settle_bias]] [format %.3g [dict get $figures settle_comp]]
+} -result {5e-07 8e-07}
+
+test params-bias-stuck-output "an output that keeps the power-down level fails" -body {
+    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows 3]]] 1.2
+} -returnCodes error -match glob -result "*out3 does not leave the power-down pattern*"
+
+# SLICES
+# Ideal slices: static trip points at the level plus up and less down, and a lag of
+# c r^(2/3) volts at ramp rate r, so the delay at 1 mV/us is c (1e3)^(2/3) / 1e3.
+proc slice_rows {up down c {swap 0}} {
+    set levels [waves::levels 0.12 0.40]
+    set w 0.015
+    set corners {0 -1 5e-6 -1 80e-6 1 85e-6 1 160e-6 -1 165e-6 -1 195e-6 1 200e-6 1 230e-6 -1}
+    set rows {}
+    set state {0 0 0 0 0 0 0 0}
+    for {set step 0} {$step <= 4600} {incr step} {
+        set t [expr {$step * 0.05e-6}]
+        set offset -1.0
+        for {set i 0} {$i + 2 < [llength $corners]} {incr i 2} {
+            lassign [lrange $corners $i [expr {$i + 3}]] t0 v0 t1 v1
+            if {$t >= $t0 && $t <= $t1} {
+                set offset [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        set rate [expr {$t < 165e-6 ? 0.4e3 : 1e3}]
+        set lag [expr {$c * pow($rate, 2.0 / 3.0)}]
+        set row [list $t]
+        set outs {}
+        for {set k 0} {$k < 8} {incr k} {
+            set vin [expr {[lindex $levels $k] + $w * $offset}]
+            lappend row $vin
+            if {$vin >= [lindex $levels $k] + $up + $lag} {
+                lset state $k 1
+            } elseif {$vin <= [lindex $levels $k] - $down - $lag} {
+                lset state $k 0
+            }
+            set high [expr {$swap ? 1 - [lindex $state $k] : [lindex $state $k]}]
+            lappend outs [expr {1.2 * $high}]
+        }
+        lappend rows [concat $row $outs [list -1e-6 -1e-5 -1e-9]]
+    }
+    return $rows
+}
+set sliceNames {time}
+foreach prefix {v(vin v(out} {
+    for {set k 0} {$k < 8} {incr k} {
+        lappend sliceNames $prefix$k)
+    }
+}
+lappend sliceNames i(vddbias) i(vddslice) i(vddout)
+
+test params-slices-known "static sides and the delay at 1 mV/us of ideal slices" -body {
+    set c [expr {2e-3 / pow(1e3, 2.0 / 3.0)}]
+    set figures [params::slices [waves::read [write_rows slices.txt $sliceNames [slice_rows 0.010 0.012 $c]]] 1.2 0.12 0.40]
+    set sides [lmap name {side_up.0 side_down.0 side_up.7 side_down.7 current_slices} {
+        format %.2g [dict get $figures $name]
+    }]
+    # The table's 0.05 us points leave each trip point 0.05 mV uncertain, about 3% of the delay.
+    set delays [lmap name {delay_up.3 delay_down.3} {
+        expr {abs([dict get $figures $name] / 2e-6 - 1.0) < 0.05}
+    }]
+    list $sides $delays
+} -result {{0.01 0.012 0.01 0.012 1e-05} {1 1}}
+
+test params-slices-inverted "outputs of the wrong sense fail" -body {
+    params::slices [waves::read [write_rows slices.txt $sliceNames [slice_rows 0.010 0.012 1e-5 1]]] 1.2 0.12 0.40
+} -returnCodes error -match glob -result "*out0*"
+
+# TESTBENCH SUMMARY
+test logic-summary-known "failures and unknown outputs from the summary" -body {
+    logic::summary "case reset: pass\ncases = 16\nfailures = 2\nunknown_outputs = 0\n"
+} -result {failures 2 unknown_outputs 0}
+
+test logic-summary-missing "a run without its summary gives no figure" -body {
+    logic::summary "case reset: pass\nFATAL: time-out\n"
+} -returnCodes error -match glob -result "*0 lines of failures*"
+
+test logic-summary-twice "a summary printed twice gives no figure" -body {
+    logic::summary "failures = 0\nunknown_outputs = 0\nfailures = 1\nunknown_outputs = 0\n"
+} -returnCodes error -match glob -result "*2 lines of failures*"
+
+# DECKS
+test decks-localise "cells dropped, the top level stripped, other includes made absolute" -setup {
+    set root [file join [temporaryDirectory] project]
+    file mkdir [file join $root spice] [file join $root benches] [file join $root run]
+    close [open [file join $root benches fixtures.spice] w]
+    write_file project/spice/prazo.spice ".include bank.spice\n.subckt prazo A B\n.ends\n"
+    write_file project/benches/deck.sp "Title line\n.include spice/prazo.spice\n.include spice/bank.spice\n.include benches/fixtures.spice\nV1 a 0 1\n"
+    set saved [array get ::env]
+    set ::env(SIGNOFF_HEADER) /header.spice
+    set ::env(SIGNOFF_NETLIST) /cells.spice
+} -body {
+    set out [decks::localise $root benches/deck.sp [file join $root run deck.sp]]
+    list [split [string trim [decks::slurp $out]] "\n"] [string trim [decks::slurp [file join $root run prazo_top.spice]]]
+} -cleanup {
+    array set ::env $saved
+} -match glob -result [list [list "Title line" ".include /header.spice" ".include /cells.spice" ".include */sg13g2_stdcell.spice" \
+    ".include */run/prazo_top.spice" ".include */benches/fixtures.spice" "V1 a 0 1"] ".subckt prazo A B\n.ends"]
+
+test decks-no-header "a deck outside a sign-off command fails" -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+} -body {
+    decks::localise [temporaryDirectory] benches/deck.sp [file join [temporaryDirectory] out.sp]
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result "*SIGNOFF_HEADER is not set*"
+
+
+# DELAY AGAINST RATE
+# Ideal slices at level 0.2 V with sides of 10 mV and a lag of c r^(2/3), so the delay at rate
+# r is c r^(-1/3). Rows lie 1 ns either side of each edge and every 5 us between.
+source [file join $here .. scripts rates.tcl]
+
+proc rate_rows {c {swap 0}} {
+    set level 0.2
+    set w 0.015
+    set side 0.010
+    set rates $rates::rates
+    set times {}
+    for {set t 0.0} {$t <= 610e-6} {set t [expr {$t + 5e-6}]} {
+        lappend times $t
+    }
+    set edges {}
+    foreach rate $rates {
+        set slope [expr {$rate * 1e3}]
+        set span [expr {2 * $w / $slope}]
+        set lag [expr {$c * pow($slope, 2.0 / 3.0)}]
+        set up [expr {5e-6 + ($w + $side + $lag) / $slope}]
+        set down [expr {10e-6 + $span + ($w + $side + $lag) / $slope}]
+        lappend edges [list $up $down]
+        lappend times [expr {$up - 1e-9}] [expr {$up + 1e-9}] [expr {$down - 1e-9}] [expr {$down + 1e-9}]
+    }
+    set rows {}
+    foreach t [lsort -real -unique $times] {
+        set row [list $t]
+        foreach rate $rates edge $edges {
+            set slope [expr {$rate * 1e3}]
+            set span [expr {2 * $w / $slope}]
+            if {$t < 5e-6} {
+                set vin [expr {$level - $w}]
+            } elseif {$t < 5e-6 + $span} {
+                set vin [expr {$level - $w + $slope * ($t - 5e-6)}]
+            } elseif {$t < 10e-6 + $span} {
+                set vin [expr {$level + $w}]
+            } else {
+                set vin [expr {max($level - $w, $level + $w - $slope * ($t - 10e-6 - $span))}]
+            }
+            set high [expr {$t > [lindex $edge 0] && $t < [lindex $edge 1]}]
+            if {$swap} {
+                set high [expr {!$high}]
+            }
+            lappend row $vin [expr {1.2 * $high}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+set rateNames {time}
+for {set k 0} {$k < 7} {incr k} {
+    lappend rateNames v(vin$k) v(out$k)
+}
+
+test rates-known "delays follow c r^(-1/3) at every rate" -body {
+    set c [expr {1e-3 / pow(1e3, 2.0 / 3.0)}]
+    set figures [rates::measure [waves::read [write_rows rates.txt $rateNames [rate_rows $c]]] 1.2]
+    lmap name {up_0p1_us up_1_us up_10_us down_0p4_us down_5_us} {
+        format %.3f [dict get $figures $name]
+    }
+} -result {2.154 1.000 0.464 1.357 0.585}
+
+test rates-inverted "outputs of the wrong sense fail" -body {
+    rates::measure [waves::read [write_rows rates.txt $rateNames [rate_rows 1e-5 1]]] 1.2
+} -returnCodes error -match glob -result "rates: *"
+
+cleanupTests
