@@ -47,7 +47,12 @@ build/tb/sequencer_tb.vvp: rtl/sequencer.sv model/prazo.sv tb/sequencer_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv model/prazo.sv tb/sequencer_tb.sv
 
-test-rtl: build/tb/sequencer_tb.vvp
+build/tb/prazo_model_tb.vvp: model/prazo.sv tb/prazo_model_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ model/prazo.sv tb/prazo_model_tb.sv
+
+test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp
+	vvp -n build/tb/prazo_model_tb.vvp +prazo_params=model/params/tt.txt
 	vvp -n build/tb/sequencer_tb.vvp +prazo_params=model/params/tt.txt
 
 lint:

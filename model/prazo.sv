@@ -182,9 +182,12 @@ module prazo #(
         wake <= #(settle_ladder * 1e9) deadline;
     end
 
+    // The enables are looked at here too, because this block may run before the two above.
     always @(EN_BIAS or EN_LADDER or wake or IBIAS) begin
-        bias_ready   = bias_since >= 0.0 && $realtime - bias_since >= settle_bias * 1e9 - 1e-3 && bias_fed();
-        ladder_ready = ladder_since >= 0.0 && $realtime - ladder_since >= settle_ladder * 1e9 - 1e-3;
+        bias_ready   = EN_BIAS === 1'b1 && bias_since >= 0.0
+                       && $realtime - bias_since >= settle_bias * 1e9 - 1e-3 && bias_fed();
+        ladder_ready = EN_LADDER === 1'b1 && ladder_since >= 0.0
+                       && $realtime - ladder_since >= settle_ladder * 1e9 - 1e-3;
     end
 
     // The comparators resolve settle_comp after EN_COMP finds the bias ready.
@@ -204,8 +207,8 @@ module prazo #(
         end
     end
 
-    always @(comp_since or wake)
-        comp_ready = comp_since >= 0.0 && $realtime - comp_since >= settle_comp * 1e9 - 1e-3;
+    always @(comp_since or wake or EN_COMP)
+        comp_ready = EN_COMP === 1'b1 && comp_since >= 0.0 && $realtime - comp_since >= settle_comp * 1e9 - 1e-3;
 
     // TAPS
     // tap k = VREFL + (k + e_k)(VREFH - VREFL)/7 while the ladder is on; with its switch open
