@@ -11,8 +11,10 @@ valid and settled. Powered down, the macro draws leakage alone.
 The comparator bank (the ladder, the eight comparators and the wires between them) is drawn
 as one cell. The macro figures in this sheet come from the bank's extraction with the bias
 block and the output stages from their schematics, and the block figures from the
-schematics with the drawn blocks' extracted wiring as loads. No figure includes mismatch
-unless it says so. Each table names its run.
+schematics with the drawn blocks' extracted wiring as loads. A real-number SystemVerilog model
+of the macro serves the chip's own simulations and long records. No figure includes mismatch
+unless it says so. Each table names its run and says whether it comes from the extracted
+layout, the schematic or the model.
 
 Operation
 ---------
@@ -69,6 +71,41 @@ and EN_COMP together, then EN_LADDER and then EN_BIAS, one cycle apart.
      - 32
      - cycles
 
+With the default counts and a macro that settles within N_SETTLE, READY rises 13 clock edges
+after the edge that first samples WAKE high. Two of them are WAKE's synchroniser, and the code
+is sampled through a synchroniser of its own, so READY always reflects a code that was stable
+for two cycles. FAULT rises exactly N_TIMEOUT edges after EN_COMP when no such code appears.
+
+.. list-table:: Sequencer timing at 1 MHz, edges after the first that samples WAKE high
+   :header-rows: 1
+
+   * - Output
+     - Rises on edge
+     - Falls after WAKE low
+   * - EN_BIAS
+     - 2
+     - 4 edges
+   * - EN_LADDER
+     - 6
+     - 3 edges
+   * - EN_COMP
+     - 7
+     - 2 edges
+   * - READY
+     - 13, or later while the code settles
+     - 2 edges
+   * - FAULT
+     - 39, if no READY
+     - 2 edges
+
+The counts come from ``tb/sequencer_tb.sv``, which checks every one of them around the macro
+model. The sequencer goes through the kit's stock OpenROAD flow (``flow/``, ``make flow``) at
+1 MHz with the slow and fast Liberty corners and a 5% derate. In the flow bench of the release
+run it routed with no detailed-routing or antenna violation, with a worst slack of 0.318 ns at
+the slow corner and 0.103 ns at the fast one, both hold paths between flops. Both corners use
+the flow's nominal parasitics, because the kit's flow has one extraction rule set. The final
+GDS with its filler cells was not checked by a separate DRC run.
+
 Pins
 ----
 
@@ -97,8 +134,64 @@ Pins
      - out
      - OUTk high while VIN is above level k, one sg13g2 cell input each
 
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - VIN
+     - 0.08
+     - 
+     - 0.44
+     - V
+   * - VREFL, VREFH
+     - 
+     - 0.12, 0.40
+     - 
+     - V
+   * - I_B
+     - 
+     - 0.625
+     - 
+     - uA
+   * - Sequencer clock
+     - 
+     - 1
+     - 
+     - MHz
+
+The model's parameters hold at the typical I_B. The model warns outside half to twice that
+current and gives unknown outputs there, because the slices are not characterised there.
+
+Specification
+-------------
+
+Every row of the specification, with its figure at each corner where the row applies, from
+the release run of ``signoff run signoff/prazo.toml --release`` named in the README. The
+macro rows simulate the extracted bank with the bias block and the output stages from their
+schematics. The trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at
+slow_cold (marked σ). The model row compares the model with the macro at each corner. The
+sequencer rows run once, with no process corner, and are listed under tt.
+
+.. include:: spec_table.rst
+
 Characteristics
 ---------------
+
+Block and macro figures beyond the specification's rows, from the runs named below the table.
 
 .. list-table::
    :header-rows: 1
@@ -206,31 +299,193 @@ Characteristics
      - 17, 19
      - ns
 
-The trip-point sigma over 30 fixed-seed mismatch samples at slow_cold is 1.74 mV to 3.10 mV
-over the sixteen trip points (limit 6 mV), from the extracted bank in one run of ``signoff
-run signoff/prazo.toml``.
+The macro rows of this table come from the release run of ``prazo.toml`` (benches trip,
+delay, crossing, wake and power) at the corners that each row names. The ladder, tail, bias
+and output rows come from the block benches of ``review.toml`` (ladder_block,
+comparator_op, bias_block, outstage_block), each run once at each corner with ``signoff sim``
+on the schematics. Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
+the static ones at slow_cold. The delay runs from static trip points estimated from the
+0.4 mV/us and 1 mV/us ramps, an estimate that reads about 0.04 us long at slow_cold.
 
-The macro rows come from that run of ``prazo.toml`` (benches trip, delay, crossing, wake and
-power), at the corners that each row names. The ladder, tail, bias and output rows come from
-the block benches of ``review.toml`` (ladder_block, comparator_op, bias_block,
-outstage_block), each run once at each corner with ``signoff sim`` on the schematics. Trip
-points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond the static ones at
-slow_cold. The delay runs from static trip points estimated from the 0.4 mV/us and 1 mV/us
-ramps, an estimate that reads about 0.04 us long at slow_cold.
+Macro model
+-----------
+
+``model/prazo.sv`` is a real-number SystemVerilog model with the macro's ports. VDD, VSS,
+VIN, VREFH and VREFL are ``real`` voltages, IBIAS is a ``real`` current pulled out of the pin
+(A), and the enables and outputs are logic. It reads like its equations:
+
+- tap k is VREFL + (k + e_k)(VREFH − VREFL)/7 while the ladder is on, and VREFH with its switch
+  open;
+- comparator k decides high once VIN exceeds tap k by its upper side, and low once VIN falls
+  below tap k by its lower side;
+- its output follows the decision after d = d_k (r_ref / r)^(1/3), where r is the ramp rate of
+  VIN at the crossing and d_k the delay at r_ref = 1 mV/us, the saddle-node law of the latch;
+- with EN_COMP low the outputs hold the power-down pattern, and each enable's block is ready
+  only once the enable has been high for its settling time.
+
+VIN is read as linear between updates that lie at most 20 us apart, and the crossing time is
+interpolated on that line. A longer hold ends in a step, which is taken as a ramp over 1 us.
+The rate is bounded to 0.01 mV/us to 1000 mV/us in the delay law. The model gives unknown
+outputs with VDD below 0.6 V, with EN_COMP unknown, and with EN_COMP high while EN_BIAS is
+low or I_B is out of range. It warns once for a supply outside 1.08 V to 1.32 V, for VREFH at
+or below VREFL, and for EN_COMP ahead of EN_BIAS. ``supply_current`` and
+``reference_current`` inside the model give the block runs' currents in each mode. The model
+has no mismatch, no noise and no dependence on VDD or temperature within a parameter set.
+
+.. list-table:: Model parameters (one file a corner, SI units)
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+     - From
+   * - tap_error k
+     - e_k, tap k's error in LSB
+     - the ladder inside the extracted bank, static (``benches/model_ladder.sp``)
+   * - settle_ladder
+     - taps within 0.1 mV after EN_LADDER
+     - the same run
+   * - side_up k, side_down k
+     - static trip point of slice k above and below its tap (V)
+     - each slice at its own level under 0.4 and 1 mV/us ramps (``benches/model_slices.sp``)
+   * - delay_up k, delay_down k
+     - d_k at 1 mV/us (s)
+     - the same run, by the saddle-node law
+   * - settle_bias
+     - VBP, VSP and VSN within 2 mV after EN_BIAS
+     - bias block loaded by the eight slices and output stages (``benches/model_bias.sp``)
+   * - settle_comp
+     - slowest output after EN_COMP, every input 2 mV past its level
+     - the same run
+   * - current_ladder, current_bias, current_slices, current_outputs
+     - awake currents, every input below its level
+     - the ladder and slice runs
+
+Every slice run loads its slice with its own output stage and one sg13g2 cell input, so the
+output stage's delay is part of d_k. The parameter sets for the chip's simulations are
+``model/params/tt.txt``, ``slow_cold.txt`` and ``fast_hot.txt``, each made by ``make params``
+from the model bench's block runs at that corner and marked as generated. A simulation names
+its set with ``+prazo_params=FILE`` or the ``PARAMS`` parameter.
+
+The model bench of ``prazo.toml`` makes its parameters afresh at each corner, runs the model
+in Icarus under the trip bench's ramps (``tb/prazo_trip_tb.sv``) and the whole macro on
+transistors under the same ramps, and takes the largest distance of the sixteen trip points.
+No parameter comes from the macro run that the model is compared with.
+
+.. list-table:: Model against the extracted macro, 0.4 mV/us ramps
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Largest trip-point distance (mV)
+     - 0.333
+     - 0.137
+     - 0.146
+     - 3
+
+These three figures come from ``make params`` (``signoff sim signoff/prazo.toml model`` at each
+corner), the runs that made the committed parameter sets. The release run's figures are in the
+specification table.
+
+Long records
+------------
+
+Records too long for the transistors run on the model. ``make ecg`` runs ten seconds of a
+synthetic ECG at 72 beats a minute (``tests/cases/ecg_10s.txt``, made by ``scripts/ecg.tcl``
+from the dynamical model of McSharry, Clifford, Tarassenko and Smith, "A dynamical model for
+generating synthetic electrocardiogram signals") through the model with the typical parameter
+set (``tb/prazo_ecg_tb.sv``), and ``scripts/events.tcl`` counts the output edges. The signal
+rebuilt from the events runs straight between the crossing points (event time, level) and is
+compared with the input at its own samples.
+
+.. list-table:: Ten-second ECG record on the model, typical parameters (``make ecg``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Events
+     - 226
+   * - Events per second
+     - 22.6
+   * - Heartbeats
+     - 12
+   * - Events per heartbeat
+     - 18.8
+   * - Rebuild error, rms
+     - 24.7 mV
+   * - Rebuild error, largest
+     - 52.6 mV
+
+The rebuild error is of the order of a level spacing (40 mV), as expected of eight levels
+with no timing of the slope between them. The events per second set the microcontroller's
+wake-up rate.
+
+Noise, stability and start-up
+-----------------------------
+
+One slice's input-referred noise is an estimate from ``.noise`` (``benches/slice_noise.sp``)
+with VIN at level 3, in the middle of its hysteresis band: the noise at the latch nodes A − B
+up to 100 MHz, referred to VIN by the low-frequency gain. ngspice has no periodic noise
+analysis, so the estimate leaves out the latch's regeneration.
+
+.. list-table:: Slice noise estimate, schematic with drawn wiring (``make plots``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Input-referred noise (uV rms)
+     - 194
+     - 283
+     - 303
+   * - Smallest hysteresis side (mV), macro
+     - 12.88
+     - 12.06
+     - 9.74
+
+The smallest side of the hysteresis is 32 times the noise at fast_hot and more elsewhere, so
+noise alone cannot make a slice toggle back.
+
+No stability or start-up proof is needed. The macro holds no feedback amplifier, since each
+comparator is an open-loop pair into a latch, and no self-biased block, since the bias block
+copies the current that the bench sinks from IBIAS through mirrors with no loop. With IBIAS
+open every slice stays without current and the sequencer raises FAULT, as the review's
+``wake_nobias`` bench shows.
 
 Plots
 -----
 
-The plots are made by ``scripts/plots.tcl`` (``make plots``) from one ``signoff sim`` run
-each on the extracted bank: ``crossing`` at tt, ``wake`` at slow_cold and ``trip`` at the
-three corners. In the wake-up, OUT3 to OUT6 pulse high for about 0.3 us as the slices power
-up, well before READY, which waits for two equal valid codes after the settling count.
-
-.. image:: crossing_tt.png
+``make plots`` draws the plots with ``scripts/plots.tcl``. The trip points, the Monte Carlo
+spread, the crossing run and the wake-up are read from the release run of ``prazo.toml`` on
+the extracted bank. The delay against ramp rate comes from ``benches/delay_rates.sp`` (one
+slice at level 3 under seven rates, on the schematic with the drawn wiring, static trip
+points from the two slowest rates), run with ``signoff sim benches/corners.toml`` at each
+corner. The power split comes from the committed parameter sets. In the wake-up, OUT3 to OUT6
+pulse high for about 0.3 us as the slices power up, well before READY, which waits for two
+equal valid codes after the settling count.
 
 .. image:: hysteresis.png
 
+.. image:: trip_spread.png
+
+.. image:: delay_rates.png
+
+The model's law, drawn dashed through its 1 mV/us delay, follows the measured delays within
+2% from 0.1 mV/us to 2 mV/us. Above that the slice's delay falls faster than the law,
+because the overdrive at the output edge is no longer small, so the model reads long there.
+
+.. image:: crossing_tt.png
+
 .. image:: wake_slow_cold.png
+
+.. image:: power_split.png
+
+The split is taken with every slice's input 15 mV below its level. The power bench's macro
+figure puts VIN at 0.08 V, 40 mV or more below every level, and reads 18.70 uW at tt
+against 17.0 uW here. The difference was not traced to a block.
 
 Layout
 ------
@@ -263,5 +518,5 @@ transistors with bcs passives in CI as well.
 Not yet characterised
 ---------------------
 
-- The model's agreement with the transistors, because there is no model yet.
 - The bias block and the output stages after extraction, because they are not drawn.
+- The sequencer's final GDS with its filler cells in a separate DRC run.

@@ -6,8 +6,9 @@ specification and the plan. Their findings were worked by hand from the kit's pr
 figures, and each was fixed in the plan before the first circuit. A second set of cases
 came later from a reading of the plan and the specification, with no simulation. A third set
 (L1 to L5) came from a reading of the plan's layout, model and CI time sections against the
-schematic as built, again with no simulation. The table keeps every finding with the run or
-test that covers it and that run's result.
+schematic as built, again with no simulation. A fourth set (L6 to L8) came from a reading of
+the model, its testbenches and the sequencer's flow as built. The table keeps every finding
+with the run or test that covers it and that run's result.
 
 Findings
 --------
@@ -103,8 +104,10 @@ Findings
    * - L3
      - The sequencer's bench around the model has no parameters of its own in a clean clone.
      - medium
-     - One parameter script called by every command bench that uses the model.
-     - Not built yet: the model is listed in ``signoff/pending``.
+     - One parameter script (``scripts/params.tcl``) called first by the model and logic
+       benches, which list bank, bias and outstage as their cells.
+     - Rows ``sequencer_bench``, ``sequencer_reset`` and ``model_agreement`` in
+       ``signoff run signoff/prazo.toml`` from a clean clone (see the README for the run).
    * - L4
      - Once drawn, the slice and ladder schematics carry no wire loads, so block runs would
        simulate bare nodes.
@@ -120,6 +123,32 @@ Findings
        lag ~ r^(2/3); the delay runs from them.
      - Tests ``delay-known``, ``delay-lag-corrected`` and ``delay-static-both-senses`` in
        ``tests/measure.test`` with a known lag. Row ``delay`` at every corner.
+   * - L6
+     - The model sees VIN only at its updates. Read as linear between them, a driver that holds
+       VIN for milliseconds and then moves it would place the crossing far in the past, and
+       the output edge would land at once with no delay.
+     - medium
+     - VIN is linear between updates at most 20 us apart. A longer hold ends in a step, taken as
+       a ramp over 1 us for the delay law, and no edge lands before the update that caused it.
+     - The logic bench's cases that step VIN (intermediate codes, changing code) and the ECG
+       record at 10 us updates (``make ecg``).
+   * - L7
+     - The model's slice runs see ideal levels through a resistor, and the tap errors come
+       from the ladder run alone, so a tap moved by the slices' own loading or kickback in the
+       bank would escape both.
+     - low
+     - None in the model. The agreement row compares the model with the whole macro on the
+       extracted bank at every corner, so such a shift shows there.
+     - Row ``model_agreement``: 0.333 mV at tt, 0.137 mV at slow_cold and 0.146 mV at
+       fast_hot in ``signoff sim`` runs of the model bench.
+   * - L8
+     - The kit's flow has one extraction rule set, so the sequencer's slow and fast timing
+       both use nominal parasitics, where a sign-off would use high and low RC.
+     - low
+     - None. The worst path is a hold path between synchroniser flops with about 1 ps of
+       wire delay, so an 11% change of RC moves it by well under its margin.
+     - Rows ``sequencer_slack_slow`` (0.318 ns) and ``sequencer_slack_fast`` (0.103 ns) in the
+       flow bench.
 
 Runs
 ----

@@ -222,3 +222,31 @@ edge of what Newton can settle rather than in the circuit. The bench now sets
 ``rshunt=1e15``, which settles those nodes and moves its power-down figure by less than
 0.001 nA (0.01279 nA with the shunt, 0.01274 nA with I_B = 0.5 uA and none). slow_bcs is now a corner of
 ``review.toml``, so every review row holds there in CI.
+
+Model trip table started in the power-down pattern
+--------------------------------------------------
+
+The first run of the model under the trip bench's ramps gave up7_mv = -320 mV. The model
+starts in the power-down pattern and takes its settling times after the enables, while the
+macro's trip bench starts from an operating point with every enable already high, so OUT7 fell
+at the end of the settling and rose again on the ramp, and the first rise was read as its
+trip point at VIN = 0.08 V. The model's table (``tb/prazo_trip_tb.sv``) now starts 10 us into
+the first hold, once the settling is over. At tt the largest distance of the sixteen modelled
+trip points from the extracted macro's is then 0.333 mV.
+
+Settling read one point early
+-----------------------------
+
+The parameter script's first settling measure took the last point outside the band as the
+settling time, so a wave that steps inside between two points read one step early. The test
+``params-ladder-known`` caught it (0.05 us for a 0.1 us settling). The measure now takes the
+first point after which the wave stays inside (``params::inside`` in ``scripts/params.tcl``).
+
+Swapped-reference case ran on an all-ones code
+----------------------------------------------
+
+In the sequencer's testbench around the model, the case that swaps VREFH and VREFL inherited
+VIN at the top of the range from the slow-settling case before it. Every tap then lay below
+VIN, the code was the valid all-ones code and READY rose, so the case missed four checks. The
+case now sets VIN in the band of level 5, where comparators 3 to 7 are set and the code
+(11111000) is no thermometer code.

@@ -108,6 +108,103 @@ proc plots::wake {file output vdd} {
         "plot [join $lines ", "]\n"]
 }
 
+# MONTE CARLO SPREAD
+# Every sample's sixteen trip points less the level, from the trip bench's post.log of each
+# sample, with the rising points shifted right of each comparator and the falling ones left.
+proc plots::spread {output logs} {
+    if {[llength $logs] == 0} {
+        error "plots: no Monte Carlo samples of the trip bench"
+    }
+    set data [file join [pwd] build plots spread.dat]
+    set handle [open $data w]
+    foreach log $logs {
+        set text [plots::slurp $log]
+        for {set k 0} {$k < 8} {incr k} {
+            if {![regexp "up${k}_mv = (\\S+)" $text -> up] || ![regexp "down${k}_mv = (\\S+)" $text -> down]} {
+                close $handle
+                error "plots: $log has no trip points of comparator $k"
+            }
+            puts $handle "[expr {$k + 0.12}] $up [expr {$k - 0.12}] $down"
+        }
+    }
+    close $handle
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,420 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set title 'Trip points less the level, [llength $logs] mismatch samples at slow_cold, extracted bank (scripts/plots.tcl)'\n" \
+        "set xlabel 'comparator'\nset ylabel 'mV'\nset grid\nset key outside right\n" \
+        "set xrange \[-0.5:7.5\]\nset xtics 1\nset yrange \[-25:25\]\n" \
+        "plot '$data' using 1:2 with points pt 7 ps 0.5 title 'rising', '$data' using 3:4 with points pt 5 ps 0.5 title 'falling'\n"]
+}
+
+# DELAY AGAINST RAMP RATE
+# The slice's measured delays at each corner, with the model's law through its 1 mV/us delay.
+proc plots::rates {output args} {
+    set data [file join [pwd] build plots rates.dat]
+    set handle [open $data w]
+    set series {}
+    set index 0
+    foreach {corner log params} $args {
+        set text [plots::slurp $log]
+        foreach rate {0.1 0.2 0.4 1 2 5 10} {
+            set name [string map {. p} $rate]
+            if {![regexp "up_${name}_us = (\\S+)" $text -> up] || ![regexp "down_${name}_us = (\\S+)" $text -> down]} {
+                close $handle
+                error "plots: $log has no delays at $rate mV/us"
+            }
+            puts $handle "$rate $up $down"
+        }
+        puts $handle "\n"
+        if {![regexp -line {^delay_up\s+3\s+(\S+)} [plots::slurp $params] -> reference]} {
+            close $handle
+            error "plots: $params has no delay of comparator 3"
+        }
+        lappend series "'$data' index $index using 1:2 with points pt 7 title '$corner rising'"
+        lappend series "'$data' index $index using 1:3 with points pt 5 title '$corner falling'"
+        lappend series "[expr {$reference * 1e6}] * x**(-1.0/3) dt 2 title '$corner model'"
+        incr index
+    }
+    close $handle
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,420 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set title 'Slice delay at level 3 against ramp rate, schematic with drawn wiring (scripts/plots.tcl)'\n" \
+        "set xlabel 'ramp rate (mV/us)'\nset ylabel 'delay (us)'\nset logscale xy\nset grid\nset key outside right\n" \
+        "set xrange \[0.08:12\]\n" \
+        "plot [join $series ", "]\n"]
+}
+
+# POWER SPLIT
+# Awake power of each block with every input below its level, from the model's block runs.
+# The ladder's share is what VREFH delivers, because VREFL takes the same current back.
+proc plots::power {output args} {
+    set data [file join [pwd] build plots power.dat]
+    set handle [open $data w]
+    foreach {corner params} $args {
+        set text [plots::slurp $params]
+        set values [dict create]
+        foreach name {vdd vrefh current_ladder current_bias current_slices current_outputs} {
+            if {![regexp -line "^$name\\s+(\\S+)" $text -> value]} {
+                close $handle
+                error "plots: $params has no $name"
+            }
+            dict set values $name $value
+        }
+        dict with values {
+            puts $handle [format "%s %.4f %.4f %.4f %.4f" $corner [expr {1e6 * $current_ladder * $vrefh}] \
+                [expr {1e6 * $current_bias * $vdd}] [expr {1e6 * $current_slices * $vdd}] [expr {1e6 * $current_outputs * $vdd}]]
+        }
+    }
+    close $handle
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,420 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set title 'Awake power by block, model block runs, worst static input (scripts/plots.tcl)'\n" \
+        "set ylabel 'uW'\nset grid y\nset key outside right\n" \
+        "set style data histograms\nset style histogram rowstacked\nset style fill solid 0.8 border -1\nset boxwidth 0.6\n" \
+        "plot '$data' using 2:xtic(1) title 'ladder', '' using 3 title 'bias and I_B', '' using 4 title 'eight slices', '' using 5 title 'output stages'\n"]
+}
+
 proc plots::slurp {path} {
     if {![file readable $path]} {
         error "plots: no readable file $path"
@@ -119,8 +216,18 @@ proc plots::slurp {path} {
 }
 
 proc plots::main {arguments} {
-    lassign [waves::options $arguments 0 {crossing wake trip_tt trip_slow_cold trip_fast_hot out}] files options
+    lassign [waves::options $arguments 0 {crossing wake trip_tt trip_slow_cold trip_fast_hot samples rates params out}] files options
     set out [dict get $options out]
+    set params [dict get $options params]
+    plots::spread [file join $out trip_spread.png] [lsort [glob -nocomplain [dict get $options samples]]]
+    set rates {}
+    set powers {}
+    foreach corner {tt slow_cold fast_hot} {
+        lappend rates $corner [file join [dict get $options rates] rates_$corner.log] [file join $params $corner.txt]
+        lappend powers $corner [file join $params $corner.txt]
+    }
+    plots::rates [file join $out delay_rates.png] {*}$rates
+    plots::power [file join $out power_split.png] {*}$powers
     plots::crossing [dict get $options crossing] [file join $out crossing_tt.png] 1.2
     plots::wake [dict get $options wake] [file join $out wake_slow_cold.png] 1.08
     plots::hysteresis [file join $out hysteresis.png] \
