@@ -85,7 +85,8 @@ make check       # what CI runs: build, tests, signoff run on every configuratio
 commit 94f22ff, with an empty HOME, a copy of the shared folder beside it and 8 cores, took
 1362 s (22.7 minutes) and 157 core-minutes (user and system time of every process it started),
 and ended with bank, prazo and review SIGNOFF PASS and the empty pending list, exit status 0.
-A 2-core machine therefore needs about 80 minutes. Its figures equal the release run's.
+Spread over 2 cores that work is about 80 minutes, which was not run. Its figures equal the
+release run's.
 
 The release run, `signoff run signoff/prazo.toml --release` on commit 29862b7 on 8 cores,
 took 18.5 minutes and 122 core-minutes and ended with
