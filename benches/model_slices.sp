@@ -18,7 +18,8 @@ VABIAS abias 0 {vdd}
 VALADDER aladder 0 0
 VACOMP acomp 0 {vdd}
 XEN abias aladder acomp en_bias en_ladder en_comp vddb 0 enable_drivers
-XSINK ibias vddb 0 bias_sink
+VIBIAS ibias ibias_sink 0
+XSINK ibias_sink vddb 0 bias_sink
 XBIAS ibias en_bias vbp vsp vsn vddbias 0 bias
 
 * LEVELS
@@ -95,9 +96,9 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7)
-+ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddbias) i(vddslice) i(vddout)
++ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddbias) i(vddslice) i(vddout) i(vibias)
 tran 2.5u 230u
 wrdata slices.txt v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7)
-+ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddbias) i(vddslice) i(vddout)
++ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddbias) i(vddslice) i(vddout) i(vibias)
 .endc
 .end

@@ -359,6 +359,9 @@ has no mismatch, no noise and no dependence on VDD or temperature within a param
    * - current_ladder, current_bias, current_slices, current_outputs
      - awake currents, every input below its level
      - the ladder and slice runs
+   * - current_reference
+     - I_B as the bench's sink pulls it out of IBIAS
+     - the slice run
 
 Every slice run loads its slice with its own output stage and one sg13g2 cell input, so the
 output stage's delay is part of d_k. The parameter sets for the chip's simulations are

@@ -145,6 +145,8 @@ proc params::slices {table vdd vrefl vrefh} {
     foreach name {bias slices outputs} source {i(vddbias) i(vddslice) i(vddout)} {
         dict set figures current_$name [expr {-[lindex [waves::column $table $source] 0]}]
     }
+    # I_B as the bench's sink pulls it out of IBIAS, which bounds the model's bias check
+    dict set figures current_reference [lindex [waves::column $table i(vibias)] 0]
     return $figures
 }
 
@@ -184,7 +186,7 @@ proc params::main {arguments} {
         decks::simulate [decks::localise $root benches/$bench.sp [file join $folder $bench.sp]]
     }
     set figures [dict create corner $corner vdd $vdd temp [decks::env SIGNOFF_TEMP] \
-        vrefl $vrefl vrefh $vrefh current_reference [expr {0.625e-6}]]
+        vrefl $vrefl vrefh $vrefh]
     set figures [dict merge $figures \
         [params::ladder [waves::read [file join $folder ladder.txt]]] \
         [params::bias [waves::read [file join $folder bias.txt]] $vdd] \

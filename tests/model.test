@@ -171,7 +171,7 @@ proc slice_rows {up down c {swap 0}} {
             set high [expr {$swap ? 1 - [lindex $state $k] : [lindex $state $k]}]
             lappend outs [expr {1.2 * $high}]
         }
-        lappend rows [concat $row $outs [list -1e-6 -1e-5 -1e-9]]
+        lappend rows [concat $row $outs [list -1e-6 -1e-5 -1e-9 0.6e-6]]
     }
     return $rows
 }
@@ -181,12 +181,12 @@ foreach prefix {v(vin v(out} {
         lappend sliceNames $prefix$k)
     }
 }
-lappend sliceNames i(vddbias) i(vddslice) i(vddout)
+lappend sliceNames i(vddbias) i(vddslice) i(vddout) i(vibias)
 
 test params-slices-known "static sides and the delay at 1 mV/us of ideal slices" -body {
     set c [expr {2e-3 / pow(1e3, 2.0 / 3.0)}]
     set figures [params::slices [waves::read [write_rows slices.txt $sliceNames [slice_rows 0.010 0.012 $c]]] 1.2 0.12 0.40]
-    set sides [lmap name {side_up.0 side_down.0 side_up.7 side_down.7 current_slices} {
+    set sides [lmap name {side_up.0 side_down.0 side_up.7 side_down.7 current_slices current_reference} {
         format %.2g [dict get $figures $name]
     }]
     # The table's 0.05 us points leave each trip point 0.05 mV uncertain, about 3% of the delay.
@@ -194,7 +194,7 @@ test params-slices-known "static sides and the delay at 1 mV/us of ideal slices"
         expr {abs([dict get $figures $name] / 2e-6 - 1.0) < 0.05}
     }]
     list $sides $delays
-} -result {{0.01 0.012 0.01 0.012 1e-05} {1 1}}
+} -result {{0.01 0.012 0.01 0.012 1e-05 6e-07} {1 1}}
 
 test params-slices-inverted "outputs of the wrong sense fail" -body {
     params::slices [waves::read [write_rows slices.txt $sliceNames [slice_rows 0.010 0.012 1e-5 1]]] 1.2 0.12 0.40
