@@ -88,8 +88,8 @@ and ended with bank, prazo and review SIGNOFF PASS and the empty pending list, e
 Spread over 2 cores that work is about 80 minutes, which was not run. Its figures equal the
 release run's.
 
-The release run, `signoff run signoff/prazo.toml --release` on commit 29862b7 on 8 cores,
-took 18.5 minutes and 122 core-minutes and ended with
+The release run, `signoff run signoff/prazo.toml --release` on commit 5d1c368 on 8 cores,
+took 17.0 minutes and 118 core-minutes and ended with
 
 ```
 SIGNOFF PASS prazo: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
