@@ -82,10 +82,10 @@ make check       # what CI runs: build, tests, signoff run on every configuratio
 ```
 
 `bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean clone of
-commit 94f22ff, with an empty HOME, a copy of the shared folder beside it and 8 cores, took
-1362 s (22.7 minutes) and 157 core-minutes (user and system time of every process it started),
+commit e11fe98, with an empty HOME, a copy of the shared folder beside it and 8 cores, took
+1458 s (24.3 minutes) and 167 core-minutes (user and system time of every process it started),
 and ended with bank, prazo and review SIGNOFF PASS and the empty pending list, exit status 0.
-Spread over 2 cores that work is about 80 minutes, which was not run. Its figures equal the
+Spread over 2 cores that work is about 85 minutes, which was not run. Its figures equal the
 release run's.
 
 The release run, `signoff run signoff/prazo.toml --release` on commit 5d1c368 on 8 cores,
