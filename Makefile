@@ -1,3 +1,6 @@
+empty :=
+space := $(empty) $(empty)
+comma := ,
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trip delay power crossing wake model logic
@@ -9,7 +12,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 PYTHON_EXE ?= python3
 LAYOUT = build/layout
 
-.PHONY: all cosim layout test test-scripts test-rtl lint benches corners plots params ecg flow signoff check pending clean
+.PHONY: all cosim layout test test-scripts test-rtl lint views benches corners hysteresis-range plots params ecg flow signoff check pending clean
 
 all: cosim layout
 
@@ -20,20 +23,67 @@ build/cosim/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 
 cosim: build/cosim/sequencer_cosim.vvp
 
-# BANK LAYOUT
-# Magic writes the GDS, the kit's EXTBlock layer is added over the rppd bars, and the flat
-# extraction is folded back into multi-finger devices for the macro's runs.
+# LAYOUT
+# Each leaf is drawn by its own Magic run in its own folder, because every run names its
+# generated device cells from the same counter. The kit's EXTBlock layer is added over the rppd
+# bars of Magic's GDS, and the bank's flat extraction is folded back into multi-finger devices
+# for the macro's runs.
 $(LAYOUT)/bank.gds: layout/bank.tcl layout/slice.tcl layout/ladder.tcl layout/extblock.py
-	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && $(MAGIC) ../../layout/bank.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
-	test -s $(LAYOUT)/bank_magic.gds
-	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/bank_magic.gds $@
+	rm -rf $(LAYOUT)/bank && mkdir -p $(LAYOUT)/bank
+	cd $(LAYOUT)/bank && $(MAGIC) ../../../layout/bank.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $(LAYOUT)/bank/bank_magic.gds
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/bank/bank_magic.gds $@
+
+$(LAYOUT)/bias.gds: layout/bias.tcl layout/slice.tcl layout/extblock.py
+	rm -rf $(LAYOUT)/bias && mkdir -p $(LAYOUT)/bias
+	cd $(LAYOUT)/bias && $(MAGIC) ../../../layout/bias.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $(LAYOUT)/bias/bias_magic.gds
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/bias/bias_magic.gds $@
+
+$(LAYOUT)/outstage.gds: layout/outstage.tcl layout/slice.tcl
+	rm -rf $(LAYOUT)/outstage && mkdir -p $(LAYOUT)/outstage
+	cd $(LAYOUT)/outstage && $(MAGIC) ../../../layout/outstage.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $(LAYOUT)/outstage/outstage_magic.gds
+	cp $(LAYOUT)/outstage/outstage_magic.gds $@
 
 $(LAYOUT)/bank_folded.spice: $(LAYOUT)/bank.gds spice/bank.spice spice/ladder.spice spice/comparator.spice scripts/fold.tcl
+	rm -f $@
 	signoff extract signoff/bank.toml bank
 	tclsh scripts/fold.tcl build/extracted/bank.spice $@
 
-layout: $(LAYOUT)/bank_folded.spice
+# The top cell reads each leaf as one flat cell and draws only wires. Magic's abstract lists
+# the pins, and layout/lef.py puts the obstruction over the whole macro.
+MAX_OUT_LOAD_FF = 50
+
+$(LAYOUT)/prazo.gds: layout/prazo.tcl layout/flatten.py $(LAYOUT)/bank.gds $(LAYOUT)/bias.gds $(LAYOUT)/outstage.gds
+	rm -rf $(LAYOUT)/prazo && mkdir -p $(LAYOUT)/prazo
+	for cell in bank bias outstage; do $(PYTHON_EXE) layout/flatten.py $(LAYOUT)/$$cell.gds $$cell $(LAYOUT)/prazo/$$cell.gds || exit 1; done
+	cd $(LAYOUT)/prazo && $(MAGIC) ../../../layout/prazo.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $(LAYOUT)/prazo/prazo_magic.gds && test -s $(LAYOUT)/prazo/prazo_magic.lef
+	cp $(LAYOUT)/prazo/prazo_magic.gds $@
+
+$(LAYOUT)/prazo.lef: $(LAYOUT)/prazo.gds layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $(LAYOUT)/prazo/prazo_magic.lef $(MAX_OUT_LOAD_FF) $@
+
+$(LAYOUT)/prazo_folded.spice: $(LAYOUT)/prazo.gds $(wildcard spice/*.spice) scripts/fold.tcl
+	rm -f $@
+	signoff extract -D folded= signoff/macro.toml prazo
+	tclsh scripts/fold.tcl build/extracted/prazo.spice $@
+
+# What the top cell's wiring adds to each top-level net, for the macro runs that simulate the
+# leaves' extractions; committed as benches/top_wires.spice and compared by signoff/macro.toml.
+$(LAYOUT)/top_wires.spice: $(LAYOUT)/prazo_folded.spice $(LAYOUT)/bank_folded.spice $(LAYOUT)/bias.gds $(LAYOUT)/outstage.gds scripts/topwires.tcl
+	signoff extract signoff/bias.toml bias
+	signoff extract signoff/outstage.toml outstage
+	tclsh scripts/topwires.tcl build/extracted/prazo.spice build/extracted/bank.spice build/extracted/bias.spice \
+	    build/extracted/outstage.spice $@
+
+layout: $(LAYOUT)/bank_folded.spice $(LAYOUT)/prazo_folded.spice $(LAYOUT)/prazo.lef $(LAYOUT)/top_wires.spice
+
+# The committed LEF and top-level wiring, remade from the layout.
+views: layout
+	cp $(LAYOUT)/prazo.lef layout/prazo.lef
+	cp $(LAYOUT)/top_wires.spice benches/top_wires.spice
 
 # TESTS
 test: test-scripts test-rtl lint
@@ -80,6 +130,7 @@ plots: layout
 	    cat build/plots/noise_$$corner.log; \
 	done
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/bank.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/bank_layout.png
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/prazo.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/prazo_layout.png
 	tclsh scripts/plots.tcl -crossing $(SIGNED)/crossing/tt/crossing.txt -wake $(SIGNED)/wake/slow_cold/wake.txt \
 	    -trip_tt $(SIGNED)/trip/tt/post.log -trip_slow_cold $(SIGNED)/trip/slow_cold/post.log \
 	    -trip_fast_hot $(SIGNED)/trip/fast_hot/post.log -samples '$(SIGNED)/trip/slow_cold_sample_*/post.log' \
@@ -113,6 +164,16 @@ ecg: build/model/ecg_events.txt
 flow:
 	rm -rf build/flow
 	bash flow/run.sh build/flow
+
+# HYSTERESIS RANGE
+# The macro's trip bench at the eight extremes of process, supply and temperature, outside CI.
+# It fails unless the worst corner of each limit is the one that signoff/review.toml names.
+RANGE_CORNERS := slow_cold slow_cold_high slow_hot_low slow_hot_high fast_cold_low fast_cold_high fast_hot_low fast_hot
+
+hysteresis-range: layout
+	signoff sim benches/corners.toml trip --corner $(subst $(space),$(comma),$(RANGE_CORNERS)) --samples 0 -j 4 --out build/range
+	tclsh scripts/range.tcl build/range/spec/trip -corners "$(RANGE_CORNERS)" -min_corner fast_hot_low -max_corner slow_hot_high \
+	    | tee build/range/hysteresis.txt
 
 # RANGE CROSSINGS
 # Each block's shortest bench once at each crossing of the specification's ranges, outside CI.

@@ -2,6 +2,7 @@ Bank alone: thermometer code at static inputs between the levels
 
 .include spice/bank.spice
 .include spice/outstage.spice
+.include benches/wires.spice
 
 * BENCH SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -36,14 +37,14 @@ RVIN src vin 10k
 * BANK, OUTPUT STAGES AND LOADS
 XDUT vin vrefh vrefl en_ladder en_comp vbp outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7
 + vdd 0 bank
-XO0 outb0 en_comp vsp vsn 0 out0 vddo 0 outstage
-XO1 outb1 en_comp vsp vsn 0 out1 vddo 0 outstage
-XO2 outb2 en_comp vsp vsn 0 out2 vddo 0 outstage
-XO3 outb3 en_comp vsp vsn 0 out3 vddo 0 outstage
-XO4 outb4 en_comp vsp vsn 0 out4 vddo 0 outstage
-XO5 outb5 en_comp vsp vsn 0 out5 vddo 0 outstage
-XO6 outb6 en_comp vsp vsn 0 out6 vddo 0 outstage
-XO7 outb7 en_comp vsp vsn vddo out7 vddo 0 outstage
+XO0 outb0 en_comp vsp vsn 0 out0 vddo 0 outstage_wired
+XO1 outb1 en_comp vsp vsn 0 out1 vddo 0 outstage_wired
+XO2 outb2 en_comp vsp vsn 0 out2 vddo 0 outstage_wired
+XO3 outb3 en_comp vsp vsn 0 out3 vddo 0 outstage_wired
+XO4 outb4 en_comp vsp vsn 0 out4 vddo 0 outstage_wired
+XO5 outb5 en_comp vsp vsn 0 out5 vddo 0 outstage_wired
+XO6 outb6 en_comp vsp vsn 0 out6 vddo 0 outstage_wired
+XO7 outb7 en_comp vsp vsn vddo out7 vddo 0 outstage_wired
 XL0 load0 out0 vddb 0 sg13g2_buf_1
 XL1 load1 out1 vddb 0 sg13g2_buf_1
 XL2 load2 out2 vddb 0 sg13g2_buf_1

@@ -1,5 +1,6 @@
 Prazo delay from each static trip point under a 1 mV/us ramp
 .include spice/prazo.spice
+.include benches/top_wires.spice
 .include benches/fixtures.spice
 
 * SUPPLIES AND REFERENCES
@@ -25,7 +26,7 @@ VACOMP acomp 0 {vdd}
 XEN abias aladder acomp en_bias en_ladder en_comp vddb 0 enable_drivers
 XSINK ibias vddb 0 bias_sink
 XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp
-+ out0 out1 out2 out3 out4 out5 out6 out7 prazo
++ out0 out1 out2 out3 out4 out5 out6 out7 prazo_wired
 XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 
 .control

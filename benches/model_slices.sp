@@ -46,24 +46,26 @@ RL7 lev7 ref7 100
 
 * INPUT RAMPS
 * Every slice's input runs from 15 mV below its level to 15 mV above and back, first at the
-* trip bench's 0.4 mV/us, then at 1 mV/us, each from outside the hysteresis band.
-.param w = 0.015
+* trip bench's 0.4 mV/us, then at 1 mV/us, each from outside the hysteresis band. Every input
+* then rests at the bottom of the VIN range, the power bench's worst static input, where the
+* supply currents are taken.
+.param w = 0.015 vbottom = 0.08
 VI0 src0 0 PWL(0 {l0-w} 5u {l0-w} 80u {l0+w} 85u {l0+w} 160u {l0-w} 165u {l0-w}
-+ 195u {l0+w} 200u {l0+w} 230u {l0-w})
++ 195u {l0+w} 200u {l0+w} 230u {l0-w} 232u {vbottom} 250u {vbottom})
 VI1 src1 0 PWL(0 {l1-w} 5u {l1-w} 80u {l1+w} 85u {l1+w} 160u {l1-w} 165u {l1-w}
-+ 195u {l1+w} 200u {l1+w} 230u {l1-w})
++ 195u {l1+w} 200u {l1+w} 230u {l1-w} 232u {vbottom} 250u {vbottom})
 VI2 src2 0 PWL(0 {l2-w} 5u {l2-w} 80u {l2+w} 85u {l2+w} 160u {l2-w} 165u {l2-w}
-+ 195u {l2+w} 200u {l2+w} 230u {l2-w})
++ 195u {l2+w} 200u {l2+w} 230u {l2-w} 232u {vbottom} 250u {vbottom})
 VI3 src3 0 PWL(0 {l3-w} 5u {l3-w} 80u {l3+w} 85u {l3+w} 160u {l3-w} 165u {l3-w}
-+ 195u {l3+w} 200u {l3+w} 230u {l3-w})
++ 195u {l3+w} 200u {l3+w} 230u {l3-w} 232u {vbottom} 250u {vbottom})
 VI4 src4 0 PWL(0 {l4-w} 5u {l4-w} 80u {l4+w} 85u {l4+w} 160u {l4-w} 165u {l4-w}
-+ 195u {l4+w} 200u {l4+w} 230u {l4-w})
++ 195u {l4+w} 200u {l4+w} 230u {l4-w} 232u {vbottom} 250u {vbottom})
 VI5 src5 0 PWL(0 {l5-w} 5u {l5-w} 80u {l5+w} 85u {l5+w} 160u {l5-w} 165u {l5-w}
-+ 195u {l5+w} 200u {l5+w} 230u {l5-w})
++ 195u {l5+w} 200u {l5+w} 230u {l5-w} 232u {vbottom} 250u {vbottom})
 VI6 src6 0 PWL(0 {l6-w} 5u {l6-w} 80u {l6+w} 85u {l6+w} 160u {l6-w} 165u {l6-w}
-+ 195u {l6+w} 200u {l6+w} 230u {l6-w})
++ 195u {l6+w} 200u {l6+w} 230u {l6-w} 232u {vbottom} 250u {vbottom})
 VI7 src7 0 PWL(0 {l7-w} 5u {l7-w} 80u {l7+w} 85u {l7+w} 160u {l7-w} 165u {l7-w}
-+ 195u {l7+w} 200u {l7+w} 230u {l7-w})
++ 195u {l7+w} 200u {l7+w} 230u {l7-w} 232u {vbottom} 250u {vbottom})
 RI0 src0 vin0 10k
 RI1 src1 vin1 10k
 RI2 src2 vin2 10k
@@ -97,7 +99,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddbias) i(vddslice) i(vddout) i(vibias)
-tran 2.5u 230u
+tran 2.5u 250u
 wrdata slices.txt v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddbias) i(vddslice) i(vddout) i(vibias)
 .endc

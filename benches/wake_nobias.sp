@@ -1,5 +1,6 @@
 Prazo wake-up with no bias current, which must end in FAULT with READY low
 .include spice/prazo.spice
+.include benches/top_wires.spice
 .include benches/fixtures.spice
 .include benches/sequencer_cosim.spice
 
@@ -31,7 +32,7 @@ XSEQ clk rst_n wake out0 out1 out2 out3 out4 out5 out6 out7
 * The IBIAS pin is left open, as with a missing bench current.
 RSINK ibias 0 1g
 XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp
-+ out0 out1 out2 out3 out4 out5 out6 out7 prazo
++ out0 out1 out2 out3 out4 out5 out6 out7 prazo_wired
 XLOADREADY load_ready ready vddb 0 sg13g2_buf_1
 XLOADFAULT load_fault fault vddb 0 sg13g2_buf_1
 

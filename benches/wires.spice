@@ -1,14 +1,15 @@
 * ESTIMATED WIRE LOADS OF THE DRAWN BLOCKS
 * The drawn blocks' schematics carry no wire loads, because LVS allows no ideal element. Runs
 * that still simulate those schematics take these wrappers instead. Each value is the total
-* wiring capacitance of that net in Magic's extraction of the drawn slice or ladder, rounded.
+* wiring capacitance of that net in Magic's extraction of the drawn slice, ladder or output
+* stage, rounded.
 * A capacitor on XCORE.A lands on node A inside the instance, because ngspice names the
 * flattened node so.
 
 .subckt comparator_wired VIN VREF EN VBP OUTB VDD VSS
 XCORE VIN VREF EN VBP OUTB VDD VSS comparator
-CWA XCORE.A VSS 21f
-CWB XCORE.B VSS 21f
+CWA XCORE.A VSS 16f
+CWB XCORE.B VSS 16f
 CWC XCORE.C VSS 3.3f
 CWTAIL XCORE.TAIL VSS 4.8f
 CWVDDS XCORE.VDDS VSS 4.4f
@@ -49,4 +50,17 @@ CWS5C XCORE.s5c VSS 1f
 CWS6A XCORE.s6a VSS 1f
 CWS6B XCORE.s6b VSS 1f
 CWS6C XCORE.s6c VSS 1f
+.ends
+
+.subckt outstage_wired IN EN VSP VSN PDLEVEL OUT VDD VSS
+XCORE IN EN VSP VSN PDLEVEL OUT VDD VSS outstage
+CWPS XCORE.PS VSS 0.4f
+CWNS XCORE.NS VSS 0.2f
+CWENB XCORE.ENB VSS 6f
+CWIN IN VSS 2.2f
+CWOUT OUT VSS 4.4f
+CWEN EN VSS 12f
+CWVSP VSP VSS 14f
+CWVSN VSN VSS 14f
+CWPDLEVEL PDLEVEL VSS 3.2f
 .ends

@@ -250,3 +250,56 @@ VIN at the top of the range from the slow-settling case before it. Every tap the
 VIN, the code was the valid all-ones code and READY rose, so the case missed four checks. The
 case now sets VIN in the band of level 5, where comparators 3 to 7 are set and the code
 (11111000) is no thermometer code.
+
+Largest hysteresis side 0.86 mV from its limit over the range
+-------------------------------------------------------------
+
+The macro's trip bench on the extracted bank gave a largest side of 15.13 mV at slow, 1.32 V,
+70 C and a smallest of 9.54 mV at fast, 1.08 V, 70 C (``make hysteresis-range``, alpha = 7/5).
+The side grows with the thermal voltage and on slow process, so the three sign-off corners
+never showed it. Alpha had to fall by about a fifth without moving the other margins. Three
+load sets were run on the slice's schematic with ``comparator_op`` and ``comparator_ramp`` at
+tt, slow_cold, fast_hot and the two range corners:
+
+- three diode and four cross-coupled fingers of 0.15 um (alpha = 4/3): sides 7.95 to 12.05 mV,
+  but the pair's VSD at level 0 fell to 0.117 V at slow_cold against the 0.118 V of R2, because
+  the narrower diodes sit higher;
+- six and eight fingers of 0.15 um (4/3): sides 7.65 to 12.25 mV, but one slice took 0.99994 us
+  at slow, 1.32 V, 70 C against the 1 us budget, because the latch nodes carry two more units;
+- three and four fingers of 0.2 um (4/3): sides 8.65 to 11.85 mV, pair VSD 0.136 V, one slice
+  0.949 us. This set was drawn.
+
+The drawn set raised the active power from 18.70 uW to 20.65 uW at tt (``power``), because the
+narrower diodes sit higher and feed the second stage more. Each second-stage stack is now one
+finger instead of two, which gave 17.37 uW and left the slice's delay within 0.02 us.
+
+Trip ramps stopped at slow and cold after the load change
+---------------------------------------------------------
+
+With the new loads the trip bench on the extracted bank stopped at slow_cold and at slow,
+1.32 V, 0 C with 'Timestep too small' and 'trouble with node vrefh', each time as one
+comparator flipped. The stop moved from flip to flip with any change of options or of the
+run's length. In scratch copies of the run, 10 pF on the reference pins, itl4 = 40, vntol,
+gmin, abstol, reltol of 2e-4 and a 1 TOhm rshunt did not remove it, and neither did dropping
+the dummy bars. Replacing every rppd by an ideal resistor of the same value did, so the
+kit's resistor model does not converge there. Both runs went through with trtol 0.05 or
+reltol 5e-5. Every configuration now runs with trtol 0.05 in place of 0.1.
+
+Extraction refused with the folded netlist missing
+--------------------------------------------------
+
+``signoff extract`` checks a cell's ``extracted`` netlist before it extracts, so the rule that
+makes the folded macro netlist failed on a stale copy and then on a missing one. The macro's
+configuration takes that path from a variable, and the Makefile extracts with ``-D folded=``.
+
+Dead bank woke on a kicked starve line
+--------------------------------------
+
+With the output stages drawn, the review rows ``dead_bank_fault`` and ``dead_bank_ready``
+failed at slow_cold and slow_bcs: with IBIAS open, READY rose at 20.7 us on the code
+00000000 (``wake_nobias``). With no I_B the starve lines float, and in the drawn row EN_COMP
+ran beside VSN and VSP with about 5.9 fF to each in every stage. The EN_COMP edge lifted VSN
+to 0.18 V and VSP above VDD, the starve NMOS units conducted, and every output, OUT7 too, was
+pulled low. EN now runs at the bottom of the stage's Metal3 lines with the VSS shield between
+it and VSN, which leaves 0.17 fF, and the dead bank ends in FAULT with READY low at all four
+review corners.

@@ -40,12 +40,12 @@ namespace eval slice {
         select clear
     }
 
-    # Series stack of five NMOS of nf fingers (0.15/0.5 each), drain node at the
+    # Series stack of five NMOS of nf fingers (width/0.5 each), drain node at the
     # bottom strap and source node at the top strap, one strap per unit pitch of
     # 1 um. Gates are joined by a poly bar under each device that runs out to a
     # poly spine at x = spine. Odd columns go down on the left of the centre line
     # and their mirror images on the right.
-    proc stack {prefix x y nf spine mirrored} {
+    proc stack {prefix x y nf spine mirrored {width 0.15}} {
         set pitch 0.94
         set down [expr {$mirrored && $nf % 2 ? 0 : 1}]
         set edge [expr {$nf * $pitch / 2}]
@@ -54,7 +54,7 @@ namespace eval slice {
         set right [expr {max($x + $gate, $spine + 0.15)}]
         foreach unit {A B C D E} j {0 1 2 3 4} {
             set yc [expr {$y + $j + 0.5}]
-            device $prefix$unit sg13_lv_nmos $x $yc w 0.15 l 0.5 nf $nf topc 0 botc 0
+            device $prefix$unit sg13_lv_nmos $x $yc w $width l 0.5 nf $nf topc 0 botc 0
             rect poly $left [expr {$yc - 0.40}] $right [expr {$yc - 0.23}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set xc [expr {$x - $edge + $k * $pitch}]
@@ -176,8 +176,8 @@ namespace eval slice {
         rect metal2 34.54 11.205 34.84 26.3
 
         # SECOND STAGE
-        stack XM7 15.59 13.5 2 14.0 0
-        stack XM8 24.41 13.5 2 26.0 1
+        stack XM7 15.59 13.5 1 14.0 0
+        stack XM8 24.41 13.5 1 26.0 1
         rect metal1 14.52 12.2 16.66 13.6
         rect metal1 23.34 12.8 25.48 13.6
         via 24.41 13.0
@@ -196,12 +196,13 @@ namespace eval slice {
 
         # LOADS
         # M3/M4 diode stacks inside, M5/M6 cross-coupled stacks outside, mirrored
-        # about x = 20; the left spine is A and the right spine is B.
-        stack XM5 10.07 20.6 7 14.0 0
-        stack XM3 17.0 20.6 5 14.0 0
-        stack XM4 23.0 20.6 5 26.0 1
-        stack XM6 29.93 20.6 7 26.0 1
-        foreach {x1 x2} {6.65 13.49  14.52 19.48  20.52 25.48  26.51 33.35} {
+        # about x = 20; the left spine is A and the right spine is B. Units are
+        # 0.2 um fingers, three a diode and four a cross-coupled device.
+        stack XM5 11.48 20.6 4 14.0 0 0.2
+        stack XM3 16.06 20.6 3 14.0 0 0.2
+        stack XM4 23.94 20.6 3 26.0 1 0.2
+        stack XM6 28.52 20.6 4 26.0 1 0.2
+        foreach {x1 x2} {9.47 13.49  14.52 17.60  22.40 25.48  26.51 30.53} {
             rect metal1 $x1 19.7 $x2 20.6
             rect metal1 $x1 25.6 $x2 [expr {$height - 1.6}]
         }
@@ -214,13 +215,13 @@ namespace eval slice {
 
         # A AND B
         rect metal3 18.65 7.45 18.95 20.6
-        rect metal3 16.85 20.3 30.08 20.6
-        via 17.0 20.45 3 {0.5 0.3}
-        via 29.93 20.45 3 {0.5 0.3}
+        rect metal3 15.91 20.3 28.67 20.6
+        via 16.06 20.45 3 {0.5 0.3}
+        via 28.52 20.45 3 {0.5 0.3}
         rect metal2 21.05 7.45 21.35 20.05
-        rect metal2 9.92 19.75 23.15 20.05
-        via 10.07 19.9
-        via 23.0 19.9
+        rect metal2 11.33 19.75 24.09 20.05
+        via 11.48 19.9
+        via 23.94 19.9
 
         # OUTB
         rect metal2 19.75 26.0 34.84 26.3

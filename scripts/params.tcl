@@ -11,6 +11,7 @@ namespace eval params {
     variable biasOn 2e-6
     variable compOn 12e-6
     variable windows {slow_up 5e-6 85e-6 slow_down 85e-6 165e-6 fast_up 165e-6 200e-6 fast_down 200e-6 230e-6}
+    variable staticWindow {240e-6 250e-6}
     variable slowRate 0.4e3
     variable fastRate 1e3
     variable referenceRate 1e3
@@ -109,6 +110,7 @@ proc params::bias {table vdd} {
 # saddle-node law of scripts/delay.tcl, and its lag at the fast ramp gives its delay there.
 proc params::slices {table vdd vrefl vrefh} {
     variable windows
+    variable staticWindow
     variable slowRate
     variable fastRate
     variable referenceRate
@@ -142,11 +144,17 @@ proc params::slices {table vdd vrefl vrefh} {
             dict set figures delay_$side.$k [expr {$lag / $referenceRate}]
         }
     }
+    # Currents are averaged over the static window at the end, every input at the bottom of
+    # its range, as in the power bench.
+    lassign $staticWindow from to
+    if {[lindex $time end] < $to} {
+        error "params: the slice run ends at [lindex $time end] s, before its static window"
+    }
     foreach name {bias slices outputs} source {i(vddbias) i(vddslice) i(vddout)} {
-        dict set figures current_$name [expr {-[lindex [waves::column $table $source] 0]}]
+        dict set figures current_$name [expr {-[waves::mean $time [waves::column $table $source] $from $to]}]
     }
     # I_B as the bench's sink pulls it out of IBIAS, which bounds the model's bias check
-    dict set figures current_reference [lindex [waves::column $table i(vibias)] 0]
+    dict set figures current_reference [waves::mean $time [waves::column $table i(vibias)] $from $to]
     return $figures
 }
 

@@ -175,15 +175,16 @@ proc plots::rates {output args} {
 }
 
 # POWER SPLIT
-# Awake power of each block with every input below its level, from the model's block runs.
-# The ladder's share is what VREFH delivers, because VREFL takes the same current back.
+# Awake power of each block with every input at the bottom of its range, from the model's
+# block runs. The ladder's share is its current times the reference difference, because VREFL
+# takes back the current that VREFH delivers, as the power bench counts it.
 proc plots::power {output args} {
     set data [file join [pwd] build plots power.dat]
     set handle [open $data w]
     foreach {corner params} $args {
         set text [plots::slurp $params]
         set values [dict create]
-        foreach name {vdd vrefh current_ladder current_bias current_slices current_outputs} {
+        foreach name {vdd vrefh vrefl current_ladder current_bias current_slices current_outputs} {
             if {![regexp -line "^$name\\s+(\\S+)" $text -> value]} {
                 close $handle
                 error "plots: $params has no $name"
@@ -191,7 +192,7 @@ proc plots::power {output args} {
             dict set values $name $value
         }
         dict with values {
-            puts $handle [format "%s %.4f %.4f %.4f %.4f" $corner [expr {1e6 * $current_ladder * $vrefh}] \
+            puts $handle [format "%s %.4f %.4f %.4f %.4f" $corner [expr {1e6 * $current_ladder * ($vrefh - $vrefl)}] \
                 [expr {1e6 * $current_bias * $vdd}] [expr {1e6 * $current_slices * $vdd}] [expr {1e6 * $current_outputs * $vdd}]]
         }
     }

@@ -10,6 +10,8 @@ Xinv_n enable_n EN_BIAS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * gate fed by a mirror of VBP would close a loop through the input diode and need a start-up proof.
 Xdiode_a diode_source VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS unit, two carry I_B at the tail density
 Xdiode_b diode_source VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS unit
+Xdiode_dummy_left VDD VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; end dummies of the VBP unit row, under its gate
+Xdiode_dummy_right mirror_n_source VBP mirror_n_source VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcascode_a VBP cascode_gate diode_source VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; W/L eight times the diode, so its low VSG sets the diode VDS
 Xcascode_b VBP cascode_gate diode_source VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; W/L eight times the diode, so its low VSG sets the diode VDS
 Xshift0 VBP shift1 VSS rppd w=0.5u l=38.65u b=0 ; 12 bars of 20 kOhm, diode VDS near 0.2 V
@@ -24,6 +26,8 @@ Xshift8 shift8 shift9 VSS rppd w=0.5u l=38.65u b=0
 Xshift9 shift9 shift10 VSS rppd w=0.5u l=38.65u b=0
 Xshift10 shift10 shift11 VSS rppd w=0.5u l=38.65u b=0
 Xshift11 shift11 cascode_gate VSS rppd w=0.5u l=38.65u b=0
+Xshift_dummy_left VSS VSS VSS rppd w=0.5u l=38.65u b=0 ; end dummies of the bar row, on VSS
+Xshift_dummy_right VSS VSS VSS rppd w=0.5u l=38.65u b=0
 Xswitch_in cascode_gate EN_BIAS IBIAS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short channel, opens the input path, 4 to 7 mV at I_B
 
 * NMOS STARVE LINE
@@ -34,9 +38,13 @@ Xcascode_n mirror_n_drain cascode_gate mirror_n_source VDD sg13_lv_pmos w=2u l=1
 Xswitch_n cascode_n enable_n mirror_n_drain VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short channel, PMOS because VSN plus a VGS leaves an NMOS no gate drive
 Xcascode_n_diode cascode_n cascode_n VSN VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, low VGS for headroom
 Xdiode_n VSN VSN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; NMOS unit, 1:1 to the starve loads
+Xdiode_n_dummy_left VSN VSN VSN VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; end dummies of the NMOS unit row, under its gate
+Xdiode_n_dummy_right sink_p_drain VSN sink_p_drain VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS STARVE LINE
 Xdiode_p VSP VSP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS unit, 1:1 to the starve loads
+Xdiode_p_dummy_left VDD VSP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; end dummies of the VSP unit row, under its gate
+Xdiode_p_dummy_right VSP VSP VSP VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xswitch_p VSP EN_BIAS cascode_p_drain VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short channel
 Xcascode_p cascode_p_drain cascode_n sink_p_drain VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; replica of the stacked diode
 Xsink_p sink_p_drain VSN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; NMOS unit, copies VSN at the VDS of the VSN diode
@@ -46,27 +54,4 @@ Xclamp_bp VBP EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xclamp_sp VSP EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.3 pF of starve gates
 Xclamp_sn VSN enable_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.15 pF of starve gates
 
-* ESTIMATED WIRE LOAD
-Cwire_enable_n enable_n VSS 2f
-Cwire_diode_source diode_source VSS 1f
-Cwire_cascode_gate cascode_gate VSS 2f
-Cwire_mirror_n_source mirror_n_source VSS 1f
-Cwire_mirror_n_drain mirror_n_drain VSS 1f
-Cwire_cascode_n cascode_n VSS 1f
-Cwire_cascode_p_drain cascode_p_drain VSS 1f
-Cwire_sink_p_drain sink_p_drain VSS 1f
-Cwire_vbp VBP VSS 10f
-Cwire_vsp VSP VSS 5f
-Cwire_vsn VSN VSS 5f
-Cwire_shift1 shift1 VSS 1f
-Cwire_shift2 shift2 VSS 1f
-Cwire_shift3 shift3 VSS 1f
-Cwire_shift4 shift4 VSS 1f
-Cwire_shift5 shift5 VSS 1f
-Cwire_shift6 shift6 VSS 1f
-Cwire_shift7 shift7 VSS 1f
-Cwire_shift8 shift8 VSS 1f
-Cwire_shift9 shift9 VSS 1f
-Cwire_shift10 shift10 VSS 1f
-Cwire_shift11 shift11 VSS 1f
 .ends bias

@@ -15,44 +15,45 @@ XM2 B VREF TAIL VDD sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20
 * NMOS LOADS
 * Every load is a stack of five 0.5 um devices, so it keeps the higher threshold of a short
 * channel at an effective length of 2.5 um. A long single device leaks on its off side at
-* fast_hot and the hysteresis collapses. Each finger of 0.15 um is one unit, so alpha = 7/5 is
-* the finger count of the cross-coupled stacks over that of the diode stacks.
+* fast_hot and the hysteresis collapses. Each finger of 0.2 um is one unit, so alpha = 4/3 is
+* the finger count of the cross-coupled stacks over that of the diode stacks. At 7/5 the largest
+* side reached 15.1 mV at slow, 1.32 V, 70 C.
 
 * DIODE LOADS
-XM3A A A M3_1 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u  $ five units
-XM3B M3_1 A M3_2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM3C M3_2 A M3_3 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM3D M3_3 A M3_4 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM3E M3_4 A VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM4A B B M4_1 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u  $ five units
-XM4B M4_1 B M4_2 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM4C M4_2 B M4_3 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM4D M4_3 B M4_4 VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
-XM4E M4_4 B VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u
+XM3A A A M3_1 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u  $ three units
+XM3B M3_1 A M3_2 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM3C M3_2 A M3_3 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM3D M3_3 A M3_4 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM3E M3_4 A VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM4A B B M4_1 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u  $ three units
+XM4B M4_1 B M4_2 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM4C M4_2 B M4_3 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM4D M4_3 B M4_4 VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
+XM4E M4_4 B VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=3 ad=0.148p as=0.148p pd=2.17u ps=2.17u
 
 * CROSS-COUPLED LOADS
-XM5A B A M5_1 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u  $ seven units, alpha = 7/5
-XM5B M5_1 A M5_2 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM5C M5_2 A M5_3 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM5D M5_3 A M5_4 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM5E M5_4 A VSS VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM6A A B M6_1 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u  $ seven units, alpha = 7/5
-XM6B M6_1 B M6_2 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM6C M6_2 B M6_3 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM6D M6_3 B M6_4 VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
-XM6E M6_4 B VSS VSS sg13_lv_nmos w=1.05u l=0.5u ng=7 ad=0.222p as=0.222p pd=4.16u ps=4.16u
+XM5A B A M5_1 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u  $ four units, alpha = 4/3
+XM5B M5_1 A M5_2 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM5C M5_2 A M5_3 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM5D M5_3 A M5_4 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM5E M5_4 A VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM6A A B M6_1 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u  $ four units, alpha = 4/3
+XM6B M6_1 B M6_2 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM6C M6_2 B M6_3 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM6D M6_3 B M6_4 VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
+XM6E M6_4 B VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=4 ad=0.152p as=0.212p pd=2.22u ps=3.17u
 
 * SECOND STAGE
-XM7A C A M7_1 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u  $ two units, about 0.4 I0 for as long as VIN is below the level
-XM7B M7_1 A M7_2 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM7C M7_2 A M7_3 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM7D M7_3 A M7_4 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM7E M7_4 A VSS VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM8A OUTB B M8_1 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u  $ two units
-XM8B M8_1 B M8_2 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM8C M8_2 B M8_3 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM8D M8_3 B M8_4 VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
-XM8E M8_4 B VSS VSS sg13_lv_nmos w=0.30u l=0.5u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u
+XM7A C A M7_1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ one unit, about 0.3 I0 for as long as VIN is below the level
+XM7B M7_1 A M7_2 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM7C M7_2 A M7_3 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM7D M7_3 A M7_4 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM7E M7_4 A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM8A OUTB B M8_1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ one unit
+XM8B M8_1 B M8_2 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM8C M8_2 B M8_3 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM8D M8_3 B M8_4 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM8E M8_4 B VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM9 C C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ mirror, carries the same 0.4 I0 in that state
 XM10 OUTB C VDDS VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD OUTB ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ defines OUTB in power-down

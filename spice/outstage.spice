@@ -16,9 +16,4 @@ XMNS NS VSN VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 XMTN OUT ENB PDLEVEL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, holds a static level
 XMTP OUT EN PDLEVEL VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, holds a static level
 
-* ESTIMATED WIRE LOAD
-CPS PS VSS 1f
-CNS NS VSS 1f
-COUT OUT VSS 3f
-CENB ENB VSS 2f
 .ends

@@ -21,31 +21,4 @@ XOUT5 OUTB5 EN_COMP VSP VSN VSS OUT5 VDD VSS outstage
 XOUT6 OUTB6 EN_COMP VSP VSN VSS OUT6 VDD VSS outstage
 XOUT7 OUTB7 EN_COMP VSP VSN VDD OUT7 VDD VSS outstage
 
-* ESTIMATED WIRE LOADS
-* Only the nets outside the drawn bank: the pins' feeds to the bank (about 20 um), the bias and
-* starve lines from the bias block (about 200 um), OUTBk to the output stages and the outputs
-* (about 40 um). The bank's own wiring comes from its extraction.
-CWVIN VIN VSS 2f
-CWVREFH VREFH VSS 2f
-CWVREFL VREFL VSS 2f
-CWVBP VBP VSS 20f
-CWVSP VSP VSS 20f
-CWVSN VSN VSS 20f
-CWENC EN_COMP VSS 25f
-CWOB0 OUTB0 VSS 5f
-CWOB1 OUTB1 VSS 5f
-CWOB2 OUTB2 VSS 5f
-CWOB3 OUTB3 VSS 5f
-CWOB4 OUTB4 VSS 5f
-CWOB5 OUTB5 VSS 5f
-CWOB6 OUTB6 VSS 5f
-CWOB7 OUTB7 VSS 5f
-CWO0 OUT0 VSS 5f
-CWO1 OUT1 VSS 5f
-CWO2 OUT2 VSS 5f
-CWO3 OUT3 VSS 5f
-CWO4 OUT4 VSS 5f
-CWO5 OUT5 VSS 5f
-CWO6 OUT6 VSS 5f
-CWO7 OUT7 VSS 5f
 .ends

@@ -139,14 +139,15 @@ test params-bias-stuck-output "an output that keeps the power-down level fails" 
 
 # SLICES
 # Ideal slices: static trip points at the level plus up and less down, and a lag of
-# c r^(2/3) volts at ramp rate r, so the delay at 1 mV/us is c (1e3)^(2/3) / 1e3.
-proc slice_rows {up down c {swap 0}} {
+# c r^(2/3) volts at ramp rate r, so the delay at 1 mV/us is c (1e3)^(2/3) / 1e3. The slices'
+# supply current doubles for the static window at the end, from 235 us on.
+proc slice_rows {up down c {swap 0} {end 250e-6}} {
     set levels [waves::levels 0.12 0.40]
     set w 0.015
-    set corners {0 -1 5e-6 -1 80e-6 1 85e-6 1 160e-6 -1 165e-6 -1 195e-6 1 200e-6 1 230e-6 -1}
+    set corners {0 -1 5e-6 -1 80e-6 1 85e-6 1 160e-6 -1 165e-6 -1 195e-6 1 200e-6 1 230e-6 -1 250e-6 -1}
     set rows {}
     set state {0 0 0 0 0 0 0 0}
-    for {set step 0} {$step <= 4600} {incr step} {
+    for {set step 0} {$step <= round($end / 0.05e-6)} {incr step} {
         set t [expr {$step * 0.05e-6}]
         set offset -1.0
         for {set i 0} {$i + 2 < [llength $corners]} {incr i 2} {
@@ -171,7 +172,8 @@ proc slice_rows {up down c {swap 0}} {
             set high [expr {$swap ? 1 - [lindex $state $k] : [lindex $state $k]}]
             lappend outs [expr {1.2 * $high}]
         }
-        lappend rows [concat $row $outs [list -1e-6 -1e-5 -1e-9 0.6e-6]]
+        set slices [expr {$t >= 235e-6 ? -2e-5 : -1e-5}]
+        lappend rows [concat $row $outs [list -1e-6 $slices -1e-9 0.6e-6]]
     }
     return $rows
 }
@@ -194,7 +196,12 @@ test params-slices-known "static sides and the delay at 1 mV/us of ideal slices"
         expr {abs([dict get $figures $name] / 2e-6 - 1.0) < 0.05}
     }]
     list $sides $delays
-} -result {{0.01 0.012 0.01 0.012 1e-05 6e-07} {1 1}}
+} -result {{0.01 0.012 0.01 0.012 2e-05 6e-07} {1 1}}
+
+test params-slices-short "a slice run that ends before its static window fails" -body {
+    set c [expr {2e-3 / pow(1e3, 2.0 / 3.0)}]
+    params::slices [waves::read [write_rows slices.txt $sliceNames [slice_rows 0.010 0.012 $c 0 236e-6]]] 1.2 0.12 0.40
+} -returnCodes error -match glob -result "*before its static window*"
 
 test params-slices-inverted "outputs of the wrong sense fail" -body {
     params::slices [waves::read [write_rows slices.txt $sliceNames [slice_rows 0.010 0.012 1e-5 1]]] 1.2 0.12 0.40

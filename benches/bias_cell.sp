@@ -1,0 +1,113 @@
+Bias cell: unit currents awake and line clamps in power-down
+
+.include spice/bias.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+Vbench vbench 0 {vdd}
+Vtail_supply tail_supply 0 {vdd}
+Vtail_drain tail_drain 0 {vdd-0.3}
+Vstarve_p_supply starve_p_supply 0 {vdd}
+Vstarve_p_drain starve_p_drain 0 {vdd/2}
+Vstarve_n_drain starve_n_drain 0 {vdd/2}
+
+* ENABLE
+* Awake from 1 us to 16 us, then power-down to the end.
+Ven en_drive 0 PWL(0 0 1u 0 1.01u {vdd} 16u {vdd} 16.01u 0)
+Xbuffer en_bias en_drive vlogic 0 sg13g2_buf_1
+
+* IBIAS SINK
+Ireference vbench sink_gate 0.625u
+Xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsink ibias sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* DEVICE UNDER TEST
+Xbias ibias en_bias vbp vsp vsn vdd 0 bias
+
+* LINE LOADS
+* The eight slices' tails and the eight output stages' starve units, each draining into a bench
+* supply: tails at 0.3 V of VSD, starve units at half the supply.
+Xtail0 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail1 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail2 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail3 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail4 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail5 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail6 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail7 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail8 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail9 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail10 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail11 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail12 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail13 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail14 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail15 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail16 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail17 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail18 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail19 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail20 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail21 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail22 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail23 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail24 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail25 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail26 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail27 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail28 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail29 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail30 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtail31 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p0 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p1 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p2 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p3 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p4 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p5 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p6 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_p7 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xstarve_n0 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n1 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n2 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n3 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n4 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n5 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n6 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstarve_n7 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OPERATING POINT
+* The level-shift bars carry no current in power-down, and their inner nodes need a shunt for
+* the operating point, as in the block bench. 1 POhm on every node adds about 1 fA a node.
+.option rshunt=1e15
+
+.control
+save v(en_bias) v(vdd) v(vbp) v(vsp) v(vsn) i(vtail_supply) i(vstarve_p_supply) i(vstarve_n_drain)
+tran 10n 26u 0 10n
+linearize
+
+* AWAKE, 12 TO 15 US
+let tail_unit_ua = -mean(i(vtail_supply)[1200,1500]) / 32 * 1e6
+let starve_p_ua = -mean(i(vstarve_p_supply)[1200,1500]) / 8 * 1e6
+let starve_n_ua = -mean(i(vstarve_n_drain)[1200,1500]) / 8 * 1e6
+print tail_unit_ua starve_p_ua starve_n_ua
+
+* Each unit is meant to carry I_B/2 = 0.3125 uA.
+let tail_error = abs(tail_unit_ua / 0.3125 - 1)
+let starve_p_error = abs(starve_p_ua / 0.3125 - 1)
+let starve_n_error = abs(starve_n_ua / 0.3125 - 1)
+let worst = (tail_error + starve_p_error + abs(tail_error - starve_p_error)) / 2
+let unit_error_pct = 50 * (worst + starve_n_error + abs(worst - starve_n_error))
+print unit_error_pct
+
+* POWER-DOWN, 24 TO 26 US
+let vbp_clamp_mv = mean(v(vdd)[2400,2600] - v(vbp)[2400,2600]) * 1e3
+let vsp_clamp_mv = mean(v(vdd)[2400,2600] - v(vsp)[2400,2600]) * 1e3
+let vsn_clamp_mv = mean(v(vsn)[2400,2600]) * 1e3
+print vbp_clamp_mv vsp_clamp_mv vsn_clamp_mv
+let worst = (abs(vbp_clamp_mv) + abs(vsp_clamp_mv) + abs(abs(vbp_clamp_mv) - abs(vsp_clamp_mv))) / 2
+let clamp_mv = (worst + abs(vsn_clamp_mv) + abs(worst - abs(vsn_clamp_mv))) / 2
+print clamp_mv
+.endc
+.end
