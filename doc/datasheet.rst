@@ -8,10 +8,12 @@ exactly one output. Nothing in the signal path is clocked, so a flat input costs
 current. A wake-up sequencer powers the macro up in order and raises READY once the code is
 valid and settled. Powered down, the macro draws leakage alone.
 
-The comparator bank (the ladder, the eight comparators and the wires between them) is drawn
-as one cell. The macro figures in this sheet come from the bank's extraction with the bias
-block and the output stages from their schematics, and the block figures from the
-schematics with the drawn blocks' extracted wiring as loads. A real-number SystemVerilog model
+The whole macro is drawn: the comparator bank (the ladder, the eight comparators and the wires
+between them), the bias block and the output stage are leaf cells, and the top cell
+``prazo`` places them and draws only wires. The macro figures in this sheet come from the
+leaves' extractions with the top cell's wiring added, one row from the whole macro's
+extraction, and the block figures from the schematics with the drawn blocks' extracted
+wiring as loads. A real-number SystemVerilog model
 of the macro serves the chip's own simulations and long records. No figure includes mismatch
 unless it says so. Each table names its run and says whether it comes from the extracted
 layout, the schematic or the model.
@@ -24,9 +26,11 @@ the VREFL end. Tap k feeds comparator k.
 
 Each comparator has a PMOS input pair on a 1.25 uA tail, with VIN on one side and its tap on the
 other. The pair runs in weak inversion and its n-well sits at VDD. Its loads are NMOS diodes
-and cross-coupled NMOS in the ratio 7/5, counted in unit fingers. The latch formed by the
-cross-coupled loads flips where the pair's current ratio reaches 7/5, so each side of the
-hysteresis is close to n·UT·ln(7/5), a layout ratio times a thermal voltage. Each load is a
+and cross-coupled NMOS in the ratio 4/3, three and four unit fingers of 0.2 um. The latch
+formed by the cross-coupled loads flips where the pair's current ratio reaches 4/3, so each
+side of the hysteresis is close to n·UT·ln(4/3), a layout ratio times a thermal voltage. The
+ratio was 7/5 at first, which put the largest side within 0.9 mV of 16 mV at slow, 1.32 V,
+70 C. Each load is a
 stack of five 0.5 um devices, which keeps the higher threshold of a short channel. This holds
 the diode node near 0.2 V or more at fast_hot, where a long single device would let the off
 side conduct and the hysteresis collapse. A second stage turns the latch state into a
@@ -100,7 +104,7 @@ for two cycles. FAULT rises exactly N_TIMEOUT edges after EN_COMP when no such c
 
 The counts come from ``tb/sequencer_tb.sv``, which checks every one of them around the macro
 model. The sequencer goes through the kit's stock OpenROAD flow (``flow/``, ``make flow``) at
-1 MHz with the slow and fast Liberty corners and a 5% derate. In the flow bench of the release
+1 MHz with the slow and fast Liberty corners and a 5% derate. In the flow bench of the CI
 run it routed with no detailed-routing or antenna violation, with a worst slack of 0.318 ns at
 the slow corner and 0.103 ns at the fast one, both hold paths between flops. Both corners use
 the flow's nominal parasitics, because the kit's flow has one extraction rule set. The final
@@ -132,7 +136,7 @@ Pins
      - active-high enables
    * - OUT0 to OUT7
      - out
-     - OUTk high while VIN is above level k, one sg13g2 cell input each
+     - OUTk high while VIN is above level k, one sg13g2 cell input each, 50 fF at most with routing
 
 .. list-table:: Operating conditions
    :header-rows: 1
@@ -180,9 +184,9 @@ Specification
 -------------
 
 Every row of the specification, with its figure at each corner where the row applies, from
-the release run of ``signoff run signoff/prazo.toml --release`` named in the README. The
-macro rows simulate the extracted bank with the bias block and the output stages from their
-schematics. The trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at
+the clean-clone CI run of commit 1dcfb31 named in the README. The macro rows simulate the
+extractions of the drawn bank, bias block and output stages, with the top cell's wiring from
+its own extraction (``benches/top_wires.spice``). The trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at
 slow_cold (marked σ). The model row compares the model with the macro at each corner. The
 sequencer rows run once, with no process corner, and are listed under tt.
 
@@ -216,21 +220,27 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - C
    * - Hysteresis, smallest side
      - 8 comparators, 0.4 mV/us ramp
-     - 12.88
-     - 12.06
-     - 9.74
+     - 10.42
+     - 9.64
+     - 8.79
      - mV
    * - Hysteresis, largest side
      - 8 comparators, 0.4 mV/us ramp
-     - 13.48
-     - 12.89
-     - 10.34
+     - 11.13
+     - 10.62
+     - 9.39
      - mV
    * - Delay, worst edge
      - 1 mV/us ramp from the static trip point, one cell input load
-     - 0.855
-     - 1.236
-     - 0.713
+     - 0.808
+     - 1.021
+     - 0.686
+     - us
+   * - Delay, worst edge, whole drawn macro
+     - 1 mV/us ramp, 50 fF on each OUTk
+     - 0.877
+     - 0.976
+     - 0.789
      - us
    * - Level crossings in error
      - 1 kHz sine, 0.08 V to 0.44 V, two periods
@@ -252,21 +262,21 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - toggles
    * - Active power
      - worst static VIN (0.08 V), with ladder and I_B
-     - 18.70
+     - 17.37
      - 
-     - 21.24
+     - 20.03
      - uW
    * - Active power
      - static VIN of 0.26 V and 0.44 V
-     - 16.05, 13.99
+     - 15.47, 13.99
      - 
-     - 18.21, 15.89
+     - 17.70, 15.88
      - uW
    * - Power-down current
      - supply and references
-     - 0.46
+     - 0.61
      - 
-     - 24.2
+     - 17.1
      - nA
    * - Ladder current
      - 
@@ -278,7 +288,7 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - 
      - 1.244
      - 1.232
-     - 1.262
+     - 1.259
      - uA
    * - Tap 0 shift by the switch
      - 
@@ -288,22 +298,29 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - mV
    * - Bias lines settled to 1%
      - after EN_BIAS
-     - 1.31
-     - 1.31
-     - 1.34
+     - 1.42
+     - 1.43
+     - 1.44
      - us
-   * - Output rise, fall
-     - one sg13g2 cell input
-     - 14, 17
-     - 13, 15
-     - 17, 19
+   * - Bias unit current error from I_B/2
+     - drawn bias block, worst unit
+     - 8.6
+     - 2.4
+     - 13.7
+     - %
+   * - Output edge, slowest 10 to 90%
+     - drawn output stage, one sg13g2 cell input
+     - 22.2
+     - 20.5
+     - 24.3
      - ns
 
-The macro rows of this table come from the release run of ``prazo.toml`` (benches trip,
-delay, crossing, wake and power) at the corners that each row names. The ladder, tail, bias
-and output rows come from the block benches of ``review.toml`` (ladder_block,
-comparator_op, bias_block, outstage_block), each run once at each corner with ``signoff sim``
-on the schematics. Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
+Every figure of this table comes from the clean-clone CI run of commit 1dcfb31. The macro
+rows come from ``prazo.toml`` (benches trip, delay, crossing, wake and power) at the corners
+that each row names, and the whole macro's delay from ``macro.toml`` on its folded
+extraction. The ladder, tail and bias-settling rows come from the block benches of
+``review.toml`` (ladder_block, comparator_op, bias_block) on the schematics, and the bias unit
+and output edge rows from ``bias.toml`` and ``outstage.toml`` on the drawn cells. Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
 the static ones at slow_cold. The delay runs from static trip points estimated from the
 0.4 mV/us and 1 mV/us ramps, an estimate that reads about 0.04 us long at slow_cold.
 
@@ -357,7 +374,7 @@ has no mismatch, no noise and no dependence on VDD or temperature within a param
      - slowest output after EN_COMP, every input 2 mV past its level
      - the same run
    * - current_ladder, current_bias, current_slices, current_outputs
-     - awake currents, every input below its level
+     - awake currents, every input at 0.08 V, the bottom of its range
      - the ladder and slice runs
    * - current_reference
      - I_B as the bench's sink pulls it out of IBIAS
@@ -383,14 +400,14 @@ No parameter comes from the macro run that the model is compared with.
      - fast_hot
      - Limit
    * - Largest trip-point distance (mV)
-     - 0.333
-     - 0.137
-     - 0.146
+     - 0.177
+     - 0.203
+     - 0.166
      - 3
 
 These three figures come from ``make params`` (``signoff sim signoff/prazo.toml model`` at each
-corner), the runs that made the committed parameter sets. The release run's figures are in the
-specification table.
+corner), the runs that made the committed parameter sets. The CI run gave the same figures
+(specification table).
 
 Long records
 ------------
@@ -409,17 +426,17 @@ compared with the input at its own samples.
    * - Figure
      - Value
    * - Events
-     - 226
+     - 242
    * - Events per second
-     - 22.6
+     - 24.2
    * - Heartbeats
      - 12
    * - Events per heartbeat
-     - 18.8
+     - 20.2
    * - Rebuild error, rms
-     - 24.7 mV
+     - 23.1 mV
    * - Rebuild error, largest
-     - 52.6 mV
+     - 50.3 mV
 
 The rebuild error is of the order of a level spacing (40 mV), as expected of eight levels
 with no timing of the slope between them. The events per second set the microcontroller's
@@ -441,15 +458,15 @@ analysis, so the estimate leaves out the latch's regeneration.
      - slow_cold
      - fast_hot
    * - Input-referred noise (uV rms)
-     - 194
-     - 283
+     - 303
+     - 180
      - 303
    * - Smallest hysteresis side (mV), macro
-     - 12.88
-     - 12.06
-     - 9.74
+     - 10.42
+     - 9.64
+     - 8.79
 
-The smallest side of the hysteresis is 32 times the noise at fast_hot and more elsewhere, so
+The smallest side of the hysteresis is 29 times the noise at fast_hot and more elsewhere, so
 noise alone cannot make a slice toggle back.
 
 No stability or start-up proof is needed. The macro holds no feedback amplifier, since each
@@ -462,8 +479,8 @@ Plots
 -----
 
 ``make plots`` draws the plots with ``scripts/plots.tcl``. The trip points, the Monte Carlo
-spread, the crossing run and the wake-up are read from the release run of ``prazo.toml`` on
-the extracted bank. The delay against ramp rate comes from ``benches/delay_rates.sp`` (one
+spread, the crossing run and the wake-up are read from the clean-clone CI run of
+``prazo.toml`` on commit 1dcfb31. The delay against ramp rate comes from ``benches/delay_rates.sp`` (one
 slice at level 3 under seven rates, on the schematic with the drawn wiring, static trip
 points from the two slowest rates), run with ``signoff sim benches/corners.toml`` at each
 corner. The power split comes from the committed parameter sets. In the wake-up, OUT3 to OUT6
@@ -479,6 +496,8 @@ equal valid codes after the settling count.
 The model's law, drawn dashed through its 1 mV/us delay, follows the measured delays within
 2% from 0.1 mV/us to 2 mV/us. Above that the slice's delay falls faster than the law,
 because the overdrive at the output edge is no longer small, so the model reads long there.
+At fast_hot the rising edge at 0.4 mV/us reads 0.62 us, below its 1 mV/us figure, against
+the trend of every other point. That point was not traced.
 
 .. image:: crossing_tt.png
 
@@ -486,9 +505,14 @@ because the overdrive at the output edge is no longer small, so the model reads 
 
 .. image:: power_split.png
 
-The split is taken with every slice's input 15 mV below its level. The power bench's macro
-figure puts VIN at 0.08 V, 40 mV or more below every level, and reads 18.70 uW at tt
-against 17.0 uW here. The difference was not traced to a block.
+The split is taken with every slice's input at 0.08 V, the power bench's worst static input,
+averaged over the last 10 us of the slice run. It adds up to 17.36 uW at tt and 20.03 uW at
+fast_hot, against 17.37 and 20.03 uW from the power bench on the extracted macro. The first
+split was taken at the operating point with every input 15 mV below its level, where a
+slice's second stage carries less (12.5 uA for the eight slices at fast_hot against 13.6 uA
+at 0.08 V), and counted the ladder at VREFH alone, although VREFL takes the current back (0.11 uW too
+much). The first split lay 1.7 uW below the power bench at tt. The old design was not rerun
+under the new split, so the share of each cause in that 1.7 uW is not known.
 
 Layout
 ------
@@ -505,7 +529,55 @@ centre line. The outputs leave at the far edge.
 
 .. image:: bank_layout.png
 
-The picture is made by ``layout/png.py`` from ``build/layout/bank.gds`` (``make plots``).
+The bias block (48 um by 58 um, ``layout/bias.tcl``) draws its PMOS diode units with the
+slice's tail procedure, 1u/4u units in the tail's orientation with a gate-tied dummy at each
+end of a row, its NMOS units inside their own substrate-tie ring, and its twelve level-shift
+rppd bars as one row of unit bars with a dummy at each end. The output stage (40 um by
+13.2 um, ``layout/outstage.tcl``) is drawn once and placed eight times on the bank's top edge
+at the slice pitch, so each OUTBk runs straight into its stage. Its EN, VSN and VSP lines run
+the length of the row on Metal3, with a VSS shield between EN and the starve lines and a
+VDD shield above VSP.
+
+The top cell ``prazo`` (``layout/prazo.tcl``) places the leaves and draws only wires: Metal4
+lanes from the bias block to the bank and the output-stage row carry VSN between VSS shields,
+VSP between VDD shields, and the enables and VIN. A Metal5 VSS plate in strips under 30 um
+covers the macro, and a VDD ring runs outside it, horizontal on Metal5 and vertical on Metal4.
+
+.. list-table:: Macro abstract (``layout/prazo.lef``)
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Size
+     - 401 um by 112 um (44,912 um² of drawn area by signoff's figure)
+   * - VIN, VREFH
+     - Metal4 pins on the bottom edge (the ladder's side)
+   * - VREFL, IBIAS
+     - Metal2 pins on the bottom edge
+   * - EN_BIAS, EN_LADDER, EN_COMP
+     - Metal4 pins on the top edge
+   * - OUT0 to OUT7
+     - Metal2 pins on the top edge, 40 um apart
+   * - VDD
+     - the ring's top leg on Metal5
+   * - VSS
+     - the plate's left bar on Metal5
+   * - Obstruction
+     - Metal1 to Metal5 over the whole macro but for each pin
+   * - Routing over the macro
+     - TopMetal1 and TopMetal2 only, above the Metal5 VSS plate
+   * - Largest load on OUTk
+     - 50 fF, one cell input included
+
+OUTk sources and sinks about 0.3 uA, so its edge slows in proportion to its load. The
+whole-macro delay row of ``macro.toml`` runs with 50 fF on every output (0.976 us at
+slow_cold in the CI run). ``layout/lef.py`` writes the LEF from Magic's abstract of the top
+cell, and ``macro.toml`` checks that the committed copy equals the one built.
+
+.. image:: prazo_layout.png
+
+The pictures are made by ``layout/png.py`` from ``build/layout/bank.gds`` and
+``build/layout/prazo.gds`` (``make plots``).
 
 Operating range
 ---------------
@@ -513,13 +585,19 @@ Operating range
 Each block's shortest bench ran once at the crossings of the specification's ranges beyond
 the three sign-off corners (``make corners``): slow at 1.08 V and 0 C, fast at 1.08 V and
 70 C, slow transistors with bcs passives at 1.08 V and 0 C, and fast transistors with wcs
-passives at 1.32 V and 70 C. Every review row held at each of them. The closest was the
-diode node at the trip at fast and 1.08 V, 0.240 V against the 0.2 V floor. The results are
+passives at 1.32 V and 70 C, on commit 1dcfb31. Every review row held at each of them. The
+closest was the input pair's VSD at level 0 at slow and 1.08 V, 0.136 V against 0.118 V. The
+largest hysteresis side over the eight extremes of process, supply and temperature is
+12.41 mV (slow, 1.32 V, 70 C) and the smallest 8.59 mV (fast, 1.08 V, 70 C), from
+``make hysteresis-range``, and ``review.toml`` holds both 2 mV inside the specification's
+limits in CI. The results are
 listed in the design review. The review configuration holds its rows at the slow
 transistors with bcs passives in CI as well.
 
 Not yet characterised
 ---------------------
 
-- The bias block and the output stages after extraction, because they are not drawn.
+- The slice tails carry no end dummies and a 2.1 um n-well margin, while the bias diode units
+  that they mirror have dummies and 2.4 um. The mirror error of that difference was not
+  simulated (``signoff/pending``).
 - The sequencer's final GDS with its filler cells in a separate DRC run.

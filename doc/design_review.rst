@@ -7,7 +7,9 @@ figures, and each was fixed in the plan before the first circuit. A second set o
 came later from a reading of the plan and the specification, with no simulation. A third set
 (L1 to L5) came from a reading of the plan's layout, model and CI time sections against the
 schematic as built, again with no simulation. A fourth set (L6 to L8) came from a reading of
-the model, its testbenches and the sequencer's flow as built. The table keeps every finding
+the model, its testbenches and the sequencer's flow as built. A fifth set (H1 to H5) came from
+a reading of the plan's hard-macro section and from runs of the macro with only the bank
+drawn, and H6 from the extraction of the drawn output stage. The table keeps every finding
 with the run or test that covers it and that run's result.
 
 Findings
@@ -28,7 +30,7 @@ Findings
        trip ratio falls towards 1 and the hysteresis to 0 to 3 mV a side.
      - high
      - Loads in moderate inversion with the diode node at 0.2 V or more at fast_hot, alpha = 7/5
-       by unit count. Each unit became a stack of five 0.5 um devices, because long single
+       by unit count (4/3 since H1). Each unit became a stack of five 0.5 um devices, because long single
        devices still failed (see Design failures).
      - ``review:comparator_op`` at three corners prints the diode node and each side. Rows
        ``hysteresis_min`` and ``hysteresis_max`` at every corner in ``prazo:trip``.
@@ -113,7 +115,7 @@ Findings
        simulate bare nodes.
      - medium
      - The loads moved to ``benches/wires.spice``, which wraps the schematics for the block
-       benches. Its values are now the drawn blocks' extracted wiring (21 fF on A and B).
+       benches. Its values are now the drawn blocks' extracted wiring (16 fF on A and B since H1).
      - ``review.toml`` block rows rerun with the wrapper (see Runs).
    * - L5
      - The delay was taken from the 0.1 mV/us ramp's trip point, which lags the static one, so
@@ -150,15 +152,115 @@ Findings
      - Rows ``sequencer_slack_slow`` (0.318 ns) and ``sequencer_slack_fast`` (0.103 ns) in the
        flow bench.
 
+   * - H1
+     - The largest hysteresis side grows with temperature and on slow process. The trip bench
+       on the extracted bank gave 15.13 mV at slow, 1.32 V, 70 C, 0.87 mV from the 16 mV
+       limit, and the smallest side 9.54 mV at fast, 1.08 V, 70 C. Neither is a sign-off
+       corner, and the review's slice rows judge the schematic.
+     - high
+     - Alpha 4/3 (three diode and four cross-coupled fingers of 0.2 um), chosen from three
+       load sets (see Design failures), and one-finger second-stage stacks to keep the active
+       power. ``make hysteresis-range`` sweeps the eight extremes and fails unless the worst
+       corner of each limit is the one that ``review.toml`` names.
+     - ``make hysteresis-range`` on the final layout: largest side 12.408 mV at slow_hot_high,
+       smallest 8.594 mV at fast_hot_low (table below). Rows ``hysteresis_range_max``
+       (at most 14 mV) and ``hysteresis_range_min`` (at least 6 mV) in ``review:trip`` at
+       those corners: 12.408 and 8.594 mV in the CI run.
+   * - H2
+     - The bias block's, the output stage's and the top level's schematics carried estimated
+       capacitors, which LVS refuses.
+     - high
+     - The capacitors moved to ``benches/wires.spice`` (``comparator_wired``, ``ladder_wired``,
+       ``outstage_wired``). Runs of ``prazo.toml`` and ``review.toml`` simulate the three drawn
+       leaves, and the top-level wiring comes from ``benches/top_wires.spice``.
+     - ``bias:lvs``, ``outstage:lvs`` and ``macro:lvs`` match in the CI run.
+   * - H3
+     - With a static code row alone, the top cell's wiring on OUTBk and OUTk and the straps'
+       capacitance are never timed.
+     - medium
+     - ``macro.toml`` simulates the whole drawn macro's folded extraction under the delay
+       bench with 50 fF on each OUTk. ``scripts/topwires.tcl`` takes the top-level wiring for
+       the leaf-level runs from the macro's extraction less the leaves', and ``macro:rebuilt``
+       holds the committed copy to it.
+     - Row ``macro_delay``: 0.877, 0.976 and 0.789 us at tt, slow_cold and fast_hot in the CI
+       run.
+   * - H4
+     - A LEF with metal under PIN or OBS alone lets the chip's router run over A and B, the
+       taps and VBP.
+     - medium
+     - ``layout/lef.py`` obstructs Metal1 to Metal5 over the whole macro but for each pin, and
+       the top cell draws a Metal5 VSS plate under the top metals. Analog pins leave on the
+       ladder's side. The LEF notes and the datasheet give 50 fF as the largest OUTk load.
+     - ``macro:lef`` (size 401 by 112 um, 17 pins, no metal outside PIN or OBS) and row
+       ``macro_delay`` at 50 fF.
+   * - H5
+     - The bias block holds no tail replica, so its diode units set the tails' current only if
+       they are drawn like the tails.
+     - medium
+     - The PMOS diode units are drawn with ``slice::device`` exactly as the slice's tail (1u/4u
+       units, same orientation), with gate-tied end dummies. No replica device.
+     - Row ``bias_unit_currents`` on the drawn bias block: worst unit error from I_B/2 of
+       8.6%, 2.4% and 13.7% at tt, slow_cold and fast_hot (the NMOS starve unit at fast_hot).
+       The slice tails themselves have no end dummies (``signoff/pending``).
+   * - H6
+     - In the drawn output stage EN_COMP ran beside VSN and VSP, about 5.9 fF to each per
+       stage. With IBIAS open the starve lines float, and the EN_COMP edge turned the starve
+       NMOS on, so the dead bank read 00000000 and raised READY at slow_cold.
+     - high
+     - EN moved to the bottom Metal3 line of the stage, with the VSS shield between it and
+       VSN (0.17 fF left).
+     - Rows ``dead_bank_fault`` and ``dead_bank_ready`` in ``review:wake_nobias``: FAULT high
+       and READY low at all four review corners.
+
+Hysteresis over the range
+-------------------------
+
+``make hysteresis-range`` ran the macro's trip bench (extracted leaves, no mismatch) at the
+eight extremes of process, supply and temperature on the final layout. Sides in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest side
+     - Largest side
+   * - slow, 1.08 V, 0 C (slow_cold)
+     - 9.639
+     - 10.620
+   * - slow, 1.32 V, 0 C
+     - 9.980
+     - 10.735
+   * - slow, 1.08 V, 70 C
+     - 11.047
+     - 12.328
+   * - slow, 1.32 V, 70 C (slow_hot_high)
+     - 11.537
+     - 12.408
+   * - fast, 1.08 V, 0 C
+     - 9.372
+     - 10.042
+   * - fast, 1.32 V, 0 C
+     - 9.595
+     - 10.163
+   * - fast, 1.08 V, 70 C (fast_hot_low)
+     - 8.594
+     - 9.319
+   * - fast, 1.32 V, 70 C (fast_hot)
+     - 8.786
+     - 9.393
+
+The largest side stays 3.59 mV below 16 mV and the smallest 4.59 mV above 4 mV. With alpha at
+7/5 the same sweep gave 15.13 and 9.54 mV.
+
 Runs
 ----
 
-Each figure below is from one run. The block benches (``review.toml``: comparator_op,
-comparator_ramp, wake_nobias) ran in ``signoff run signoff/review.toml``, on the slice's
-schematic wrapped with the drawn slice's extracted wiring (``benches/wires.spice``) and
-bench-side bias diodes. The macro figures (``prazo.toml``: trip, delay, power, wake) ran in
-``signoff run signoff/prazo.toml`` on the extracted bank, with the bias block and output
-stages from their schematics. No figure includes mismatch.
+Each figure below is from the clean-clone CI run of commit 1dcfb31 (README). The block benches
+(``review.toml``: comparator_op, comparator_ramp, wake_nobias) ran on the slice's schematic
+wrapped with the drawn slice's extracted wiring (``benches/wires.spice``) and bench-side bias
+diodes. The macro figures (``prazo.toml``: trip, delay, power, wake) ran on the extractions of
+the drawn bank, bias block and output stages, with the top cell's wiring from
+``benches/top_wires.spice``. No figure includes mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -170,44 +272,44 @@ stages from their schematics. No figure includes mismatch.
      - fast_hot
    * - R1
      - ``comparator_op`` diode node at the trip, level 0 and level 7 (V)
-     - 0.359, 0.359
-     - 0.463, 0.462
-     - 0.240, 0.241
+     - 0.389, 0.388
+     - 0.482, 0.481
+     - 0.283, 0.283
    * - R1
      - ``comparator_op`` hysteresis sides, smallest and largest (mV)
-     - 12.75, 12.95
-     - 11.95, 12.35
-     - 9.65, 9.65
+     - 10.35, 10.65
+     - 9.65, 10.15
+     - 8.75, 8.85
    * - R1
      - ``trip`` hysteresis sides of the macro, smallest and largest (mV)
-     - 12.88, 13.48
-     - 12.06, 12.89
-     - 9.74, 10.34
+     - 10.42, 11.13
+     - 9.64, 10.62
+     - 8.79, 9.39
    * - R2
      - ``comparator_op`` pair VSD at level 0, tail VDS at level 7 (V)
-     - 0.219, 0.368
-     - 0.153, 0.212
-     - 0.290, 0.538
+     - 0.190, 0.369
+     - 0.136, 0.213
+     - 0.248, 0.539
    * - R3
      - ``comparator_op`` slice power-down current (nA)
-     - 0.076
+     - 0.075
      - 0.005
-     - 3.80
+     - 3.76
    * - R3
      - ``power`` macro power-down current pd_na (nA)
-     - 0.457
+     - 0.609
      - 
-     - 24.2
+     - 17.1
    * - R4
-     - ``comparator_ramp`` delay of one slice with 21 fF on A and B (us)
-     - 0.818
-     - 0.948
-     - 0.700
+     - ``comparator_ramp`` delay of one slice with 16 fF on A and B (us)
+     - 0.808
+     - 0.867
+     - 0.701
    * - R4
      - ``delay`` worst of the macro's sixteen edges (us)
-     - 0.855
-     - 1.236
-     - 0.713
+     - 0.808
+     - 1.021
+     - 0.686
    * - R5
      - ``wake_nobias`` READY and FAULT at the end of the run
      - READY 0, FAULT 1
@@ -224,8 +326,9 @@ Range crossings
 
 ``make corners`` ran each block's shortest bench once at the crossings that the
 specification's supply, temperature and process ranges allow beyond the three sign-off
-corners, on the schematics (the slice through ``benches/wires.spice``). fast_hot_low is fast
-at 1.08 V and 70 C, slow_bcs is slow transistors with bcs passives at 1.08 V and 0 C, and
+corners, on commit 1dcfb31 with the final layout: the ladder and the slice on their schematics
+(the slice through ``benches/wires.spice``), the bias block on its extraction. fast_hot_low is
+fast at 1.08 V and 70 C, slow_bcs is slow transistors with bcs passives at 1.08 V and 0 C, and
 fast_wcs is fast transistors with wcs passives at 1.32 V and 70 C. Every review row held.
 
 .. list-table::
@@ -242,42 +345,43 @@ fast_wcs is fast transistors with wcs passives at 1.32 V and 70 C. Every review 
      - 1.113, 0.290
      - 0.901, 0.157
    * - ``bias_block`` tail unit (uA), settling after EN_BIAS (us)
-     - 0.308, 1.31
-     - 0.318, 1.35
-     - 0.310, 1.31
-     - 0.323, 1.34
+     - 0.308, 1.43
+     - 0.318, 1.46
+     - 0.310, 1.43
+     - 0.323, 1.44
    * - ``comparator_op`` diode node at the trip, level 0 (V)
-     - 0.463
-     - 0.240
-     - 0.463
-     - 0.240
+     - 0.482
+     - 0.283
+     - 0.482
+     - 0.283
    * - ``comparator_op`` hysteresis sides, smallest and largest (mV)
-     - 11.95, 12.35
-     - 9.55, 9.65
-     - 11.95, 12.35
-     - 9.65, 9.65
+     - 9.65, 10.15
+     - 8.65, 8.85
+     - 9.65, 10.15
+     - 8.75, 8.85
    * - ``comparator_op`` pair VSD at level 0, tail VDS at level 7 (V)
-     - 0.153, 0.212
-     - 0.258, 0.332
-     - 0.153, 0.212
-     - 0.290, 0.538
+     - 0.136, 0.213
+     - 0.217, 0.332
+     - 0.136, 0.213
+     - 0.248, 0.539
    * - ``comparator_op`` slice power-down current (nA)
      - 0.005
-     - 3.74
+     - 3.70
      - 0.005
-     - 3.80
+     - 3.76
    * - ``sequencer_demo`` wake-up time (us), FAULT peak (V)
      - 13.20, 0.00
      - 13.20, 0.00
      - 13.20, 0.00
      - 13.20, 0.00
 
-The nearest to a limit was the diode node at fast_hot_low, 0.240 V against the 0.2 V floor
-of R1. The comparator's figures are the same at slow_cold and slow_bcs, because the slice
-holds no resistor or capacitor of the kit. These are the runs with I_B = 0.625 uA. The first
-run of ``make corners`` with that bias stopped in the bias block's power-down operating
-point at slow_bcs (see Design failures). After the bench was mended, slow_bcs became a
-corner of ``review.toml``, where every review row holds in CI.
+The nearest to a limit was the pair's VSD at level 0 at slow_cold and slow_bcs, 0.136 V
+against the 0.118 V floor of R2, which the narrower diode loads of H1 brought down from
+0.153 V. The comparator's figures are the same at slow_cold and slow_bcs, because the slice
+holds no resistor or capacitor of the kit. The first run of ``make corners`` with
+I_B = 0.625 uA stopped in the bias block's power-down operating point at slow_bcs (see Design
+failures). After the bench was mended, slow_bcs became a corner of ``review.toml``, where
+every review row holds in CI.
 
 Notes on the results:
 

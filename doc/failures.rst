@@ -251,7 +251,7 @@ VIN, the code was the valid all-ones code and READY rose, so the case missed fou
 case now sets VIN in the band of level 5, where comparators 3 to 7 are set and the code
 (11111000) is no thermometer code.
 
-Largest hysteresis side 0.86 mV from its limit over the range
+Largest hysteresis side 0.87 mV from its limit over the range
 -------------------------------------------------------------
 
 The macro's trip bench on the extracted bank gave a largest side of 15.13 mV at slow, 1.32 V,

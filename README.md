@@ -4,15 +4,17 @@ Prazo is a power-gated level-crossing converter macro for a wearable ECG patch c
 SG13G2. Eight continuous-time comparators watch fixed levels from 0.12 V to 0.40 V in 40 mV
 steps and wake the microcontroller only when the amplified ECG crosses one of them. Each
 comparator's hysteresis is set by a layout ratio: its PMOS input pair runs in weak inversion
-and its cross-coupled NMOS loads are 7/5 of its diode loads, counted in unit fingers, so each
-side of the hysteresis is close to n·UT·ln(7/5). A SystemVerilog sequencer clocked at 1 MHz
+and its cross-coupled NMOS loads are 4/3 of its diode loads, counted in unit fingers, so each
+side of the hysteresis is close to n·UT·ln(4/3). A SystemVerilog sequencer clocked at 1 MHz
 wakes the macro in order and raises READY once the code is a settled thermometer code.
 
-Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors. The comparator
-bank (the ladder, the eight slices and every wire between them) is drawn as one cell, `bank`,
-by a short Magic Tcl script from the kit's device generators. Every macro run simulates the
-bank's extraction, while the bias block and the output stages are simulated from their
-schematics with estimated wire loads. A real-number SystemVerilog model of the macro
+Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors, and the whole
+macro is drawn by short Magic Tcl scripts from the kit's device generators: three leaf cells
+(the comparator bank `bank`, with the ladder, the eight slices and every wire between them,
+the bias block `bias` and the output stage `outstage`) and the top cell `prazo`, which places
+them, draws only wires and has a LEF abstract for the chip. Every macro run simulates the
+three leaves' extractions with the top cell's wiring taken from its own extraction, and one
+row simulates the whole drawn macro. A real-number SystemVerilog model of the macro
 (`model/prazo.sv`) takes its parameters from block runs at each corner and serves the chip's
 own simulations, the sequencer's testbench and long records. The sequencer goes through the
 kit's stock OpenROAD flow (`flow/`).
@@ -23,7 +25,7 @@ kit's stock OpenROAD flow (`flow/`).
          ├───────────────────────────── T6   │   ┌──────────────┐   ┌───────────┐
          ⋮                                   ├──►│ - ref = Tk   │   │ starved   │
          ├───────────────────────────── T0   │   │ PMOS pair,   ├──►│ inverter, ├──► OUTk
-         │ disconnect switch (EN_LADDER)     │   │ 7/5 loads    │   │ PD clamp  │
+         │ disconnect switch (EN_LADDER)     │   │ 4/3 loads    │   │ PD clamp  │
  VREFL ──┘                                   │   └──────▲───────┘   └─────▲─────┘
  VIN ────────────────────────────────────────┴──► + (all eight)      │
  IBIAS ──► bias: cascoded mirror, power-down switches (EN_BIAS) ─────┴── tail and starve lines
@@ -32,25 +34,26 @@ kit's stock OpenROAD flow (`flow/`).
 
 ## Results
 
-Figures from the release run (`signoff run signoff/prazo.toml --release`, below) on the
-extracted bank (Magic's C-only extraction, folded back into multi-finger devices), with the
-bias block and the output stages from their schematics. Corners: tt is typical, 1.2 V, 27 C;
-slow_cold is slow, 1.08 V, 0 C; fast_hot is fast, 1.32 V, 70 C. The datasheet
-(`doc/datasheet.rst`) lists every row at every corner.
+Figures from the clean-clone CI run of commit 1dcfb31 (`bash .ci/run`, below). The macro rows
+simulate the extractions of the drawn bank (Magic's C-only extraction, folded back into
+multi-finger devices), bias block and output stages, with the top cell's wiring from its own
+extraction (`benches/top_wires.spice`). Corners: tt is typical, 1.2 V, 27 C; slow_cold is
+slow, 1.08 V, 0 C; fast_hot is fast, 1.32 V, 70 C. The datasheet (`doc/datasheet.rst`) lists
+every row at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.74 to 3.10 mV | | trip |
-| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 12.88 mV | 12.06 mV | 9.74 mV | trip |
-| hysteresis_max: largest side | at most 16 mV | 13.48 mV | 12.89 mV | 10.34 mV | trip |
+| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.76 to 3.47 mV | | trip |
+| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 10.42 mV | 9.64 mV | 8.79 mV | trip |
+| hysteresis_max: largest side | at most 16 mV | 11.13 mV | 10.62 mV | 9.39 mV | trip |
 | crossings_typical, crossings: missing, extra or out-of-order toggles in two periods of a 1 kHz sine, 0.08 V to 0.44 V | 0 | 0 | 0 | 0 | crossing |
-| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.855 us | 1.236 us | 0.713 us | delay |
+| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.808 us | 1.021 us | 0.686 us | delay |
 | wake_time: WAKE to READY, VIN 2 mV above level 3 (binding at slow_cold) | at most 20 us | | 13.70 us | | wake |
 | wake_toggles: output toggles after READY (binding at slow_cold) | 0 | | 0 | | wake |
-| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 18.70 uW | | | power |
-| pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | | | 24.2 nA | power |
-| pd_current_typical: stretch row at tt | at most 100 nA | 0.46 nA | | | power |
-| model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.333 mV | 0.137 mV | 0.146 mV | model |
+| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 17.37 uW | | | power |
+| pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | | | 17.1 nA | power |
+| pd_current_typical: stretch row at tt | at most 100 nA | 0.61 nA | | | power |
+| model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.177 mV | 0.203 mV | 0.166 mV | model |
 | sequencer_bench: failed checks of the sequencer's testbench around the model | 0 | 0 | | | logic |
 | sequencer_reset: sequencer outputs unknown after reset | 0 | 0 | | | logic |
 | sequencer_slack_slow, sequencer_slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | | 0.318 ns (slow Liberty) | 0.103 ns (fast Liberty) | flow |
@@ -61,43 +64,50 @@ at slow_cold, and the hysteresis figures include that. The delay runs from stati
 found from the 0.4 mV/us and 1 mV/us ramps. The worst static input for active power is the
 bottom of the VIN range, where every slice keeps current in its second stage.
 
-The bank alone (`signoff/bank.toml`) passes the kit's DRC with no error and matches its
-schematic in LVS, and gives the right code at nine static inputs at all three corners.
-`signoff/review.toml` holds the block benches' own rows and the review's cases.
-`signoff/pending` is empty: every row of the specification is built and met.
+Each drawn leaf and the top cell have a configuration of kind analog, and each passed the
+kit's DRC with no error and matched its schematic in LVS in that run:
+
+| Configuration | Row on the drawn cell | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `bank` | wrong output bits at nine static inputs | 0 | 0 | 0 |
+| `bias` | worst unit current error from I_B/2 (at most 20%) | 8.6% | 2.4% | 13.7% |
+| `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0001 mV | 0.0001 mV | 0.003 mV |
+| `outstage` | slowest 10 to 90% edge into one cell input (at most 50 ns) | 22.2 ns | 20.5 ns | 24.3 ns |
+| `outstage` | power-down output from its level (at most 50 mV) | 0.0001 mV | 0.00004 mV | 0.003 mV |
+| `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.877 us | 0.976 us | 0.789 us |
+
+`signoff/macro.toml` also checks the LEF (401 by 112 um, obstruction on Metal1 to Metal5) and
+that the committed `layout/prazo.lef` and `benches/top_wires.spice` equal the ones built.
+`signoff/review.toml` holds the block benches' own rows, the review's cases and the macro's
+trip bench at the two corners of the supply, temperature and process range where each
+hysteresis limit is nearest: 12.41 mV at slow, 1.32 V, 70 C and 8.59 mV at fast, 1.08 V,
+70 C, each held 2 mV inside the specification's limits. `signoff/pending` holds one open
+item of the layout, the slice tails' missing end dummies.
 
 ## Running it
 
 On a fresh machine of this kind, from the project's root:
 
 ```
-make layout      # the bank's GDS, its extraction and the folded netlist, in build/layout
+make layout      # the leaves' and the top cell's GDS, extractions, folded netlists, LEF and top wiring, in build/layout
+make views       # copies the built LEF and top-level wiring over the committed ones
 make benches     # every macro bench at tt, printing its figures (CORNER=slow_cold for another)
 make params      # the model's parameter sets in model/params, from the model bench at each corner
 make ecg         # ten seconds of a synthetic ECG on the model, events and rebuild error
 make flow        # the sequencer through the kit's OpenROAD flow, in build/flow
 make corners     # each block's shortest bench at the range crossings, outside CI
+make hysteresis-range  # the macro's trip bench at the eight extremes of the range, outside CI
 make plots       # the datasheet's plots, from the last whole sign-off run and a few own runs
 make check       # what CI runs: build, tests, signoff run on every configuration, pending list
 ```
 
-`bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean clone of
-commit e11fe98, with an empty HOME, a copy of the shared folder beside it and 8 cores, took
-1458 s (24.3 minutes) and 167 core-minutes (user and system time of every process it started),
-and ended with bank, prazo and review SIGNOFF PASS and the empty pending list, exit status 0.
-Spread over 2 cores that work is about 85 minutes, which was not run. Its figures equal the
-release run's.
-
-The release run, `signoff run signoff/prazo.toml --release` on commit 5d1c368 on 8 cores,
-took 17.0 minutes and 118 core-minutes and ended with
-
-```
-SIGNOFF PASS prazo: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-All 31 rows of the specification passed, and both planted faults of this configuration (two
-output stages fed from each other's slice, and a code check that ignores bit 7) failed their
-rows. The figures above and in the datasheet are from that run.
+`bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean
+clone of commit 1dcfb31, with an empty HOME, a copy of the shared folder beside it and 8 cores,
+took 982 s (16.4 minutes) and 111 core-minutes (user and system time of every process it
+started), and ended with bank, bias, macro, outstage, prazo and review SIGNOFF PASS, the
+pending list printed, and exit status 0. Spread over 2 cores that work is about 56 minutes,
+which was not run. The figures above and in the datasheet are from that run. No
+`signoff run --release` was made on this commit.
 
 ## Ports
 
@@ -108,7 +118,7 @@ rows. The figures above and in the datasheet are from that run.
 | VREFH, VREFL | in | references of 0.40 V and 0.12 V, each through 100 Ohm |
 | IBIAS | in | bias current sink. The bench pulls I_B = 0.625 uA out of the pin through an NMOS mirror; I_B comes from VDD through the macro and counts in its power |
 | EN_BIAS, EN_LADDER, EN_COMP | in | active-high enables from the sequencer, driven by sg13g2 buffers |
-| OUT0 to OUT7 | out | OUTk is high while VIN is above level k, and each drives one sg13g2 cell input. While EN_COMP is low the outputs hold OUT7 high and OUT0 to OUT6 low, which is no thermometer code |
+| OUT0 to OUT7 | out | OUTk is high while VIN is above level k, and each drives one sg13g2 cell input, 50 fF at most with its routing. While EN_COMP is low the outputs hold OUT7 high and OUT0 to OUT6 low, which is no thermometer code |
 
 Level k is VREFL + k·(VREFH − VREFL)/7.
 
@@ -121,12 +131,12 @@ N_TIMEOUT = 32 clock cycles.
 | Folder | Contents |
 |---|---|
 | spice/ | ladder, comparator, bank (ladder and eight slices), bias, outstage, and the top level prazo |
-| layout/ | the Magic scripts of the slice, the ladder and the bank, and the GDS and picture steps |
-| benches/ | ngspice decks: macro benches, block benches and the bench-side wire loads |
+| layout/ | the Magic scripts of the slice, the ladder, the bank, the bias block, the output stage and the top cell, the GDS, flattening, LEF and picture steps, and the committed LEF `prazo.lef` |
+| benches/ | ngspice decks: macro benches, block benches, the bench-side wire loads and the top cell's generated wiring |
 | rtl/, tb/ | the sequencer, its testbench around the model, its d_cosim wrapper, and the model's trip-ramp and ECG testbenches |
 | model/ | the real-number model of the macro and its committed parameter sets |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints and the run script |
-| scripts/ | Tcl measurements that the benches call, the model's parameter and comparison scripts, the ECG generator and event count, the plots, and the script that folds the extracted netlist, tested in tests/ |
+| scripts/ | Tcl measurements that the benches call, the model's parameter and comparison scripts, the ECG generator and event count, the plots, the hysteresis-range summary, the top-level wiring and the script that folds the extracted netlist, tested in tests/ |
 | signoff/ | configurations, the copy of the locked limits, and the pending list |
 | doc/ | design review, design failures, datasheet |
 
@@ -136,7 +146,17 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog support, Icarus Ver
 Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
 Magic, Netgen, KLayout, a Python (`$PYTHON_EXE`) with the
 klayout module, Tcl 8.6 with tcltest, GNU make (and gnuplot for `make plots` alone), the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges each
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
+
+The machine must set three variables, and `.ci/run` stops with an error naming any that is
+unset or wrong:
+
+| Variable | Names | On this kind of machine |
+|---|---|---|
+| PDK_ROOT | the folder that holds the kit's `ihp-sg13g2` folder | set by the machine |
+| FLOW_HOME | the OpenROAD flow scripts' `flow` folder, with the `ihp-sg13g2` platform | /opt/orfs/flow |
+| PYTHON_EXE | a Python that imports the klayout module | /opt/eda/bin/python3 |
+ `signoff run` judges each
 configuration in `signoff/` against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
