@@ -24,10 +24,10 @@ build/cosim/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 cosim: build/cosim/sequencer_cosim.vvp
 
 # LAYOUT
-# Each leaf is drawn by its own Magic run in its own folder, because every run names its
-# generated device cells from the same counter. The kit's EXTBlock layer is added over the rppd
-# bars of Magic's GDS, and the bank's flat extraction is folded back into multi-finger devices
-# for the macro's runs.
+# Each leaf is drawn by its own Magic run in its own folder, because every run writes its
+# generated device cells as .mag files into the folder it runs in. The kit's EXTBlock layer is
+# added over the rppd bars of Magic's GDS, and the bank's flat extraction is folded back into
+# multi-finger devices for the macro's runs.
 $(LAYOUT)/bank.gds: layout/bank.tcl layout/slice.tcl layout/ladder.tcl layout/extblock.py
 	rm -rf $(LAYOUT)/bank && mkdir -p $(LAYOUT)/bank
 	cd $(LAYOUT)/bank && $(MAGIC) ../../../layout/bank.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }

@@ -3,8 +3,8 @@ import sys
 import klayout.db as db
 
 
-# Each leaf is read into the top cell's Magic run as one flat cell, because every leaf's own
-# Magic run names its generated device cells from the same counter and their names could clash.
+# Each leaf is read into the top cell's Magic run as one flat cell, so that a generated device
+# cell of one leaf can never meet a cell of the same name from another leaf there.
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: flatten.py IN.gds CELL OUT.gds")
