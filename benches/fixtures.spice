@@ -7,10 +7,20 @@ XMSINK IBIAS NREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u p
 .ends
 
 * ENABLE DRIVERS
-.subckt enable_drivers A_BIAS A_LADDER A_COMP EN_BIAS EN_LADDER EN_COMP VDDB VSS
+* Every slice enable has its own buffer, as behind the controller's flops, and all eight follow
+* A_COMP.
+.subckt enable_drivers A_BIAS A_LADDER A_COMP EN_BIAS EN_LADDER EN_COMP0 EN_COMP1 EN_COMP2
++ EN_COMP3 EN_COMP4 EN_COMP5 EN_COMP6 EN_COMP7 VDDB VSS
 XBIAS EN_BIAS A_BIAS VDDB VSS sg13g2_buf_1
 XLADDER EN_LADDER A_LADDER VDDB VSS sg13g2_buf_1
-XCOMP EN_COMP A_COMP VDDB VSS sg13g2_buf_1
+XCOMP0 EN_COMP0 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP1 EN_COMP1 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP2 EN_COMP2 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP3 EN_COMP3 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP4 EN_COMP4 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP5 EN_COMP5 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP6 EN_COMP6 A_COMP VDDB VSS sg13g2_buf_1
+XCOMP7 EN_COMP7 A_COMP VDDB VSS sg13g2_buf_1
 .ends
 
 * OUTPUT LOADS
