@@ -1,5 +1,6 @@
 .subckt sequencer_cosim CLK RST_N WAKE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
-+ EN_BIAS EN_LADDER EN_COMP READY FAULT VDDD VSS
++ EN_BIAS EN_LADDER EN_COMP0 EN_COMP1 EN_COMP2 EN_COMP3 EN_COMP4 EN_COMP5 EN_COMP6 EN_COMP7
++ READY FAULT VDDD VSS
 
 * INPUT LOADS
 * Every input sees one sg13g2_buf_1 input, the load that the macro's OUTk is specified for.
@@ -33,9 +34,17 @@ aout [en_bias_d en_ladder_d en_comp_d ready_d fault_d]
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
 
 * OUTPUT DRIVERS
+* The one EN_COMP of the sequencer drives all eight slice enables, each through its own buffer.
 xout_en_bias   EN_BIAS   en_bias_a   VDDD VSS sg13g2_buf_1
 xout_en_ladder EN_LADDER en_ladder_a VDDD VSS sg13g2_buf_1
-xout_en_comp   EN_COMP   en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp0  EN_COMP0  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp1  EN_COMP1  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp2  EN_COMP2  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp3  EN_COMP3  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp4  EN_COMP4  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp5  EN_COMP5  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp6  EN_COMP6  en_comp_a   VDDD VSS sg13g2_buf_1
+xout_en_comp7  EN_COMP7  en_comp_a   VDDD VSS sg13g2_buf_1
 xout_ready     READY     ready_a     VDDD VSS sg13g2_buf_1
 xout_fault     FAULT     fault_a     VDDD VSS sg13g2_buf_1
 .ends sequencer_cosim

@@ -36,13 +36,15 @@ rcode0 code0_source code0 10k
 
 * SEQUENCER
 xsequencer clk rst_n wake code0 code1 code2 code3 code4 code5 code6 code7
-+ en_bias en_ladder en_comp ready fault vddd 0 sequencer_cosim
++ en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7
++ ready fault vddd 0 sequencer_cosim
 
 * MACRO ENABLE LOADS
-* One sg13g2_buf_1 input on each output stands in for the macro's enable inputs.
+* One sg13g2_buf_1 input stands in for each macro input. Of the eight slice enables only
+* EN_COMP0 is loaded and measured.
 xload_bias   load_bias   en_bias   vddd 0 sg13g2_buf_1
 xload_ladder load_ladder en_ladder vddd 0 sg13g2_buf_1
-xload_comp   load_comp   en_comp   vddd 0 sg13g2_buf_1
+xload_comp   load_comp   en_comp0  vddd 0 sg13g2_buf_1
 xload_ready  load_ready  ready     vddd 0 sg13g2_buf_1
 xload_fault  load_fault  fault     vddd 0 sg13g2_buf_1
 
@@ -51,10 +53,10 @@ xload_fault  load_fault  fault     vddd 0 sg13g2_buf_1
 .meas tran wake_fall when v(wake)={0.5*vdd} fall=1
 .meas tran bias_rise when v(en_bias)={0.5*vdd} rise=1
 .meas tran ladder_rise when v(en_ladder)={0.5*vdd} rise=1
-.meas tran comp_rise when v(en_comp)={0.5*vdd} rise=1
+.meas tran comp_rise when v(en_comp0)={0.5*vdd} rise=1
 .meas tran ready_rise when v(ready)={0.5*vdd} rise=1
 .meas tran ready_fall when v(ready)={0.5*vdd} fall=1
-.meas tran comp_fall when v(en_comp)={0.5*vdd} fall=1
+.meas tran comp_fall when v(en_comp0)={0.5*vdd} fall=1
 .meas tran ladder_fall when v(en_ladder)={0.5*vdd} fall=1
 .meas tran bias_fall when v(en_bias)={0.5*vdd} fall=1
 .meas tran fault_max_v max v(fault)
@@ -67,7 +69,7 @@ xload_fault  load_fault  fault     vddd 0 sg13g2_buf_1
 .meas tran en_ladder_off_us param='(ladder_fall - wake_fall) * 1e6'
 .meas tran en_bias_off_us param='(bias_fall - wake_fall) * 1e6'
 
-.save v(wake) v(en_bias) v(en_ladder) v(en_comp) v(ready) v(fault)
+.save v(wake) v(en_bias) v(en_ladder) v(en_comp0) v(ready) v(fault)
 .tran 10n 36u
 
 .control

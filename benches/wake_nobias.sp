@@ -28,10 +28,11 @@ RWAKE wake_source wake 1k
 
 * SEQUENCER, MACRO AND LOADS
 XSEQ clk rst_n wake out0 out1 out2 out3 out4 out5 out6 out7
-+ en_bias en_ladder en_comp ready fault vddb 0 sequencer_cosim
++ en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7 ready fault vddb 0
++ sequencer_cosim
 * The IBIAS pin is left open, as with a missing bench current.
 RSINK ibias 0 1g
-XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp
+XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7
 + out0 out1 out2 out3 out4 out5 out6 out7 prazo_wired
 XLOADREADY load_ready ready vddb 0 sg13g2_buf_1
 XLOADFAULT load_fault fault vddb 0 sg13g2_buf_1
