@@ -3,7 +3,7 @@ space := $(empty) $(empty)
 comma := ,
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := trip delay power crossing wake model logic
+BENCHES := trip delay power crossing wake tracking track_power model logic
 CORNER ?= tt
 SIM = signoff sim signoff/prazo.toml
 RUNS = build/signoff/prazo.sim
@@ -12,7 +12,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 PYTHON_EXE ?= python3
 LAYOUT = build/layout
 
-.PHONY: all cosim layout test test-scripts test-rtl lint views benches corners hysteresis-range plots params ecg flow signoff check pending clean
+.PHONY: all cosim layout tracking-sine test test-scripts test-rtl lint views benches corners hysteresis-range plots params ecg flow signoff check pending clean
 
 all: cosim layout
 
@@ -21,7 +21,12 @@ build/cosim/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer.sv tb/sequencer_cosim.sv
 
-cosim: build/cosim/sequencer_cosim.vvp
+# CONTROLLER FOR D_COSIM, WITH ITS CLOCK INSIDE THE WRAPPER
+build/cosim/controller_cosim.vvp: rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv tb/controller_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s controller_cosim -o $@ rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv tb/controller_cosim.sv
+
+cosim: build/cosim/sequencer_cosim.vvp build/cosim/controller_cosim.vvp
 
 # LAYOUT
 # Each leaf is drawn by its own Magic run in its own folder, because every run writes its
@@ -174,6 +179,11 @@ hysteresis-range: layout
 	signoff sim benches/corners.toml trip --corner $(subst $(space),$(comma),$(RANGE_CORNERS)) --samples 0 -j 4 --out build/range
 	tclsh scripts/range.tcl build/range/spec/trip -corners "$(RANGE_CORNERS)" -min_corner fast_hot_low -max_corner slow_hot_high \
 	    | tee build/range/hysteresis.txt
+
+# TRACK MODE UNDER THE CROSSING SINE
+# Two periods of the 1 kHz sine with the controller in TRACK mode on the macro, outside CI.
+tracking-sine: cosim layout
+	signoff sim benches/corners.toml tracking_sine --corner $(CORNER) --samples 0
 
 # RANGE CROSSINGS
 # Each block's shortest bench once at each crossing of the specification's ranges, outside CI.

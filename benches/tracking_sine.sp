@@ -1,0 +1,48 @@
+Prazo tokens in TRACK mode on transistors under the crossing bench's 1 kHz sine
+.include spice/prazo.spice
+.include benches/top_wires.spice
+.include benches/fixtures.spice
+.include benches/controller_cosim.spice
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+VREFH refh 0 {vrefh}
+RREFH refh vrefh 100
+VREFL refl 0 {vrefl}
+RREFL refl vrefl 100
+
+* INPUT
+* Two periods from 0.08 V to 0.44 V, starting at 40 us from 0.26 V, midway between levels 3 and 4.
+* The steepest slope, 1.13 mV/us, lies under TRACK mode's slew limit.
+VVIN src 0 SIN(0.26 0.18 1k 40u)
+RVIN src vin 10k
+
+* RESET, WAKE AND MODE
+* MODE asks for TRACK from the start. The controller holds FULL mode until READY and a
+* settled level, and its clock runs inside the d_cosim wrapper.
+VRST rst_source 0 PWL(0 0 1.2u 0 1.205u {vdd})
+RRST rst_source rst_n 1k
+VWAKE wake_source 0 PWL(0 0 2.8u 0 2.805u {vdd})
+RWAKE wake_source wake 1k
+VMODE mode_source 0 {vdd}
+RMODE mode_source mode 1k
+
+* CONTROLLER, MACRO AND LOADS
+XCTL rst_n wake mode out0 out1 out2 out3 out4 out5 out6 out7
++ en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7
++ ready fault tracking up dn level0 level1 level2 level3 vddb 0 controller_cosim
+XSINK ibias vddb 0 bias_sink
+XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3
++ en_comp4 en_comp5 en_comp6 en_comp7 out0 out1 out2 out3 out4 out5 out6 out7 prazo_wired
+XLOADREADY load_ready ready vddb 0 sg13g2_buf_1
+XLOADFAULT load_fault fault vddb 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(ready) v(tracking) v(up) v(dn) v(level0) v(level1) v(level2) v(level3)
+tran 0.1u 2.04m 0 1u
+wrdata tracking_sine.txt v(vin) v(ready) v(tracking) v(up) v(dn) v(level0) v(level1) v(level2) v(level3)
+.endc
+.end
