@@ -114,12 +114,29 @@ proc tokens::measure {table vdd vrefl vrefh start mode} {
     set ideal [lmap event [tokens::ideal $table $vrefl $vrefh $start] {lindex $event 1}]
     set seen [lmap event [tokens::seen $table $vdd $start] {lindex $event 1}]
     set wrongAtStart [expr {$level != $wanted}]
-    return [dict create \
+    set figures [dict create \
         token_errors [expr {[crossing::distance $ideal $seen] + $wrongAtStart}] \
         ideal_tokens [llength $ideal] \
         tokens [llength $seen] \
         level_at_start $level \
-        level_wrong_at_start $wrongAtStart]
+        level_wrong_at_start $wrongAtStart \
+        tracking_at_start [expr {[waves::value_at $time [waves::column $table v(tracking)] $start] >= $half}]]
+
+    # OUTPUT TOGGLES
+    # Edges after -start on each output line that the bench saved, if any.
+    set outputs [lsearch -all -inline -regexp [dict keys $table] {^v\(out[0-7]\)$}]
+    if {[llength $outputs]} {
+        set toggles 0
+        foreach name $outputs {
+            foreach edge [waves::crossings $time [waves::column $table $name] $half] {
+                if {[lindex $edge 0] > $start} {
+                    incr toggles
+                }
+            }
+        }
+        dict set figures output_toggles $toggles
+    }
+    return $figures
 }
 
 proc tokens::main {arguments} {

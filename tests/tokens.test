@@ -81,8 +81,9 @@ proc run_tokens {path {mode track} {start 50e-6}} {
 
 test tokens-right {a right token stream has no error} -body {
     set figures [run_tokens [token_table right.txt sweep [right_strobes]]]
-    list [dict get $figures token_errors] [dict get $figures tokens] [dict get $figures ideal_tokens]
-} -result {0 10 10}
+    list [dict get $figures token_errors] [dict get $figures tokens] [dict get $figures ideal_tokens] \
+        [dict get $figures tracking_at_start]
+} -result {0 10 10 1}
 
 test tokens-missing {a missing token is one error} -body {
     set strobes [lreplace [right_strobes] 2 2]
@@ -156,5 +157,25 @@ test tokens-bad-mode {an unknown mode fails} -body {
 test tokens-start-outside {a start outside the run fails} -body {
     run_tokens [token_table outside.txt sweep [right_strobes]] track 1e-3
 } -returnCodes error -match glob -result {*outside the run*}
+
+test tokens-output-toggles {edges of the saved outputs after the start are counted} -body {
+    set path [file join [temporaryDirectory] toggles.txt]
+    set handle [open $path w]
+    puts $handle "[join $tokenNames " "] v(out3) v(out4)"
+    foreach {us out3 out4} {0 1.2 0 20 1.2 0 60 1.2 0 61 0 0 62 1.2 0 70 1.2 1.2 80 1.2 1.2} {
+        puts $handle "[expr {$us * 1e-6}] 0.26 1.2 1.2 0 0 0 0 1.2 0 $out3 $out4"
+    }
+    close $handle
+    set figures [run_tokens $path full]
+    list [dict get $figures output_toggles] [dict get $figures token_errors] [dict get $figures tracking_at_start]
+} -result {3 0 1}
+
+test tokens-tracking-at-start {TRACKING low at the start is reported in FULL mode} -body {
+    dict get [run_tokens [token_table low.txt sweep [right_strobes] {tracking_low 49}] full] tracking_at_start
+} -result 0
+
+test tokens-no-outputs {a table without output lines gives no toggle figure} -body {
+    dict exists [run_tokens [token_table plain.txt sweep [right_strobes]]] output_toggles
+} -result 0
 
 cleanupTests
