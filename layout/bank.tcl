@@ -34,7 +34,8 @@ namespace eval bank {
 # The ladder (46 um high) lies at the bottom, the VIN bus above it, and the slices above that
 # at a pitch of 40 um, each over its own ladder segment. Tap k rises at x = 40k + 23 into slice
 # k's reference input, and tap 7 is the VREFH line. Slices are 28 um high, with VDD at their
-# bottom edge and VSS at their top edge, and their OUTB leaves at the top.
+# bottom edge and VSS at their top edge, and their OUTB leaves at the top. Slice k's enable
+# EN_COMPk is a Metal3 stub at x = 40k + 37 on the slice's bottom edge, reached from above.
 proc draw_bank {} {
     set ladderTop 46.0
     set row 50.0
@@ -88,14 +89,17 @@ proc draw_bank {} {
     bank::pin VREFH metal2 302.75 $ladderTop 303.25 [expr {$ladderTop + 0.5}] 2
     bank::pin VREFL metal2 3.75 0 4.25 0.5 3
     bank::pin EN_LADDER metal2 7.75 0 8.25 0.5 4
-    bank::pin EN_COMP metal3 0 [expr {$row + 0.2}] 1 [expr {$row + 0.7}] 5
-    bank::pin VBP metal3 0 [expr {$row + 0.95}] 1 [expr {$row + 1.45}] 6
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {40 * $k + 37}]
+        bank::pin EN_COMP$k metal3 [expr {$x - 0.25}] [expr {$row + 0.2}] [expr {$x + 0.25}] [expr {$row + 0.7}] [expr {5 + $k}]
+    }
+    bank::pin VBP metal3 0 [expr {$row + 0.95}] 1 [expr {$row + 1.45}] 13
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {40 * $k + 20}]
-        bank::pin OUTB$k metal2 [expr {$x - 0.25}] [expr {$rowTop - 0.5}] [expr {$x + 0.25}] $rowTop [expr {7 + $k}]
+        bank::pin OUTB$k metal2 [expr {$x - 0.25}] [expr {$rowTop - 0.5}] [expr {$x + 0.25}] $rowTop [expr {14 + $k}]
     }
-    bank::pin VDD metal1 0 $row 1 [expr {$row + 1.6}] 15
-    bank::pin VSS metal1 -4 0 -2 2.0 16
+    bank::pin VDD metal1 0 $row 1 [expr {$row + 1.6}] 22
+    bank::pin VSS metal1 -4 0 -2 2.0 23
     select clear
 }
 

@@ -18,7 +18,8 @@ def um(value):
     return round(float(value) * 1000)
 
 
-# The pins and the outline of Magic's abstract, which lists pins as their labels alone.
+# The pins and the outline of Magic's abstract, which lists pins as their labels alone. Every
+# pin must carry the direction and use that the top cell's script gives its port.
 def read_magic(text):
     origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
@@ -27,7 +28,10 @@ def read_magic(text):
     left, bottom = -um(origin.group(1)), -um(origin.group(2))
     outline = db.Box(left, bottom, left + um(size.group(1)), bottom + um(size.group(2)))
     pins = {layer: db.Region() for layer in ROUTING}
-    for block in re.findall(r"^  PIN \S+\n(.*?)^  END \S+$", text, re.M | re.S):
+    for name, block in re.findall(r"^  PIN (\S+)\n(.*?)^  END \S+$", text, re.M | re.S):
+        for key in ("DIRECTION", "USE"):
+            if not re.search(rf"^\s*{key}\s+\S+\s*;", block, re.M):
+                sys.exit(f"lef.py: pin {name} has no {key} in the abstract")
         layer = None
         for line in block.splitlines():
             found = re.match(r"\s*LAYER\s+(\S+)\s*;", line)

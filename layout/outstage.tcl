@@ -74,8 +74,10 @@ namespace eval outstage {
         # LINES AND SHIELDS
         # From the bottom: EN, VSS shield, VSN, VSP, VDD shield. EN keeps the shield between
         # itself and the starve lines, because with I_B missing those lines float and an EN_COMP
-        # edge coupled onto VSN turned every starve NMOS on.
-        foreach y {5.25 6.05 6.85 7.65 8.45} {
+        # edge coupled onto VSN turned every starve NMOS on. EN stops short of both edges, since
+        # every stage has its own enable, and its lane comes down onto it at x = 37.
+        rect metal3 5.7 5.0 37.3 5.5
+        foreach y {6.05 6.85 7.65 8.45} {
             rect metal3 0 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
         }
         foreach x {1.5 38.5} {
@@ -182,7 +184,7 @@ namespace eval outstage {
 
         # PORTS
         pin IN metal2 19.75 0 20.25 0.5 1
-        pin EN metal3 0 5.0 $width 5.5 2
+        pin EN metal3 5.7 5.0 37.3 5.5 2
         pin VSP metal3 0 7.4 $width 7.9 3
         pin VSN metal3 0 6.6 $width 7.1 4
         pin PDLEVEL metal2 29.75 2.0 30.25 [expr {$height - 2.0}] 5

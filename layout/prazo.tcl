@@ -28,11 +28,14 @@ namespace eval prazo {
         rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     }
 
-    proc pin {name layer x1 y1 x2 y2 index} {
+    # A pin with its LEF direction and use.
+    proc pin {name layer x1 y1 x2 y2 index direction use} {
         rect $layer $x1 $y1 $x2 $y2
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         label $name c $layer
         port make $index
+        port class $direction
+        port use $use
     }
 
     proc place {cell name x y} {
@@ -47,9 +50,10 @@ namespace eval prazo {
 # at the origin, the eight output stages on its top edge at the slice pitch, so that each OUTBk
 # runs straight into its stage's IN and the two VSS rails abut, and the bias block at the left
 # end. Between the bias block and the bank, Metal4 lanes carry the bias lines, each between
-# its shields, and the enables and VIN. A Metal5 VSS plate covers the macro and a VDD ring
-# runs outside it, horizontal on Metal5 and vertical on Metal4. Analog pins leave at the bottom
-# (the ladder's side) and the enables and outputs at the top.
+# its shields, and EN_BIAS, EN_LADDER and VIN. Each slice's enable EN_COMPk comes down on a
+# Metal4 lane of its own over its output stage and slice, at x = 40k + 37. A Metal5 VSS plate
+# covers the macro and a VDD ring runs outside it, horizontal on Metal5 and vertical on Metal4.
+# Analog pins leave at the bottom (the ladder's side) and the enables and outputs at the top.
 proc draw_prazo {} {
     set rowY 78.0
     set rowTop 91.2
@@ -81,16 +85,14 @@ proc draw_prazo {} {
     set vsp -10.25
     set vddD -9.5
     set enBias -8.5
-    set enComp -7.5
     set enLadder -6.5
     set vin -5.5
 
     # VBP
-    # Straight from the bias block into the bank's VBP line, between VDD above and VDD or the
-    # EN_COMP line below, as along the slice row.
+    # Straight from the bias block into the bank's VBP line, between VDD shields.
     prazo::wire3 -14.0 0.0 51.2
     prazo::wire3 -14.5 -1.0 52.2
-    prazo::rect metal3 -14.5 50.2 -8.25 50.7
+    prazo::wire3 -14.5 -1.0 50.45
 
     # VSN AND VSP
     foreach {x y1 y2} [list $vssA 19.5 87.0 $vssB 19.5 87.0 $vddC 46.5 95.0 $vddD 46.5 95.0] {
@@ -123,11 +125,13 @@ proc draw_prazo {} {
     }
 
     # ENABLES
-    prazo::lane $enComp 50.2 $top
-    prazo::rect metal3 [expr {$enComp - 0.25}] 50.2 0.0 50.7
-    prazo::stack $enComp 50.45 3 4
-    prazo::wire3 [expr {$enComp - 0.25}] 0.0 83.25
-    prazo::stack $enComp 83.25 3 4
+    # Lane k meets output stage k's EN line and slice k's EN_COMP stub, and no other Metal3.
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {40 * $k + 37}]
+        prazo::lane $x 50.2 $top
+        prazo::stack $x 50.45 3 4
+        prazo::stack $x 83.25 3 4
+    }
 
     prazo::lane $enLadder -2.25 $top
     prazo::wire3 [expr {$enLadder - 0.25}] 8.25 -2.0
@@ -210,18 +214,21 @@ proc draw_prazo {} {
     prazo::rect metal4 -65.5 52.3 -59.75 52.8
 
     # PINS
-    prazo::pin VDD metal5 -68.5 93.5 332.5 96.5 1
-    prazo::pin VSS metal5 -64.0 -8.0 -61.0 92.0 2
-    prazo::pin VIN metal4 [expr {$vin - 0.25}] $bottom [expr {$vin + 0.25}] [expr {$bottom + 0.5}] 3
-    prazo::pin VREFH metal4 326.75 $bottom 327.25 [expr {$bottom + 0.5}] 4
-    prazo::pin VREFL metal2 3.75 $bottom 4.25 [expr {$bottom + 0.5}] 5
-    prazo::pin IBIAS metal2 -36.995 $bottom -36.495 [expr {$bottom + 0.5}] 6
-    prazo::pin EN_BIAS metal4 [expr {$enBias - 0.25}] [expr {$top - 0.5}] [expr {$enBias + 0.25}] $top 7
-    prazo::pin EN_LADDER metal4 [expr {$enLadder - 0.25}] [expr {$top - 0.5}] [expr {$enLadder + 0.25}] $top 8
-    prazo::pin EN_COMP metal4 [expr {$enComp - 0.25}] [expr {$top - 0.5}] [expr {$enComp + 0.25}] $top 9
+    prazo::pin VDD metal5 -68.5 93.5 332.5 96.5 1 inout power
+    prazo::pin VSS metal5 -64.0 -8.0 -61.0 92.0 2 inout ground
+    prazo::pin VIN metal4 [expr {$vin - 0.25}] $bottom [expr {$vin + 0.25}] [expr {$bottom + 0.5}] 3 input analog
+    prazo::pin VREFH metal4 326.75 $bottom 327.25 [expr {$bottom + 0.5}] 4 input analog
+    prazo::pin VREFL metal2 3.75 $bottom 4.25 [expr {$bottom + 0.5}] 5 input analog
+    prazo::pin IBIAS metal2 -36.995 $bottom -36.495 [expr {$bottom + 0.5}] 6 input analog
+    prazo::pin EN_BIAS metal4 [expr {$enBias - 0.25}] [expr {$top - 0.5}] [expr {$enBias + 0.25}] $top 7 input signal
+    prazo::pin EN_LADDER metal4 [expr {$enLadder - 0.25}] [expr {$top - 0.5}] [expr {$enLadder + 0.25}] $top 8 input signal
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {40 * $k + 37}]
+        prazo::pin EN_COMP$k metal4 [expr {$x - 0.25}] [expr {$top - 0.5}] [expr {$x + 0.25}] $top [expr {9 + $k}] input signal
+    }
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {40 * $k + 20}]
-        prazo::pin OUT$k metal2 [expr {$x - 0.25}] [expr {$top - 0.5}] [expr {$x + 0.25}] $top [expr {10 + $k}]
+        prazo::pin OUT$k metal2 [expr {$x - 0.25}] [expr {$top - 0.5}] [expr {$x + 0.25}] $top [expr {17 + $k}] output signal
     }
 
     select clear

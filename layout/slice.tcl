@@ -92,8 +92,9 @@ namespace eval slice {
             rect ptapc [expr {$x1 + 0.1}] 18.75 [expr {$x2 - 0.1}] 19.05
         }
 
-        # EN AND VBP LINES
-        rect metal3 0 0.2 $width 0.7
+        # EN STUB AND VBP LINE
+        # Each slice has its own enable, so EN is only a stub under the lane that brings it down.
+        rect metal3 36.5 0.2 39.1 0.7
         rect metal3 0 0.95 $width 1.45
 
         # INPUT PAIR
@@ -229,7 +230,7 @@ namespace eval slice {
 
         # PORTS
         foreach {name layer x y} [list VIN metal2 17.0 0.3 VREF metal2 23.0 0.3 \
-                EN metal3 20.0 0.45 VBP metal3 20.0 1.2 OUTB metal2 20.0 27.6 \
+                EN metal3 37.0 0.45 VBP metal3 20.0 1.2 OUTB metal2 20.0 27.6 \
                 VDD metal1 5.0 0.3 VSS metal1 5.0 26.5] index {1 2 3 4 5 6 7} {
             box [um $x] [um $y] [um $x] [um $y]
             label $name c $layer
