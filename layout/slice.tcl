@@ -78,7 +78,7 @@ namespace eval slice {
         box 0 0 0 0
 
         # RAILS, WELL AND TIES
-        rect nwell 0 0 $width 12.4
+        rect nwell 0 0 $width 12.7
         rect metal1 0 0 $width 1.6
         rect ntap 0.4 0.4 [expr {$width - 0.4}] 1.2
         rect ntapc 0.5 0.5 [expr {$width - 0.5}] 1.1
@@ -131,16 +131,19 @@ namespace eval slice {
         rect metal2 17.19 7.45 22.81 7.75
 
         # TAIL
-        device XMT sg13_lv_pmos 20.0 9.7 w 1 l 4 nf 4 topc 0 botc 1 conn_gates 1
+        # Four units between two end dummies, as the bias block draws the diode units that the
+        # tail copies. The dummies have both sides on VDDS under the row's own gate, and the
+        # n-well reaches 2.4 um past the row, the bias rows' margin.
+        device XMT sg13_lv_pmos 20.0 9.7 w 1 l 4 nf 6 topc 0 botc 1 conn_gates 1
         foreach x {15.62 24.38} {
             via $x 9.6
             via $x 8.45
             rect metal2 [expr {$x - 0.15}] 8.45 [expr {$x + 0.15}] 9.6
         }
-        foreach x {11.24 20.0 28.76} {
+        foreach x {6.86 11.24 20.0 28.76 33.14} {
             rect metal1 [expr {$x - 0.13}] 10.0 [expr {$x + 0.13}] 10.75
         }
-        rect metal1 11.11 10.45 33.44 10.75
+        rect metal1 6.73 10.45 33.44 10.75
         via 12.0 9.075
         via 12.0 1.2 3 {0.3 0.3} 2
         rect metal2 11.85 1.2 12.15 9.075

@@ -7,6 +7,8 @@ XMH VDDS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u p
 
 * TAIL
 XMT TAIL VBP VDDS VDD sg13_lv_pmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u  $ four PMOS units of 1u/4u, 0.31 uA each from VBP, I0 = 1.25 uA
+XMTDL VDDS VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ end dummies of the unit row, under its gate
+XMTDR VDDS VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT PAIR
 XM1 A VIN TAIL VDD sg13_lv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 20 um2 for 0.7 mV pair mismatch, well at VDD
