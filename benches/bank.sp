@@ -25,7 +25,14 @@ XDSN vsn vsn 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 * ENABLES
 VENA ena 0 {vdd}
 XBLADDER en_ladder ena vddb 0 sg13g2_buf_1
-XBCOMP en_comp ena vddb 0 sg13g2_buf_1
+XBCOMP0 en_comp0 ena vddb 0 sg13g2_buf_1
+XBCOMP1 en_comp1 ena vddb 0 sg13g2_buf_1
+XBCOMP2 en_comp2 ena vddb 0 sg13g2_buf_1
+XBCOMP3 en_comp3 ena vddb 0 sg13g2_buf_1
+XBCOMP4 en_comp4 ena vddb 0 sg13g2_buf_1
+XBCOMP5 en_comp5 ena vddb 0 sg13g2_buf_1
+XBCOMP6 en_comp6 ena vddb 0 sg13g2_buf_1
+XBCOMP7 en_comp7 ena vddb 0 sg13g2_buf_1
 
 * INPUT
 * VIN climbs in 20 us steps through the nine midpoints between and beyond the levels, from
@@ -35,16 +42,17 @@ VVIN src 0 PWL(0 0.10 20u 0.10 20.1u 0.14 40u 0.14 40.1u 0.18 60u 0.18 60.1u 0.2
 RVIN src vin 10k
 
 * BANK, OUTPUT STAGES AND LOADS
-XDUT vin vrefh vrefl en_ladder en_comp vbp outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7
+XDUT vin vrefh vrefl en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7
++ vbp outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7
 + vdd 0 bank
-XO0 outb0 en_comp vsp vsn 0 out0 vddo 0 outstage_wired
-XO1 outb1 en_comp vsp vsn 0 out1 vddo 0 outstage_wired
-XO2 outb2 en_comp vsp vsn 0 out2 vddo 0 outstage_wired
-XO3 outb3 en_comp vsp vsn 0 out3 vddo 0 outstage_wired
-XO4 outb4 en_comp vsp vsn 0 out4 vddo 0 outstage_wired
-XO5 outb5 en_comp vsp vsn 0 out5 vddo 0 outstage_wired
-XO6 outb6 en_comp vsp vsn 0 out6 vddo 0 outstage_wired
-XO7 outb7 en_comp vsp vsn vddo out7 vddo 0 outstage_wired
+XO0 outb0 en_comp0 vsp vsn 0 out0 vddo 0 outstage_wired
+XO1 outb1 en_comp1 vsp vsn 0 out1 vddo 0 outstage_wired
+XO2 outb2 en_comp2 vsp vsn 0 out2 vddo 0 outstage_wired
+XO3 outb3 en_comp3 vsp vsn 0 out3 vddo 0 outstage_wired
+XO4 outb4 en_comp4 vsp vsn 0 out4 vddo 0 outstage_wired
+XO5 outb5 en_comp5 vsp vsn 0 out5 vddo 0 outstage_wired
+XO6 outb6 en_comp6 vsp vsn 0 out6 vddo 0 outstage_wired
+XO7 outb7 en_comp7 vsp vsn vddo out7 vddo 0 outstage_wired
 XL0 load0 out0 vddb 0 sg13g2_buf_1
 XL1 load1 out1 vddb 0 sg13g2_buf_1
 XL2 load2 out2 vddb 0 sg13g2_buf_1

@@ -37,6 +37,14 @@ aout [en_bias_d en_ladder_d en_comp7_d en_comp6_d en_comp5_d en_comp4_d en_comp3
 + LEVEL0]
 + controller_dac
 
+* CLOCK EDGES AS BREAKPOINTS
+* The controller's clock runs inside the wrapper, and Icarus cannot step back in time. This
+* source drives nothing but its resistor and puts a breakpoint on every clock edge, so that
+* ngspice lands on each edge instead of stepping past it and then cutting its step back, which
+* once ended a run in 'timestep too small'.
+vedges edges VSS PULSE(0 1 500n 1n 1n 499n 1u)
+redges edges VSS 1meg
+
 .model controller_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
 .model controller_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd})
 .model controller_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/controller_cosim.vvp"]

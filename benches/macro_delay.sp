@@ -22,9 +22,10 @@ RVIN src vin 10k
 VABIAS abias 0 {vdd}
 VALADDER aladder 0 {vdd}
 VACOMP acomp 0 {vdd}
-XEN abias aladder acomp en_bias en_ladder en_comp vddb 0 enable_drivers
+XEN abias aladder acomp en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7
++ vddb 0 enable_drivers
 XSINK ibias vddb 0 bias_sink
-XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp
+XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7
 + out0 out1 out2 out3 out4 out5 out6 out7 prazo
 XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 

@@ -12,7 +12,7 @@ CWA XCORE.A VSS 16f
 CWB XCORE.B VSS 16f
 CWC XCORE.C VSS 3.3f
 CWTAIL XCORE.TAIL VSS 4.8f
-CWVDDS XCORE.VDDS VSS 4.4f
+CWVDDS XCORE.VDDS VSS 5.3f
 CWENB XCORE.ENB VSS 2.5f
 CWOUTB OUTB VSS 5.2f
 CWVIN VIN VSS 6.1f

@@ -10,15 +10,16 @@ set topwires::nets {
     IBIAS     port     {bias IBIAS 1}
     EN_BIAS   port     {bias EN_BIAS 1}
     EN_LADDER port     {bank EN_LADDER 1}
-    EN_COMP   port     {bank EN_COMP 1 outstage EN 8}
     VBP       internal {bank VBP 1 bias VBP 1}
     VSP       internal {bias VSP 1 outstage VSP 8}
     VSN       internal {bias VSN 1 outstage VSN 8}
 }
 for {set k 0} {$k < 8} {incr k} {
+    lappend topwires::nets EN_COMP$k port [list bank EN_COMP$k 1 outstage EN 1]
     lappend topwires::nets OUTB$k internal [list bank OUTB$k 1 outstage IN 1] OUT$k port {outstage OUT 1}
 }
-set topwires::ports {VDD VSS VIN VREFH VREFL IBIAS EN_BIAS EN_LADDER EN_COMP OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7}
+set topwires::ports {VDD VSS VIN VREFH VREFL IBIAS EN_BIAS EN_LADDER EN_COMP0 EN_COMP1 EN_COMP2 EN_COMP3
+    EN_COMP4 EN_COMP5 EN_COMP6 EN_COMP7 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7}
 
 proc topwires::farads {text line} {
     set scale {m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}

@@ -16,7 +16,8 @@ proc extraction {name lines} {
 # except VSP, which gets 3 fF over the bias block's and the eight stages' 1 fF each.
 proc leaves {} {
     set bank {* bank}
-    foreach net {VIN VREFH VREFL EN_LADDER EN_COMP VBP OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7} {
+    foreach net {VIN VREFH VREFL EN_LADDER EN_COMP0 EN_COMP1 EN_COMP2 EN_COMP3 EN_COMP4 EN_COMP5
+            EN_COMP6 EN_COMP7 VBP OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7} {
         lappend bank "C$net $net VSS 1f"
     }
     set bias {* bias}
@@ -33,20 +34,20 @@ proc leaves {} {
 
 proc macro {{extra {}}} {
     set lines {* prazo}
-    foreach {net leafTotal} {VIN 1 VREFH 1 VREFL 1 IBIAS 1 EN_BIAS 1 EN_LADDER 1 EN_COMP 9 vbp 2 vsn 9} {
+    foreach {net leafTotal} {VIN 1 VREFH 1 VREFL 1 IBIAS 1 EN_BIAS 1 EN_LADDER 1 vbp 2 vsn 9} {
         lappend lines "C$net $net VSS [expr {$leafTotal + 1}]f"
     }
     lappend lines "Cvsp vsp VSS 9f" "Cvsp2 vsp xbank_a 3f"
     for {set k 0} {$k < 8} {incr k} {
-        lappend lines "Coutb$k outb$k VSS 3f" "Cout$k OUT$k VSS 2f"
+        lappend lines "Coutb$k outb$k VSS 3f" "Cout$k OUT$k VSS 2f" "Cen$k EN_COMP$k VSS 3f"
     }
     return [extraction prazo.spice [concat $lines $extra]]
 }
 
 test topwires-known "the macro's total less the leaves', coupling counted on both nets" -body {
     set added [topwires::measure [macro] [leaves]]
-    lmap net {VIN EN_COMP VBP VSP VSN OUTB3 OUT3} {format %.3g [expr {1e15 * [dict get $added $net]}]}
-} -result {1 1 1 3 1 1 1}
+    lmap net {VIN EN_COMP0 EN_COMP7 VBP VSP VSN OUTB3 OUT3} {format %.3g [expr {1e15 * [dict get $added $net]}]}
+} -result {1 1 1 1 3 1 1 1}
 
 test topwires-missing-net "a top net with no capacitance in the macro fails" -body {
     set path [extraction short.spice {{* prazo} {CVIN VIN VSS 2f}}]
