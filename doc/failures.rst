@@ -303,3 +303,26 @@ to 0.18 V and VSP above VDD, the starve NMOS units conducted, and every output, 
 pulled low. EN now runs at the bottom of the stage's Metal3 lines with the VSS shield between
 it and VSN, which leaves 0.17 fF, and the dead bank ends in FAULT with READY low at all four
 review corners.
+
+Controller clock stepped past by ngspice
+----------------------------------------
+
+The first tracking run (``tracking`` on the schematic at tt, with the controller's clock
+inside its d_cosim wrapper) stopped at 98.5 us with 'timestep too small'. Before that the log
+held 'XSPICE time is behind vtime' and 'time reversal' from the Icarus shim at six clock
+edges. ngspice had stepped past an edge, d_cosim then cut the step back to the edge's output
+time, and when that shorter step failed too ngspice went back to a time that Icarus had
+already passed, which it cannot undo. A pulse source that drives only a resistor now puts a
+breakpoint on every clock edge (``benches/controller_cosim.spice``), so ngspice lands on each
+edge. The same run then finished in 184 s with no such message and 0 token errors.
+
+A clocked cycle costs 2.3 s through the cell netlists
+-----------------------------------------------------
+
+Before the tracking benches were written, 60 us of the crossing bench at tt on the extracted
+leaves were run twice in scratch copies of commit cb99b9d: once with the bench clock driven
+from a source through an sg13g2 buffer input, as the crossing bench does for its first 40
+cycles, and once with the clock inside the d_cosim wrapper. The runs took 170 s and 32 s, so
+each clock cycle through the cell netlists costs about 2.3 s, and a 400 us tracking sweep
+with an analog clock would take over 15 minutes a corner. The tracking, TRACK exit and TRACK
+sine benches keep the controller's clock inside the wrapper.
