@@ -309,7 +309,7 @@ Controller clock stepped past by ngspice
 
 The first tracking run (``tracking`` on the schematic at tt, with the controller's clock
 inside its d_cosim wrapper) stopped at 98.5 us with 'timestep too small'. Before that the log
-held 'XSPICE time is behind vtime' and 'time reversal' from the Icarus shim at six clock
+held 'XSPICE time is behind vtime' and 'time reversal' from the Icarus shim at seven clock
 edges. ngspice had stepped past an edge, d_cosim then cut the step back to the edge's output
 time, and when that shorter step failed too ngspice went back to a time that Icarus had
 already passed, which it cannot undo. A pulse source that drives only a resistor now puts a
@@ -324,5 +324,5 @@ leaves were run twice in scratch copies of commit cb99b9d: once with the bench c
 from a source through an sg13g2 buffer input, as the crossing bench does for its first 40
 cycles, and once with the clock inside the d_cosim wrapper. The runs took 170 s and 32 s, so
 each clock cycle through the cell netlists costs about 2.3 s, and a 400 us tracking sweep
-with an analog clock would take over 15 minutes a corner. The tracking, TRACK exit and TRACK
+with an analog clock would take about 15 minutes more a corner. The tracking, TRACK exit and TRACK
 sine benches keep the controller's clock inside the wrapper.
