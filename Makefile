@@ -101,13 +101,24 @@ build/tb/prazo_model_tb.vvp: model/prazo.sv tb/prazo_model_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -Wall -o $@ model/prazo.sv tb/prazo_model_tb.sv
 
-test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp
+CONTROLLER_RTL := rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv
+
+build/tb/controller_tb.vvp: $(CONTROLLER_RTL) model/prazo.sv tb/controller_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ $(CONTROLLER_RTL) model/prazo.sv tb/controller_tb.sv
+
+test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp build/tb/controller_tb.vvp
 	vvp -n build/tb/prazo_model_tb.vvp +prazo_params=model/params/tt.txt
 	vvp -n build/tb/sequencer_tb.vvp +prazo_params=model/params/tt.txt
+	vvp -n build/tb/controller_tb.vvp +prazo_params=model/params/tt.txt
+
+NO_LATCHES = select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
 
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
-	yosys -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*'
+	verilator --lint-only -Wall --top-module controller $(CONTROLLER_RTL)
+	yosys -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; $(NO_LATCHES)'
+	yosys -q -p 'read_slang $(CONTROLLER_RTL); synth -top controller; check -assert; $(NO_LATCHES)'
 
 # MAIN JOB: EVERY BENCH AT ONE CORNER
 benches: cosim layout

@@ -1,14 +1,16 @@
-export DESIGN_NAME = sequencer
+export DESIGN_NAME = controller
 export PLATFORM    = ihp-sg13g2
 
 FLOW_SOURCES := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
-export VERILOG_FILES   = $(FLOW_SOURCES)/../rtl/sequencer.sv
+export VERILOG_FILES   = $(FLOW_SOURCES)/../rtl/sequencer.sv \
+                         $(FLOW_SOURCES)/../rtl/tracker.sv \
+                         $(FLOW_SOURCES)/../rtl/controller.sv
 export SDC_FILE        = $(FLOW_SOURCES)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The SDC is sourced again once the tree is built, and ORFS unsets SDC_FILE by then.
-export SEQUENCER_SDC = $(FLOW_SOURCES)/constraint.sdc
+export CONTROLLER_SDC = $(FLOW_SOURCES)/constraint.sdc
 
 # CORNERS
 export CORNERS = slow fast
@@ -20,9 +22,11 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.6
 
 # CLOCK TREE
-# Liberty limits every net to a fanout of 8, the clock included.
+# Liberty limits every net to a fanout of 8, the clock included. The controller's 80 flops
+# make 16 leaf clusters, and at 100 um between buffers the root drove all 16 of them, so
+# the tree is buffered every 50 um.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_SOURCES)/post_cts.tcl
 

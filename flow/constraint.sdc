@@ -1,4 +1,4 @@
-current_design sequencer
+current_design controller
 
 # CLOCK
 create_clock -name CLK -period 1000 [get_ports CLK]
@@ -10,14 +10,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT DRIVERS AND LOADS
-set inputs [list [get_ports RST_N] [get_ports WAKE] [get_ports CODE*]]
+set inputs [list [get_ports RST_N] [get_ports WAKE] [get_ports MODE] [get_ports CODE*]]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
 set_load 0.01 $outputs
 
 # PORT BUDGETS
-# WAKE, CODE and RST_N are asynchronous and each goes to a synchroniser, so their budgets
+# WAKE, MODE, CODE and RST_N are asynchronous and each goes to a synchroniser, so their budgets
 # only bound the wiring. The outputs are taken as sampled by logic on CLK.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival CLK]

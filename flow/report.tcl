@@ -32,6 +32,20 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap fano
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# CELLS AND POWER
+# Cells are the placed instances of class CORE, so fill, decap and antenna cells are left out.
+# Power takes every input toggling on one cycle in ten, far more often than an ECG moves the
+# code, with the clock at 1 MHz.
+set cells 0
+foreach instance [[ord::get_db_block] getInsts] {
+    if {[[$instance getMaster] getType] eq "CORE"} {
+        incr cells
+    }
+}
+set_power_activity -input -activity 0.1 -duty 0.5
+report_power
+set power [lindex [sta::design_power [sta::cmd_scene]] 3]
+
 # REPORT
 # Written under a temporary name and moved, so an interrupted run leaves no report.
 set handle [open $::env(FLOW_REPORT).part w]
@@ -41,5 +55,7 @@ puts $handle "routed $routed"
 puts $handle [format "setup_slack_ns %.4f" $setup]
 puts $handle [format "hold_slack_ns %.4f" $hold]
 puts $handle "antenna_violations $antennas"
+puts $handle "cells $cells"
+puts $handle [format "power_uw %.4f" [expr {$power * 1e6}]]
 close $handle
 file rename -force $::env(FLOW_REPORT).part $::env(FLOW_REPORT)

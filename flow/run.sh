@@ -13,8 +13,8 @@ fi
 root=$(pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
-results=$work/results/ihp-sg13g2/sequencer/base
-reports=$work/reports/ihp-sg13g2/sequencer/base
+results=$work/results/ihp-sg13g2/controller/base
+reports=$work/reports/ihp-sg13g2/controller/base
 libraries=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 # FLOW

@@ -13,7 +13,7 @@ proc flow::corner_report {path corner} {
     set text [read $handle]
     close $handle
 
-    set keys {corner liberty routed setup_slack_ns hold_slack_ns antenna_violations}
+    set keys {corner liberty routed setup_slack_ns hold_slack_ns antenna_violations cells power_uw}
     set report [dict create]
     set number 0
     foreach line [split $text "\n"] {
@@ -56,9 +56,18 @@ proc flow::corner_report {path corner} {
             error "flow: $path gives $key $value, so no path was timed"
         }
     }
-    set antennas [dict get $report antenna_violations]
-    if {![string is integer -strict $antennas] || $antennas < 0} {
-        error "flow: $path gives antenna_violations '$antennas', which is no count"
+    foreach key {antenna_violations cells} {
+        set count [dict get $report $key]
+        if {![string is integer -strict $count] || $count < 0} {
+            error "flow: $path gives $key '$count', which is no count"
+        }
+    }
+    if {[dict get $report cells] == 0} {
+        error "flow: $path counts no cell, so the design is empty"
+    }
+    set power [dict get $report power_uw]
+    if {![string is double -strict $power] || $power <= 0} {
+        error "flow: $path gives power_uw '$power', which is no positive power"
     }
     return $report
 }
@@ -102,21 +111,24 @@ proc flow::drc_count {path} {
 }
 
 # FIGURES
-# Each corner's slack is the worse of setup and hold. The antenna check reads the layout alone,
-# so both corners must give the same count.
+# Each corner's slack is the worse of setup and hold. The antenna check and the cell count read
+# the layout alone, so both corners must agree on them. The power is the higher corner's.
 proc flow::figures {slowPath fastPath drcPath} {
     set slow [flow::corner_report $slowPath slow]
     set fast [flow::corner_report $fastPath fast]
-    set antennas [dict get $slow antenna_violations]
-    if {[dict get $fast antenna_violations] != $antennas} {
-        error "flow: the slow and fast reports disagree on antenna violations ($antennas and [dict get $fast antenna_violations]), so they come from different layouts"
+    foreach {key name} {antenna_violations {antenna violations} cells cells} {
+        if {[dict get $slow $key] != [dict get $fast $key]} {
+            error "flow: the slow and fast reports disagree on $name ([dict get $slow $key] and [dict get $fast $key]), so they come from different layouts"
+        }
     }
     set figures [dict create]
     foreach name {slow fast} report [list $slow $fast] {
         set worst [expr {min([dict get $report setup_slack_ns], [dict get $report hold_slack_ns])}]
         dict set figures slack_${name}_ns [format %.4f $worst]
     }
-    dict set figures violations [expr {[flow::drc_count $drcPath] + $antennas}]
+    dict set figures violations [expr {[flow::drc_count $drcPath] + [dict get $slow antenna_violations]}]
+    dict set figures cells [dict get $slow cells]
+    dict set figures power_uw [format %.3f [expr {max([dict get $slow power_uw], [dict get $fast power_uw])}]]
     return $figures
 }
 

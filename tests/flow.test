@@ -24,13 +24,18 @@ proc figures {slow fast drc} {
 # FIGURES
 test flow-known {hold is the worse slack at both corners, three DRC and one antenna violation} -body {
     figures flow_slow.txt flow_fast.txt flow_drc.txt
-} -result {slack_slow_ns 0.3176 slack_fast_ns 0.1029 violations 4}
+} -result {slack_slow_ns 0.3176 slack_fast_ns 0.1029 violations 4 cells 595 power_uw 11.497}
 
 test flow-setup-worse {a negative setup slack is taken where it is below hold} -body {
     set slow [edited_report flow_slow.txt setup_slow.txt {798.8100 -0.2500}]
     set fast [edited_report flow_fast.txt setup_fast.txt {799.3798 0.0500}]
     flow::figures $slow $fast [file join $cases flow_drc_clean.txt]
-} -result {slack_slow_ns -0.2500 slack_fast_ns 0.0500 violations 1}
+} -result {slack_slow_ns -0.2500 slack_fast_ns 0.0500 violations 1 cells 595 power_uw 11.497}
+
+test flow-power-slow-higher {the power is the higher corner's, here the slow one} -body {
+    set slow [edited_report flow_slow.txt power_slow.txt {{power_uw 7.6231} {power_uw 12.5}}]
+    dict get [flow::figures $slow [file join $cases flow_fast.txt] [file join $cases flow_drc.txt]] power_uw
+} -result 12.500
 
 test flow-clean-route {an empty route DRC report counts no violation} -body {
     flow::drc_count [file join $cases flow_drc_clean.txt]
@@ -51,6 +56,11 @@ test flow-antenna-disagree {corner reports with different antenna counts fail} -
     flow::figures [file join $cases flow_slow.txt] $fast [file join $cases flow_drc.txt]
 } -returnCodes error -match glob -result {*disagree on antenna violations (1 and 2)*}
 
+test flow-cells-disagree {corner reports with different cell counts fail} -body {
+    set fast [edited_report flow_fast.txt cells_fast.txt {{cells 595} {cells 601}}]
+    flow::figures [file join $cases flow_slow.txt] $fast [file join $cases flow_drc.txt]
+} -returnCodes error -match glob -result {*disagree on cells (595 and 601)*}
+
 # BROKEN REPORTS
 test flow-missing-report {a missing corner report fails} -body {
     figures flow_slow.txt flow_no_such.txt flow_drc.txt
@@ -64,6 +74,31 @@ test flow-partial-report {a report without its hold slack fails} -body {
     set slow [edited_report flow_slow.txt no_hold.txt {{hold_slack_ns 0.3176} {}}]
     flow::corner_report $slow slow
 } -returnCodes error -match glob -result {*has no hold_slack_ns*}
+
+test flow-no-power {a report without its power fails} -body {
+    set slow [edited_report flow_slow.txt no_power.txt {{power_uw 7.6231} {}}]
+    flow::corner_report $slow slow
+} -returnCodes error -match glob -result {*has no power_uw*}
+
+test flow-garbled-power {a power with its unit in the value fails} -body {
+    set slow [edited_report flow_slow.txt power_unit.txt {{power_uw 7.6231} {power_uw 7.6231uW}}]
+    flow::corner_report $slow slow
+} -returnCodes error -match glob -result {*gives power_uw '7.6231uW', which is no positive power*}
+
+test flow-zero-power {a power of zero, as from a design with no activity, fails} -body {
+    set slow [edited_report flow_slow.txt power_zero.txt {{power_uw 7.6231} {power_uw 0.0000}}]
+    flow::corner_report $slow slow
+} -returnCodes error -match glob -result {*which is no positive power*}
+
+test flow-garbled-cells {a cell count that is no integer fails} -body {
+    set slow [edited_report flow_slow.txt cells_garbled.txt {{cells 595} {cells 5.95e2}}]
+    flow::corner_report $slow slow
+} -returnCodes error -match glob -result {*gives cells '5.95e2', which is no count*}
+
+test flow-no-cells {a report that counts no cell fails} -body {
+    set slow [edited_report flow_slow.txt cells_zero.txt {{cells 595} {cells 0}}]
+    flow::corner_report $slow slow
+} -returnCodes error -match glob -result {*counts no cell*}
 
 test flow-unrouted {a report from a design left with open nets fails} -body {
     set slow [edited_report flow_slow.txt unrouted.txt {{routed 1} {routed 0}}]
@@ -84,10 +119,10 @@ test flow-garbled-drc {a DRC report cut off inside a violation fails} -body {
 } -returnCodes error -match glob -result {*ends inside a violation*}
 
 # COMMAND
-test flow-command {the command prints exactly the three figures} -body {
+test flow-command {the command prints exactly the five figures} -body {
     exec [info nameofexecutable] [file join $here .. scripts flow.tcl] -slow [file join $cases flow_slow.txt] \
         -fast [file join $cases flow_fast.txt] -drc [file join $cases flow_drc.txt]
-} -result "slack_slow_ns = 0.3176\nslack_fast_ns = 0.1029\nviolations = 4"
+} -result "slack_slow_ns = 0.3176\nslack_fast_ns = 0.1029\nviolations = 4\ncells = 595\npower_uw = 11.497"
 
 test flow-command-exit {the command exits non-zero with its message on stderr} -body {
     set status [catch {exec [info nameofexecutable] [file join $here .. scripts flow.tcl] \
