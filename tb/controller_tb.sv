@@ -484,7 +484,7 @@ module controller_tb;
         settle_and_check(8, 1'b1);
         end_case();
 
-        // T1 in FULL mode, out to either end of the range
+        // Jumps of several levels, out to either end of the range
         start_case("full_jumps");
         step_to(8);
         settle_and_check(12, 1'b1);
@@ -509,7 +509,7 @@ module controller_tb;
         end_case();
 
         // TRACK MODE
-        // T5: entry needs a settled L and a code seen on two samples.
+        // Entry needs a settled L and the same valid code on two samples.
         start_case("track_entry");
         step_to(3);
         settle_and_check(10, 1'b1);
@@ -532,7 +532,7 @@ module controller_tb;
         settle_and_check(10, 1'b0);
         end_case();
 
-        // T1: 0.25 V to 0.42 V in TRACK, then down to the bottom and back
+        // 0.25 V to 0.42 V in one step, then down to the bottom and back
         start_case("track_jumps");
         step_to(3);
         settle_and_check(10, 1'b0);
@@ -589,7 +589,7 @@ module controller_tb;
         settle_and_check(10, 1'b0);
         end_case();
 
-        // T5: a jump in FULL mode with TRACK requested on the next cycle. TRACK waits until
+        // A jump in FULL mode with TRACK requested on the next cycle. TRACK waits until
         // L has walked to the code.
         start_case("full_to_track_mid_walk");
         step_to(2);
@@ -603,7 +603,7 @@ module controller_tb;
         settle_and_check(6, 1'b0);
         end_case();
 
-        // T5: TRACK, FULL and TRACK again inside the mask. L must hold and TRACK come back.
+        // TRACK, FULL and TRACK again inside the mask. L must hold and TRACK come back.
         start_case("track_bounce_in_mask");
         step_to(3);
         settle_and_check(walk_cycles(5), 1'b0);
@@ -638,7 +638,7 @@ module controller_tb;
         end_case();
 
         // WAKE DROPPED IN TRACK
-        // T2 at L = 7, where OUT7 rises to its power-down high, and at L = 3, where OUT2 falls.
+        // At L = 7, where OUT7 rises to its power-down high, and at L = 3, where OUT2 falls.
         start_case("wake_drop_track_top");
         step_to(7);
         settle_and_check(walk_cycles(4), 1'b0);
