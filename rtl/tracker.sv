@@ -109,7 +109,7 @@ module tracker #(
         joining         = '0;
 
         if (!AWAKE || !awake_last) begin
-            // Asleep, waking or on the edge READY rises: FULL, and L follows the code silently.
+            // Asleep, waking or on the edge READY rises: FULL mode, and L is loaded with no token.
             track_next      = 1'b0;
             enabled_next    = '1;
             mask_count_next = '0;
