@@ -175,7 +175,7 @@ ecg: build/model/ecg_events.txt
 	tclsh scripts/events.tcl tests/cases/ecg_10s.txt build/model/ecg_events.txt -vrefl 0.12 -vrefh 0.40 \
 	    | tee build/model/ecg_figures.txt
 
-# SEQUENCER FLOW
+# CONTROLLER FLOW
 # A fresh folder each run, because the flow's make would reuse stale results.
 flow:
 	rm -rf build/flow
