@@ -13,9 +13,11 @@ VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
 * INPUT
-* VIN sits 2 mV above level 3, inside slice 3's hysteresis, so a kick on the shared bias line
-* as the other six slices join has the least margin to flip it.
-VVIN src 0 {vrefl + 3 * (vrefh - vrefl) / 7 + 2m}
+* VIN sits 12 mV above level 3, past slice 3's upper side, so the slice wakes high and the level
+* is 4. Slice 3 then sits closest of the window to its flip point, 22 mV above its lower side
+* at tt. The six slices that join at 42.5 us kick VIN through their input pairs (about +8 mV
+* and -2 mV for 0.1 us at tt) and the shared VBP line through their tails.
+VVIN src 0 {vrefl + 3 * (vrefh - vrefl) / 7 + 12m}
 RVIN src vin 10k
 
 * RESET, WAKE AND MODE
@@ -46,8 +48,8 @@ XLOADFAULT load_fault fault vddb 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(ready) v(tracking) v(up) v(dn) v(level0) v(level1) v(level2) v(level3) v(out3) v(out4)
+save v(vin) v(ready) v(tracking) v(up) v(dn) v(level0) v(level1) v(level2) v(level3) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 tran 0.1u 60u 0 1u
-wrdata track_exit.txt v(vin) v(ready) v(tracking) v(up) v(dn) v(level0) v(level1) v(level2) v(level3) v(out3) v(out4)
+wrdata track_exit.txt v(vin) v(ready) v(tracking) v(up) v(dn) v(level0) v(level1) v(level2) v(level3) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

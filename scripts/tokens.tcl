@@ -122,19 +122,22 @@ proc tokens::measure {table vdd vrefl vrefh start mode} {
         level_wrong_at_start $wrongAtStart \
         tracking_at_start [expr {[waves::value_at $time [waves::column $table v(tracking)] $start] >= $half}]]
 
-    # OUTPUT TOGGLES
-    # Edges after -start on each output line that the bench saved, if any.
-    set outputs [lsearch -all -inline -regexp [dict keys $table] {^v\(out[0-7]\)$}]
-    if {[llength $outputs]} {
+    # WINDOW TOGGLES
+    # When the bench saved output lines, the edges after -start of the two slices that bracket
+    # the level at -start, L - 1 and L where they exist. Other slices may join and leave.
+    if {[llength [lsearch -all -regexp [dict keys $table] {^v\(out[0-7]\)$}]]} {
         set toggles 0
-        foreach name $outputs {
-            foreach edge [waves::crossings $time [waves::column $table $name] $half] {
+        foreach k [list [expr {$level - 1}] $level] {
+            if {$k < 0 || $k > 7} {
+                continue
+            }
+            foreach edge [waves::crossings $time [waves::column $table v(out$k)] $half] {
                 if {[lindex $edge 0] > $start} {
                     incr toggles
                 }
             }
         }
-        dict set figures output_toggles $toggles
+        dict set figures window_toggles $toggles
     }
     return $figures
 }

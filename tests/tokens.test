@@ -158,17 +158,33 @@ test tokens-start-outside {a start outside the run fails} -body {
     run_tokens [token_table outside.txt sweep [right_strobes]] track 1e-3
 } -returnCodes error -match glob -result {*outside the run*}
 
-test tokens-output-toggles {edges of the saved outputs after the start are counted} -body {
+test tokens-window-toggles {edges of the two slices around the level at the start are counted} -body {
+    # LEVEL is 4 at the start, so OUT3 and OUT4 are counted and OUT5 is not.
     set path [file join [temporaryDirectory] toggles.txt]
     set handle [open $path w]
-    puts $handle "[join $tokenNames " "] v(out3) v(out4)"
-    foreach {us out3 out4} {0 1.2 0 20 1.2 0 60 1.2 0 61 0 0 62 1.2 0 70 1.2 1.2 80 1.2 1.2} {
-        puts $handle "[expr {$us * 1e-6}] 0.26 1.2 1.2 0 0 0 0 1.2 0 $out3 $out4"
+    puts $handle "[join $tokenNames " "] v(out3) v(out4) v(out5)"
+    foreach {us out3 out4 out5} {0 1.2 0 0 20 1.2 0 0 60 1.2 0 1.2 61 0 0 0 62 1.2 0 0 70 1.2 1.2 0 80 1.2 1.2 0} {
+        puts $handle "[expr {$us * 1e-6}] 0.26 1.2 1.2 0 0 0 0 1.2 0 $out3 $out4 $out5"
     }
     close $handle
     set figures [run_tokens $path full]
-    list [dict get $figures output_toggles] [dict get $figures token_errors] [dict get $figures tracking_at_start]
+    list [dict get $figures window_toggles] [dict get $figures token_errors] [dict get $figures tracking_at_start]
 } -result {3 0 1}
+
+test tokens-window-missing {a saved table without a window slice's output fails} -body {
+    set path [file join [temporaryDirectory] window.txt]
+    set handle [open $path w]
+    puts $handle "[join $tokenNames " "] v(out5)"
+    foreach us {0 20 60 80} {
+        puts $handle "[expr {$us * 1e-6}] 0.26 1.2 1.2 0 0 0 0 1.2 0 0"
+    }
+    close $handle
+    run_tokens $path full
+} -returnCodes error -match glob -result {*no vector v(out3)*}
+
+test tokens-no-outputs {a table without output lines gives no toggle figure} -body {
+    dict exists [run_tokens [token_table plain.txt sweep [right_strobes]]] window_toggles
+} -result 0
 
 test tokens-tracking-at-start {TRACKING low at the start is reported in FULL mode} -body {
     dict get [run_tokens [token_table low.txt sweep [right_strobes] {tracking_low 49}] full] tracking_at_start
