@@ -147,7 +147,7 @@ plots: layout
 	done
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/bank.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/bank_layout.png
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/prazo.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/prazo_layout.png
-	tclsh scripts/plots.tcl -crossing $(SIGNED)/crossing/tt/crossing.txt -wake $(SIGNED)/wake/slow_cold/wake.txt \
+	tclsh scripts/plots.tcl -crossing $(SIGNED)/crossing/tt/crossing.txt -tracking $(SIGNED)/tracking/tt/tracking.txt -wake $(SIGNED)/wake/slow_cold/wake.txt \
 	    -trip_tt $(SIGNED)/trip/tt/post.log -trip_slow_cold $(SIGNED)/trip/slow_cold/post.log \
 	    -trip_fast_hot $(SIGNED)/trip/fast_hot/post.log -samples '$(SIGNED)/trip/slow_cold_sample_*/post.log' \
 	    -rates build/plots -params model/params -out doc

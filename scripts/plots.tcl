@@ -52,6 +52,33 @@ proc plots::crossing {file output vdd} {
         "unset multiplot\n"]
 }
 
+# TOKENS
+# The tracking sweep: VIN over the eight levels, the level that the tokens report, and a
+# close view of UP, DN and LEVEL around the first moves.
+proc plots::tokens {file output vdd} {
+    set table [waves::read $file]
+    set names {v(vin) v(up) v(dn) v(level0) v(level1) v(level2) v(level3) v(tracking)}
+    set data [file join [pwd] build plots tokens.dat]
+    file mkdir [file dirname $data]
+    plots::data $table $names $data 1e6
+    set level "((\$5 > $vdd / 2) + 2 * (\$6 > $vdd / 2) + 4 * (\$7 > $vdd / 2) + 8 * (\$8 > $vdd / 2))"
+    plots::gnuplot [string cat \
+        "set terminal pngcairo noenhanced size 800,640 font 'sans,10'\n" \
+        "set output '$output'\n" \
+        "set multiplot layout 3,1 title 'TRACK mode tokens under a 2 mV/us sweep at tt, extracted leaves (scripts/plots.tcl)'\n" \
+        "set grid\nset lmargin 10\nset xrange \[0:400\]\nset format x ''\n" \
+        "set ylabel 'VIN (V)'\nset ytics (0.12, 0.16, 0.20, 0.24, 0.28, 0.32, 0.36, 0.40)\nset yrange \[0.06:0.46\]\n" \
+        "plot '$data' using 1:2 with lines lw 2 title ''\n" \
+        "set format x '%g'\nset xlabel 'time (us)'\nset ylabel 'LEVEL'\nset ytics 1\nset yrange \[-0.5:8.5\]\n" \
+        "plot '$data' using 1:$level with steps lw 2 title ''\n" \
+        "set xrange \[55:63\]\nset yrange \[-0.5:5.5\]\nset ylabel 'first move'\n" \
+        "set ytics ('DN' 0.5, 'UP' 2, 'LEVEL' 4)\n" \
+        "plot '$data' using 1:(\$4 / $vdd * 0.8) with lines lw 2 title 'DN', " \
+        "'$data' using 1:(\$3 / $vdd * 0.8 + 1.5) with lines lw 2 title 'UP', " \
+        "'$data' using 1:($level * 0.5 + 3) with steps lw 2 title 'LEVEL (0.5 a step)'\n" \
+        "unset multiplot\n"]
+}
+
 # HYSTERESIS
 # Each comparator's rising and falling trip point less its level, from the trip bench's figures
 # at each corner (post.log of the run).
@@ -217,7 +244,7 @@ proc plots::slurp {path} {
 }
 
 proc plots::main {arguments} {
-    lassign [waves::options $arguments 0 {crossing wake trip_tt trip_slow_cold trip_fast_hot samples rates params out}] files options
+    lassign [waves::options $arguments 0 {crossing tracking wake trip_tt trip_slow_cold trip_fast_hot samples rates params out}] files options
     set out [dict get $options out]
     set params [dict get $options params]
     plots::spread [file join $out trip_spread.png] [lsort [glob -nocomplain [dict get $options samples]]]
@@ -231,6 +258,7 @@ proc plots::main {arguments} {
     plots::power [file join $out power_split.png] {*}$powers
     plots::crossing [dict get $options crossing] [file join $out crossing_tt.png] 1.2
     plots::wake [dict get $options wake] [file join $out wake_slow_cold.png] 1.08
+    plots::tokens [dict get $options tracking] [file join $out tokens_tt.png] 1.2
     plots::hysteresis [file join $out hysteresis.png] \
         tt [dict get $options trip_tt] slow_cold [dict get $options trip_slow_cold] fast_hot [dict get $options trip_fast_hot]
 }
