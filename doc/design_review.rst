@@ -9,8 +9,9 @@ came later from a reading of the plan and the specification, with no simulation.
 schematic as built, again with no simulation. A fourth set (L6 to L8) came from a reading of
 the model, its testbenches and the sequencer's flow as built. A fifth set (H1 to H5) came from
 a reading of the plan's hard-macro section and from runs of the macro with only the bank
-drawn, and H6 from the extraction of the drawn output stage. The table keeps every finding
-with the run or test that covers it and that run's result.
+drawn, and H6 from the extraction of the drawn output stage. A sixth set (T1 to T5) came from
+a reading of the plan's modes and tokens section, and T6 is the case that reading left to a
+run. The table keeps every finding with the run or test that covers it and that run's result.
 
 Findings
 --------
@@ -211,6 +212,68 @@ Findings
        VSN (0.17 fF left).
      - Rows ``dead_bank_fault`` and ``dead_bank_ready`` in ``review:wake_nobias``: FAULT high
        and READY low at all four review corners.
+
+   * - T1
+     - TRACK mode with an edge rule, L = 3, VIN steps from 0.25 V to 0.42 V. Slice 4 joins
+       already past its trip and resolves high while masked, so no rising edge comes and L
+       sticks at 4. Levels 5 to 8 give no token.
+     - high
+     - Moves are level-sensitive on synchronised, unmasked bits, one step a cycle: up while
+       slice L reads high, down while slice L − 1 reads low.
+     - ``tb/controller_tb.sv`` jump cases in both modes (``logic`` bench,
+       ``controller_failures`` = 0, ``full_token_errors`` = 0), and ``tracking`` on the
+       extracted leaves: 16 tokens and 0 errors at tt, slow_cold and fast_hot.
+
+   * - T2
+     - WAKE dropped in TRACK mode. EN_COMP falls at once, OUT(L − 1) falls to its power-down
+       level (a false DN) and at L = 7 OUT7 rises (a false UP). A TRACK mode kept into the
+       next wake-up powers two slices, the code is never valid and FAULT follows.
+     - high
+     - Moves and tokens only while READY is high. WAKE low returns the tracker to FULL mode,
+       and every wake-up starts in FULL mode.
+     - ``tb/controller_tb.sv`` case with WAKE dropped in TRACK mode and the next wake-up
+       (``controller_failures`` = 0).
+
+   * - T3
+     - A clocked transistor bench cannot fit CI. Each clock edge through the cell netlists
+       costs seconds, so a 2 ms tracking run with its clock running takes hours a corner.
+     - high
+     - The controller's clock runs inside its d_cosim wrapper, and a source that drives only
+       a resistor puts a breakpoint on each clock edge. CI runs a 0.08 V to 0.44 V to 0.08 V
+       sweep at 2 mV/us (400 us). The 1 kHz sine in TRACK mode is ``make tracking-sine``.
+       FULL-mode tokens are counted in the logic bench.
+     - 60 us of a macro run took 170 s with an analog clock and 32 s with the clock inside
+       the wrapper (scratch runs, see Design failures). The ``tracking`` bench takes about
+       4 minutes a corner.
+
+   * - T4
+     - The TRACK slew limit was 1.7 times too high, because the chain after a crossing was
+       counted short.
+     - medium
+     - The limit is (40 mV − 3·√2·σ) / (N_SLICE + 3) cycles, 4.2 mV/us with N_SLICE = 3 and
+       σ = 3.47 mV.
+     - Datasheet, Modes and tokens. The sweep at 2 mV/us gives every token in order.
+
+   * - T5
+     - A MODE change in the middle of a walk after a jump skips tokens or puts the window
+       where it brackets nothing. TRACK → FULL → TRACK inside the N_SETTLE mask can take a
+       power-up pulse of OUT3 to OUT6 as a valid code and stick L.
+     - high
+     - TRACK is entered only when no mask runs and L equals the popcount of a valid code
+       seen on two successive samples.
+     - ``tb/controller_tb.sv`` mode-change, MODE-every-cycle and entry cases
+       (``controller_failures`` = 0). The model gives no power-up pulse, so the T5 entry rule
+       is caught by one timing check only when it is removed.
+
+   * - T6
+     - Left to a run: six slices join at once as TRACK mode ends. Their tails kick the shared
+       VBP line and their input pairs kick VIN beside the two slices that bracket VIN.
+     - medium
+     - None needed: the kick of VBP moves the tail current, not the ratio that sets the trip.
+     - ``review:track_exit`` with VIN 12 mV above level 3: no edge of OUT3 or OUT4 and no
+       token at tt and slow_cold in scratch runs. VIN moved by +6.8 mV and −3.1 mV for about
+       0.1 us at tt, and a scratch run of the drawn macro put about 80 mV on VBP, back within
+       1 mV after 1.3 us.
 
 Hysteresis over the range
 -------------------------
