@@ -326,3 +326,13 @@ cycles, and once with the clock inside the d_cosim wrapper. The runs took 170 s 
 each clock cycle through the cell netlists costs about 2.3 s, and a 400 us tracking sweep
 with an analog clock would take about 15 minutes more a corner. The tracking, TRACK exit and TRACK
 sine benches keep the controller's clock inside the wrapper.
+
+Dead-bank bench stopped at fast_hot
+-----------------------------------
+
+With the eight slice enables drawn, ``wake_nobias`` stopped at fast_hot with 'timestep too
+small' at 5.5 us, on the EN_BIAS edge, and signoff noted that its operating point had
+converged only through ngspice's transient fallback. With IBIAS open the bias lines and the
+powered-down slices' inner nodes are held by leakage alone. The bench now carries the same
+1 TOhm shunt on every node as the wake bench, and it ends in FAULT with READY low at the four
+review corners (scratch run of ``review:wake_nobias``).
