@@ -13,7 +13,14 @@ module prazo #(
     input  real  IBIAS,             // current pulled out of the pin, A
     input  logic EN_BIAS,
     input  logic EN_LADDER,
-    input  logic EN_COMP,
+    input  logic EN_COMP0,
+    input  logic EN_COMP1,
+    input  logic EN_COMP2,
+    input  logic EN_COMP3,
+    input  logic EN_COMP4,
+    input  logic EN_COMP5,
+    input  logic EN_COMP6,
+    input  logic EN_COMP7,
     output logic OUT0,
     output logic OUT1,
     output logic OUT2,
@@ -38,20 +45,27 @@ module prazo #(
     localparam real VDD_OFF     = 0.6;        // below this the macro is unpowered
 
     // PARAMETERS
+    // The block runs give the supply current of the eight slices and of the eight output
+    // stages together, and each live slice is charged one eighth of them.
+    localparam int SLICE_PARAMS  = 6;   // per-slice names, eight lines each
+    localparam int SCALAR_PARAMS = 8;   // corner, two settling times, five currents
+
     string corner = "";
-    real   tap_error  [8];       // LSB
-    real   side_up    [8];       // V above the tap
-    real   side_down  [8];       // V below the tap
-    real   delay_up   [8];       // s at RATE_REF
-    real   delay_down [8];
-    real   settle_bias, settle_ladder, settle_comp;
+    real   tap_error   [8];      // LSB
+    real   side_up     [8];      // V above the tap
+    real   side_down   [8];      // V below the tap
+    real   delay_up    [8];      // s at RATE_REF
+    real   delay_down  [8];
+    real   settle_comp [8];      // s from EN_COMPk with the bias ready
+    real   settle_bias, settle_ladder;
     real   current_reference;    // A, the I_B of the block runs
     real   current_ladder, current_bias, current_slices, current_outputs;
 
     function automatic void read_params();
-        string path, line, name;
+        string path, line, name, number, extra;
         int    handle, index, count, found;
         real   value;
+        string seen [$];
 
         path = PARAMS;
         void'($value$plusargs("prazo_params=%s", path));
@@ -65,12 +79,15 @@ module prazo #(
         while ($fgets(line, handle) != 0) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
                 continue;
+            name = "";
+            extra = "";
             found = $sscanf(line, "%s", name);
             if (name == "tap_error" || name == "side_up" || name == "side_down"
-                    || name == "delay_up" || name == "delay_down") begin
-                found = $sscanf(line, "%s %d %g", name, index, value);
-                if (found != 3 || index < 0 || index > 7)
+                    || name == "delay_up" || name == "delay_down" || name == "settle_comp") begin
+                found = $sscanf(line, "%s %s %g %s", name, number, value, extra);
+                if (found != 3 || number.len() != 1 || number[0] < "0" || number[0] > "7")
                     $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+                index = number.atoi();
                 if (name == "tap_error")
                     tap_error[index] = value;
                 else if (name == "side_up")
@@ -79,24 +96,26 @@ module prazo #(
                     side_down[index] = value;
                 else if (name == "delay_up")
                     delay_up[index] = value;
-                else
+                else if (name == "delay_down")
                     delay_down[index] = value;
-                count++;
+                else
+                    settle_comp[index] = value;
+                name = $sformatf("%s %0d", name, index);
             end else if (name == "corner") begin
-                found = $sscanf(line, "%s %s", name, corner);
-                count++;
+                found = $sscanf(line, "%s %s %s", name, corner, extra);
+                if (found != 2)
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
             end else if (name == "vdd" || name == "temp" || name == "vrefl" || name == "vrefh") begin
                 // the block runs' conditions, kept for the reader
+                continue;
             end else begin
-                found = $sscanf(line, "%s %g", name, value);
+                found = $sscanf(line, "%s %g %s", name, value, extra);
                 if (found != 2)
                     $fatal(1, "prazo: %s: cannot read '%s'", path, line);
                 if (name == "settle_bias")
                     settle_bias = value;
                 else if (name == "settle_ladder")
                     settle_ladder = value;
-                else if (name == "settle_comp")
-                    settle_comp = value;
                 else if (name == "current_reference")
                     current_reference = value;
                 else if (name == "current_ladder")
@@ -109,15 +128,20 @@ module prazo #(
                     current_outputs = value;
                 else
                     $fatal(1, "prazo: %s: unknown parameter '%s'", path, name);
-                count++;
             end
+            foreach (seen[i])
+                if (seen[i] == name)
+                    $fatal(1, "prazo: %s: '%s' is given twice", path, name);
+            seen.push_back(name);
+            count++;
         end
         $fclose(handle);
-        if (count != 5 * 8 + 9)
-            $fatal(1, "prazo: %s holds %0d of the %0d parameters", path, count, 5 * 8 + 9);
+        if (count != SLICE_PARAMS * 8 + SCALAR_PARAMS)
+            $fatal(1, "prazo: %s holds %0d of the %0d parameters", path, count, SLICE_PARAMS * 8 + SCALAR_PARAMS);
         for (int k = 0; k < 8; k++)
-            if (side_up[k] <= 0.0 || side_down[k] <= 0.0 || delay_up[k] <= 0.0 || delay_down[k] <= 0.0)
-                $fatal(1, "prazo: %s: comparator %0d has a side or delay that is not positive", path, k);
+            if (side_up[k] <= 0.0 || side_down[k] <= 0.0 || delay_up[k] <= 0.0 || delay_down[k] <= 0.0
+                    || settle_comp[k] <= 0.0)
+                $fatal(1, "prazo: %s: comparator %0d has a side, delay or settling time that is not positive", path, k);
         $display("prazo: parameters of corner %s from %s", corner, path);
     endfunction
 
@@ -151,12 +175,18 @@ module prazo #(
     // ENABLE SETTLING
     // Each enable's block is ready once the enable has been high for its settling time. A
     // wake count changes at each deadline, so that the readiness is looked at again then.
-    real bias_since = -1.0, ladder_since = -1.0, comp_since = -1.0;
-    int  deadline = 0, wake = 0;
-    logic bias_ready, ladder_ready, comp_ready, comp_live;
+    wire [7:0] enable = {EN_COMP7, EN_COMP6, EN_COMP5, EN_COMP4, EN_COMP3, EN_COMP2, EN_COMP1, EN_COMP0};
+
+    real  bias_since = -1.0, ladder_since = -1.0;
+    real  comp_since [8];
+    int   deadline = 0, wake = 0;
+    logic bias_ready, ladder_ready;
+    logic [7:0] comp_ready, live;
 
     // An enable already high at time zero gives no event, so it is looked at once here.
     initial begin
+        for (int k = 0; k < 8; k++)
+            comp_since[k] = -1.0;
         read_params();
         #0;
         if (EN_BIAS === 1'b1 && bias_since < 0.0)
@@ -190,25 +220,28 @@ module prazo #(
                        && $realtime - ladder_since >= settle_ladder * 1e9 - 1e-3;
     end
 
-    // The comparators resolve settle_comp after EN_COMP finds the bias ready.
-    always @(EN_COMP or bias_ready) begin
-        if (EN_COMP === 1'b1 && bias_ready === 1'b1) begin
-            if (comp_since < 0.0) begin
-                comp_since = $realtime;
-                deadline++;
-                wake <= #(settle_comp * 1e9) deadline;
+    // Slice k resolves settle_comp[k] after EN_COMPk finds the bias ready. Its timer starts
+    // here and is read in the same pass, so the order of these blocks does not matter.
+    always @(enable or bias_ready or wake) begin
+        for (int k = 0; k < 8; k++) begin
+            if (enable[k] === 1'b1 && bias_ready === 1'b1) begin
+                if (comp_since[k] < 0.0) begin
+                    comp_since[k] = $realtime;
+                    deadline++;
+                    wake <= #(settle_comp[k] * 1e9) deadline;
+                end
+            end else begin
+                comp_since[k] = -1.0;
             end
-        end else begin
-            comp_since = -1.0;
+            comp_ready[k] = enable[k] === 1'b1 && comp_since[k] >= 0.0
+                            && $realtime - comp_since[k] >= settle_comp[k] * 1e9 - 1e-3;
         end
-        if (EN_COMP === 1'b1 && EN_BIAS !== 1'b1 && !warned_order) begin
-            $warning("prazo: EN_COMP is high while EN_BIAS is not");
+        live = comp_ready & {8{bias_ready === 1'b1}};
+        if ((enable & ~{8{EN_BIAS}}) != 8'b0 && !warned_order) begin
+            $warning("prazo: an EN_COMP input is high while EN_BIAS is not");
             warned_order = 1;
         end
     end
-
-    always @(comp_since or wake or EN_COMP)
-        comp_ready = EN_COMP === 1'b1 && comp_since >= 0.0 && $realtime - comp_since >= settle_comp * 1e9 - 1e-3;
 
     // TAPS
     // tap k = VREFL + (k + e_k)(VREFH - VREFL)/7 while the ladder is on; with its switch open
@@ -222,15 +255,20 @@ module prazo #(
     // COMPARATORS
     // state[k] is the latch's decision, taken when VIN passes tap k plus side_up or less
     // side_down. Its output follows after the delay law, d = delay (RATE_REF / rate)^(1/3),
-    // timed from the interpolated crossing. Scheduled edges carry a generation, and a change
-    // of mode starts a new one, so that no stale edge lands after a power-down.
+    // timed from the interpolated crossing. Scheduled edges carry their slice's generation,
+    // and a change of that slice's mode starts a new one, so that no stale edge lands after a
+    // power-down.
     logic [7:0] state;
     logic [7:0] code;
-    int         generation = 0;
+    int         generation [8];
     real        last_edge [8];
     real        vin_before = 0.0, vin_time = -1.0;
-    logic       was_live = 1'b0;
+    logic [7:0] was_live = 8'b0;
     logic [39:0] request [8];       // {generation, value} of the next output edge
+
+    initial
+        for (int k = 0; k < 8; k++)
+            generation[k] = 0;
 
     function automatic real delay_at(real nominal, real rate);
         real bounded;
@@ -260,36 +298,33 @@ module prazo #(
             fire = last_edge[k];
         last_edge[k] = fire;
         state[k] = value;
-        request[k] <= #((fire - now) * 1e9) {generation[31:0], value, 7'b0};
+        request[k] <= #((fire - now) * 1e9) {generation[k][31:0], value, 7'b0};
     endtask
 
-    assign comp_live = comp_ready === 1'b1 && bias_ready === 1'b1;
-
-    always @(VIN or tap[0] or tap[7] or comp_live or EN_COMP or EN_BIAS or VDD or VSS or IBIAS) begin
-        if (!powered() || EN_COMP === 1'bx || EN_COMP === 1'bz
-                || (EN_COMP === 1'b1 && (!bias_fed() || EN_BIAS !== 1'b1))) begin
-            generation++;
-            was_live = 1'b0;
-            code = 8'bx;
-        end else if (!comp_live) begin
-            generation++;
-            was_live = 1'b0;
-            code = POWER_DOWN;
-        end else if (!was_live) begin
-            // A slice wakes with no history and resolves from the sign of VIN less its tap.
-            generation++;
-            was_live = 1'b1;
-            for (int k = 0; k < 8; k++) begin
+    // A slice enabled without a fed bias, or with an unknown enable, has an unknown output. A
+    // slice that is off or still settling holds its power-down level.
+    always @(VIN or tap[0] or tap[7] or live or enable or EN_BIAS or VDD or VSS or IBIAS) begin
+        for (int k = 0; k < 8; k++) begin
+            if (!powered() || $isunknown(enable[k])
+                    || (enable[k] === 1'b1 && (!bias_fed() || EN_BIAS !== 1'b1))) begin
+                generation[k]++;
+                was_live[k] = 1'b0;
+                code[k] = 1'bx;
+            end else if (live[k] !== 1'b1) begin
+                generation[k]++;
+                was_live[k] = 1'b0;
+                code[k] = POWER_DOWN[k];
+            end else if (!was_live[k]) begin
+                // A slice wakes with no history and resolves from the sign of VIN less its tap.
+                generation[k]++;
+                was_live[k] = 1'b1;
                 state[k] = VIN > tap[k];
                 last_edge[k] = $realtime * 1e-9;
-            end
-            code = state;
-        end else begin
-            for (int k = 0; k < 8; k++) begin
-                if (state[k] !== 1'b1 && VIN > tap[k] + side_up[k])
-                    decide(k, 1'b1, tap[k] + side_up[k], delay_up[k]);
-                else if (state[k] !== 1'b0 && VIN < tap[k] - side_down[k])
-                    decide(k, 1'b0, tap[k] - side_down[k], delay_down[k]);
+                code[k] = state[k];
+            end else if (state[k] !== 1'b1 && VIN > tap[k] + side_up[k]) begin
+                decide(k, 1'b1, tap[k] + side_up[k], delay_up[k]);
+            end else if (state[k] !== 1'b0 && VIN < tap[k] - side_down[k]) begin
+                decide(k, 1'b0, tap[k] - side_down[k], delay_down[k]);
             end
         end
         if (vin_time < 0.0 || VIN != vin_before) begin
@@ -300,19 +335,25 @@ module prazo #(
 
     // SUPPLY CURRENTS
     // The block runs' currents in each mode, for the chip's power estimates. The bias current
-    // includes I_B, which comes from VDD through the macro.
+    // includes I_B, which comes from VDD through the macro. A slice draws its share from its
+    // enable on, once the bias is ready, and leakage alone while off, which is not modelled.
     real supply_current, reference_current;
+    int  slices_on;
 
-    always @(EN_BIAS or comp_live or ladder_ready) begin
+    always @(EN_BIAS or enable or bias_ready or ladder_ready) begin
+        slices_on = 0;
+        for (int k = 0; k < 8; k++)
+            if (enable[k] === 1'b1 && bias_ready === 1'b1)
+                slices_on++;
         supply_current = (EN_BIAS === 1'b1 ? current_bias : 0.0)
-                         + (comp_live === 1'b1 ? current_slices + current_outputs : 0.0);
+                         + slices_on * (current_slices + current_outputs) / 8.0;
         reference_current = ladder_ready === 1'b1 ? current_ladder : 0.0;
     end
 
     // OUTPUT EDGES
     for (genvar k = 0; k < 8; k++) begin : gen_edge
         always @(request[k])
-            if (request[k][39:8] == generation[31:0] && was_live)
+            if (request[k][39:8] == generation[k][31:0] && was_live[k])
                 code[k] = request[k][7];
     end
 

@@ -7,12 +7,15 @@ module prazo_model_tb;
     localparam logic [7:0] POWER_DOWN = 8'b1000_0000;
 
     real  VIN = 0.30, VDD = 1.2, VSS = 0.0, VREFH = 0.40, VREFL = 0.12, IBIAS = 0.625e-6;
-    logic EN_BIAS = 1'b0, EN_LADDER = 1'b0, EN_COMP = 1'b0;
+    logic EN_BIAS = 1'b0, EN_LADDER = 1'b0;
+    logic [7:0] EN_COMP = 8'b0;
     wire  [7:0] out;
 
     prazo dut (
         .VDD(VDD), .VSS(VSS), .VIN(VIN), .VREFH(VREFH), .VREFL(VREFL), .IBIAS(IBIAS),
-        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER), .EN_COMP(EN_COMP),
+        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER),
+        .EN_COMP0(EN_COMP[0]), .EN_COMP1(EN_COMP[1]), .EN_COMP2(EN_COMP[2]), .EN_COMP3(EN_COMP[3]),
+        .EN_COMP4(EN_COMP[4]), .EN_COMP5(EN_COMP[5]), .EN_COMP6(EN_COMP[6]), .EN_COMP7(EN_COMP[7]),
         .OUT0(out[0]), .OUT1(out[1]), .OUT2(out[2]), .OUT3(out[3]),
         .OUT4(out[4]), .OUT5(out[5]), .OUT6(out[6]), .OUT7(out[7])
     );
@@ -44,12 +47,12 @@ module prazo_model_tb;
         #4000;
         EN_LADDER = 1'b1;
         #1000;
-        EN_COMP = 1'b1;
+        EN_COMP = 8'hff;
         #2000;
     endtask
 
     task automatic power_down();
-        EN_COMP = 1'b0;
+        EN_COMP = 8'h00;
         #1000;
         EN_LADDER = 1'b0;
         #1000;
@@ -80,6 +83,15 @@ module prazo_model_tb;
 
     real rise_at, ramp_start;
 
+    // Supply current with n slices on, the bias and the ladder on.
+    task automatic check_current(input int slices);
+        real wanted;
+        wanted = dut.current_bias + slices * (dut.current_slices + dut.current_outputs) / 8.0;
+        check(dut.supply_current > wanted * (1.0 - 1e-9) && dut.supply_current < wanted * (1.0 + 1e-9),
+              $sformatf("supply current %g A with %0d slices on, not %g A", dut.supply_current, slices, wanted));
+        check(dut.reference_current == dut.current_ladder, "ladder current missing");
+    endtask
+
     initial begin
         #10;
 
@@ -93,7 +105,7 @@ module prazo_model_tb;
 
         // CODE AFTER WAKE-UP
         case_name = "wake_code";
-        EN_COMP = 1'b1;
+        EN_COMP = 8'hff;
         #100;
         check(out === POWER_DOWN, "outputs left the power-down pattern before settle_comp");
         #2000;
@@ -190,12 +202,101 @@ module prazo_model_tb;
         check(out === thermometer(5), "code not back with the supply");
 
         case_name = "enable_unknown";
-        EN_COMP = 1'bx;
+        EN_COMP[4] = 1'bx;
         #10;
-        check($isunknown(out), "outputs defined with EN_COMP unknown");
-        EN_COMP = 1'b0;
+        check($isunknown(out[4]), "OUT4 defined with EN_COMP4 unknown");
+        check(!$isunknown({out[7:5], out[3:0]}), "an output other than OUT4 unknown with EN_COMP4 unknown");
+        EN_COMP = 8'h00;
         #10;
         check(out === POWER_DOWN, "outputs not in the power-down pattern with EN_COMP low");
+
+        // ONE SLICE ALONE
+        // Only slice 3 is on, with VIN in band 5, so OUT3 alone leaves its power-down level,
+        // settle_comp[3] after its enable.
+        case_name = "slice_alone";
+        VIN = band(5);
+        #5000;
+        EN_COMP = 8'b0000_1000;
+        #(dut.settle_comp[3] * 1e9 - 20);
+        check(out === POWER_DOWN, "OUT3 left its power-down level before settle_comp[3]");
+        #40;
+        check(out === (POWER_DOWN | 8'b0000_1000), "OUT3 not high after settle_comp[3], or another output moved");
+        VIN = band(3);
+        #5000;
+        check(out === POWER_DOWN, "OUT3 did not fall with VIN below level 3");
+        check_current(1);
+
+        // WINDOW OF TWO SLICES
+        // Slices 2 and 3 bracket VIN in band 3. OUT2 is high, OUT3 low, and the six slices that
+        // are off hold their power-down levels whatever VIN does.
+        case_name = "window";
+        EN_COMP = 8'b0000_1100;
+        #2000;
+        check(out === (POWER_DOWN | 8'b0000_0100), "window of slices 2 and 3 not at level 3");
+        check_current(2);
+        VIN = 0.24 + 0.005;
+        #5000;
+        check(out === (POWER_DOWN | 8'b0000_0100), "slice 3 rose inside its hysteresis band");
+        VIN = band(4);
+        #5000;
+        check(out === (POWER_DOWN | 8'b0000_1100), "slice 3 did not rise in band 4");
+        VIN = band(0);
+        #5000;
+        check(out === POWER_DOWN, "slices 2 and 3 not low in band 0");
+        VIN = band(8);
+        #5000;
+        check(out === (POWER_DOWN | 8'b0000_1100), "slices 2 and 3 not high in band 8, or an off slice moved");
+
+        // JOINING AND LEAVING
+        // The window moves up from {2, 3} to {3, 4} with VIN in band 5: slice 4 joins already
+        // past its level and resolves high with no history, and slice 2 drops to its
+        // power-down low at once.
+        case_name = "join_leave";
+        VIN = band(4);
+        #5000;
+        EN_COMP = 8'b0001_1000;
+        VIN = band(5);
+        #1;
+        check(out === (POWER_DOWN | 8'b0000_1000), "slice 2 did not leave at once, or slice 4 resolved early");
+        #(dut.settle_comp[4] * 1e9 + 20);
+        check(out === (POWER_DOWN | 8'b0001_1000), "slice 4 did not resolve high after settle_comp[4]");
+
+        // Slice 7 joins below its level and slice 0 leaves above it, each to its own level.
+        EN_COMP = 8'b1001_1000;
+        #(dut.settle_comp[7] * 1e9 + 20);
+        check(out === 8'b0001_1000, "slice 7 did not resolve low below its level");
+        EN_COMP = 8'b0001_1001;
+        #(dut.settle_comp[0] * 1e9 + 20);
+        check(out === 8'b1001_1001, "slice 7 not back at its power-down high, or slice 0 not high");
+        EN_COMP = 8'b0001_1000;
+        #1;
+        check(out === 8'b1001_1000, "OUT0 not at its power-down low once slice 0 left above its level");
+
+        // Each slice has its own timer: slice 5 joins 100 ns after slice 6.
+        case_name = "own_timers";
+        VIN = band(8);
+        #5000;
+        EN_COMP = 8'b0100_0000;
+        #100;
+        EN_COMP = 8'b0110_0000;
+        #(dut.settle_comp[6] * 1e9 - 80);
+        check(out === (POWER_DOWN | 8'b0100_0000), "slice 6 not resolved, or slice 5 resolved on slice 6's timer");
+        #100;
+        check(out === (POWER_DOWN | 8'b0110_0000), "slice 5 not resolved after its own settle_comp[5]");
+        check_current(2);
+
+        // EVERY SLICE, AS IN FULL MODE
+        case_name = "currents";
+        EN_COMP = 8'hff;
+        #2000;
+        check_current(8);
+        EN_COMP = 8'h00;
+        #10;
+        check_current(0);
+        EN_LADDER = 1'b0;
+        EN_BIAS = 1'b0;
+        #10;
+        check(dut.supply_current == 0.0 && dut.reference_current == 0.0, "current drawn with every enable low");
 
         $display("failures = %0d", failures);
         if (failures > 0)

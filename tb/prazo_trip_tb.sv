@@ -19,7 +19,9 @@ module prazo_trip_tb;
 
     prazo dut (
         .VDD(VDD), .VSS(VSS), .VIN(VIN), .VREFH(VREFH), .VREFL(VREFL), .IBIAS(IBIAS),
-        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER), .EN_COMP(EN_COMP),
+        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER),
+        .EN_COMP0(EN_COMP), .EN_COMP1(EN_COMP), .EN_COMP2(EN_COMP), .EN_COMP3(EN_COMP),
+        .EN_COMP4(EN_COMP), .EN_COMP5(EN_COMP), .EN_COMP6(EN_COMP), .EN_COMP7(EN_COMP),
         .OUT0(out[0]), .OUT1(out[1]), .OUT2(out[2]), .OUT3(out[3]),
         .OUT4(out[4]), .OUT5(out[5]), .OUT6(out[6]), .OUT7(out[7])
     );

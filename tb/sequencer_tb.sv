@@ -73,7 +73,9 @@ module sequencer_tb;
 
     prazo macro (
         .VDD(vdd), .VSS(vss), .VIN(vin), .VREFH(vrefh), .VREFL(vrefl), .IBIAS(ibias),
-        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER), .EN_COMP(comp_to_macro),
+        .EN_BIAS(EN_BIAS), .EN_LADDER(EN_LADDER),
+        .EN_COMP0(comp_to_macro), .EN_COMP1(comp_to_macro), .EN_COMP2(comp_to_macro), .EN_COMP3(comp_to_macro),
+        .EN_COMP4(comp_to_macro), .EN_COMP5(comp_to_macro), .EN_COMP6(comp_to_macro), .EN_COMP7(comp_to_macro),
         .OUT0(CODE[0]), .OUT1(CODE[1]), .OUT2(CODE[2]), .OUT3(CODE[3]),
         .OUT4(CODE[4]), .OUT5(CODE[5]), .OUT6(CODE[6]), .OUT7(CODE[7])
     );

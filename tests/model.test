@@ -68,6 +68,92 @@ test model-error-no-file "a missing file fails" -body {
     model_error::figures [file join [temporaryDirectory] absent.figures]
 } -returnCodes error -match glob -result "*no readable file*"
 
+# MODEL PARAMETER FILE
+# The model is built once with the trip bench's testbench, which reads its parameter file at
+# time zero. A set of 56 lines with made-up values is edited one line at a time.
+set modelBuild [file join [temporaryDirectory] model_params.vvp]
+exec iverilog -g2012 -Wall -o $modelBuild [file join $here .. model prazo.sv] [file join $here .. tb prazo_trip_tb.sv] 2>@1
+
+proc param_lines {} {
+    set lines {"corner           tt" "vdd              1.2" "temp             27"}
+    foreach name {tap_error side_up side_down delay_up delay_down settle_comp} value {0.003 0.0105 0.0105 7.6e-07 7.6e-07 2.3e-07} {
+        for {set k 0} {$k < 8} {incr k} {
+            lappend lines [format "%-16s %d %s" $name $k $value]
+        }
+    }
+    foreach name {settle_bias settle_ladder current_reference current_ladder current_bias current_slices current_outputs} \
+        value {1.8e-06 1.1e-07 6.3e-07 1.0e-06 1.26e-06 1.3e-05 3.3e-10} {
+        lappend lines [format "%-16s %s" $name $value]
+    }
+    return $lines
+}
+
+# Runs the model on the lines given and returns its first line of output, or the fatal message.
+proc read_params {name lines} {
+    global modelBuild
+    set path [write_file $name "# test set\n[join $lines \n]\n"]
+    set folder [temporaryDirectory]
+    set status [catch {exec vvp -n $modelBuild +prazo_params=$path +up=[file join $folder $name.up] \
+        +down=[file join $folder $name.down]} output]
+    if {$status} {
+        regexp -line {FATAL: .*} $output output
+    }
+    return [string map [list $path FILE] [lindex [split $output \n] 0]]
+}
+
+proc replace_line {lines pattern replacement} {
+    set index [lsearch -glob $lines $pattern]
+    if {$index < 0} {
+        error "no line matches $pattern"
+    }
+    if {$replacement eq {}} {
+        return [lreplace $lines $index $index]
+    }
+    lreplace $lines $index $index $replacement
+}
+
+test model-params-known "a whole set is read" -body {
+    read_params whole.txt [param_lines]
+} -result "prazo: parameters of corner tt from FILE"
+
+test model-params-committed "each committed set is read" -body {
+    lmap corner {tt slow_cold fast_hot} {
+        read_params committed_$corner.txt [split [string trim [decks::slurp [file join $here .. model params $corner.txt]]] \n]
+    }
+} -result [lmap corner {tt slow_cold fast_hot} {string cat "prazo: parameters of corner $corner from FILE"}]
+
+test model-params-missing "a set short of one slice's settling time fails" -body {
+    read_params missing.txt [replace_line [param_lines] "settle_comp      5 *" {}]
+} -match glob -result "FATAL: *FILE holds 55 of the 56 parameters"
+
+test model-params-twice "a line given twice in place of another fails" -body {
+    read_params twice.txt [replace_line [param_lines] "side_up          6 *" "side_up          5 0.0105"]
+} -match glob -result "FATAL: *'side_up 5' is given twice"
+
+test model-params-one-settle "the former single settle_comp line fails" -body {
+    read_params single.txt [replace_line [param_lines] "settle_comp      0 *" "settle_comp      2.3e-07"]
+} -match glob -result "FATAL: *cannot read 'settle_comp      2.3e-07*"
+
+test model-params-garbled "a value that is no number fails" -body {
+    read_params garbled.txt [replace_line [param_lines] "delay_up         3 *" "delay_up         3 n/a"]
+} -match glob -result "FATAL: *cannot read 'delay_up         3 n/a*"
+
+test model-params-trailing "a line with a word after its value fails" -body {
+    read_params trailing.txt [replace_line [param_lines] "current_slices *" "current_slices   1.3e-05 A"]
+} -match glob -result "FATAL: *cannot read 'current_slices   1.3e-05 A*"
+
+test model-params-ninth "a ninth comparator fails" -body {
+    read_params ninth.txt [replace_line [param_lines] "tap_error        7 *" "tap_error        8 0.0"]
+} -match glob -result "FATAL: *cannot read 'tap_error        8 0.0*"
+
+test model-params-unknown "an unknown name fails" -body {
+    read_params unknown.txt [replace_line [param_lines] "current_outputs *" "current_output   3.3e-10"]
+} -match glob -result "FATAL: *unknown parameter 'current_output'"
+
+test model-params-zero-settle "a settling time of zero fails" -body {
+    read_params zero.txt [replace_line [param_lines] "settle_comp      7 *" "settle_comp      7 0.0"]
+} -match glob -result "FATAL: *comparator 7 has a side, delay or settling time that is not positive"
+
 # LADDER
 # Taps with known errors that settle 0.1 us after the enable at 1 us.
 proc ladder_rows {errors {settle 1.1e-6}} {
