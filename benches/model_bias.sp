@@ -1,4 +1,4 @@
-Prazo model parameters: bias and slice settling after their enables
+Prazo model parameters: bias and slice settling after their enables, all slices at once and each alone
 
 .include spice/comparator.spice
 .include benches/wires.spice
@@ -14,11 +14,56 @@ VDDOUT vddout 0 {vdd}
 VDDB vddb 0 {vdd}
 
 * BIAS AND ENABLES
-* EN_BIAS rises at 2 us. EN_COMP rises at 12 us, once the bias lines have settled.
+* EN_BIAS rises at 2 us. The slices then wake twice with their inputs on the side away from
+* the power-down pattern (phase_a) and twice with them on its side (phase_b): all eight at
+* once for 4 us from the phase's start, after the bias lines have settled, and then each
+* alone for 1 us, slice k from 6 + 1.5k us after that start, as a slice joins the window in
+* TRACK mode. Each slice enable has its own buffer, as in the enable drivers.
 VABIAS abias 0 PWL(0 0 2u 0 2.01u {vdd})
 VALADDER aladder 0 0
-VACOMP acomp 0 PWL(0 0 12u 0 12.01u {vdd})
-XEN abias aladder acomp en_bias en_ladder en_comp vddb 0 enable_drivers
+VACOMP acomp 0 0
+XEN abias aladder acomp en_bias en_ladder nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 vddb 0 enable_drivers
+.param phase_a = 12u phase_b = 32u all_length = 4u join_first = 6u join_pitch = 1.5u join_length = 1u
+VA0 a0 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first} 0 {phase_a+join_first+10n} {vdd} {phase_a+join_first+join_length} {vdd} {phase_a+join_first+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first} 0 {phase_b+join_first+10n} {vdd} {phase_b+join_first+join_length} {vdd} {phase_b+join_first+join_length+10n} 0)
+VA1 a1 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+1*join_pitch} 0 {phase_a+join_first+1*join_pitch+10n} {vdd} {phase_a+join_first+1*join_pitch+join_length} {vdd} {phase_a+join_first+1*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+1*join_pitch} 0 {phase_b+join_first+1*join_pitch+10n} {vdd} {phase_b+join_first+1*join_pitch+join_length} {vdd} {phase_b+join_first+1*join_pitch+join_length+10n} 0)
+VA2 a2 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+2*join_pitch} 0 {phase_a+join_first+2*join_pitch+10n} {vdd} {phase_a+join_first+2*join_pitch+join_length} {vdd} {phase_a+join_first+2*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+2*join_pitch} 0 {phase_b+join_first+2*join_pitch+10n} {vdd} {phase_b+join_first+2*join_pitch+join_length} {vdd} {phase_b+join_first+2*join_pitch+join_length+10n} 0)
+VA3 a3 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+3*join_pitch} 0 {phase_a+join_first+3*join_pitch+10n} {vdd} {phase_a+join_first+3*join_pitch+join_length} {vdd} {phase_a+join_first+3*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+3*join_pitch} 0 {phase_b+join_first+3*join_pitch+10n} {vdd} {phase_b+join_first+3*join_pitch+join_length} {vdd} {phase_b+join_first+3*join_pitch+join_length+10n} 0)
+VA4 a4 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+4*join_pitch} 0 {phase_a+join_first+4*join_pitch+10n} {vdd} {phase_a+join_first+4*join_pitch+join_length} {vdd} {phase_a+join_first+4*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+4*join_pitch} 0 {phase_b+join_first+4*join_pitch+10n} {vdd} {phase_b+join_first+4*join_pitch+join_length} {vdd} {phase_b+join_first+4*join_pitch+join_length+10n} 0)
+VA5 a5 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+5*join_pitch} 0 {phase_a+join_first+5*join_pitch+10n} {vdd} {phase_a+join_first+5*join_pitch+join_length} {vdd} {phase_a+join_first+5*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+5*join_pitch} 0 {phase_b+join_first+5*join_pitch+10n} {vdd} {phase_b+join_first+5*join_pitch+join_length} {vdd} {phase_b+join_first+5*join_pitch+join_length+10n} 0)
+VA6 a6 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+6*join_pitch} 0 {phase_a+join_first+6*join_pitch+10n} {vdd} {phase_a+join_first+6*join_pitch+join_length} {vdd} {phase_a+join_first+6*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+6*join_pitch} 0 {phase_b+join_first+6*join_pitch+10n} {vdd} {phase_b+join_first+6*join_pitch+join_length} {vdd} {phase_b+join_first+6*join_pitch+join_length+10n} 0)
+VA7 a7 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
++ {phase_a+join_first+7*join_pitch} 0 {phase_a+join_first+7*join_pitch+10n} {vdd} {phase_a+join_first+7*join_pitch+join_length} {vdd} {phase_a+join_first+7*join_pitch+join_length+10n} 0
++ {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
++ {phase_b+join_first+7*join_pitch} 0 {phase_b+join_first+7*join_pitch+10n} {vdd} {phase_b+join_first+7*join_pitch+join_length} {vdd} {phase_b+join_first+7*join_pitch+join_length+10n} 0)
+XEN0 en_comp0 a0 vddb 0 sg13g2_buf_1
+XEN1 en_comp1 a1 vddb 0 sg13g2_buf_1
+XEN2 en_comp2 a2 vddb 0 sg13g2_buf_1
+XEN3 en_comp3 a3 vddb 0 sg13g2_buf_1
+XEN4 en_comp4 a4 vddb 0 sg13g2_buf_1
+XEN5 en_comp5 a5 vddb 0 sg13g2_buf_1
+XEN6 en_comp6 a6 vddb 0 sg13g2_buf_1
+XEN7 en_comp7 a7 vddb 0 sg13g2_buf_1
 XSINK ibias vddb 0 bias_sink
 XBIAS ibias en_bias vbp vsp vsn vddbias 0 bias
 
@@ -45,17 +90,20 @@ RL6 lev6 ref6 34.3k
 RL7 lev7 ref7 100
 
 * STATIC INPUTS
-* A slice that wakes with its input just past its level resolves slowest, so every input sits
-* 2 mV past its level on the side that flips its output away from the power-down pattern.
-.param d = 0.002
-VI0 src0 0 {l0+d}
-VI1 src1 0 {l1+d}
-VI2 src2 0 {l2+d}
-VI3 src3 0 {l3+d}
-VI4 src4 0 {l4+d}
-VI5 src5 0 {l5+d}
-VI6 src6 0 {l6+d}
-VI7 src7 0 {l7-d}
+* Until 30 us every input sits 2 mV past its level on the side away from the power-down
+* pattern, where a slice that wakes resolves slowest. From 30.1 us, while every slice is off,
+* each input sits 15 mV past its level on the other side, outside the hysteresis band, as for
+* the slice that joins the window when the level moves up. Inside the band a slice keeps the
+* state it powers up in, whatever the sign of its input.
+.param d_away = 0.002 d_toward = 0.015
+VI0 src0 0 PWL(0 {l0+d_away} 30u {l0+d_away} 30.1u {l0-d_toward})
+VI1 src1 0 PWL(0 {l1+d_away} 30u {l1+d_away} 30.1u {l1-d_toward})
+VI2 src2 0 PWL(0 {l2+d_away} 30u {l2+d_away} 30.1u {l2-d_toward})
+VI3 src3 0 PWL(0 {l3+d_away} 30u {l3+d_away} 30.1u {l3-d_toward})
+VI4 src4 0 PWL(0 {l4+d_away} 30u {l4+d_away} 30.1u {l4-d_toward})
+VI5 src5 0 PWL(0 {l5+d_away} 30u {l5+d_away} 30.1u {l5-d_toward})
+VI6 src6 0 PWL(0 {l6+d_away} 30u {l6+d_away} 30.1u {l6-d_toward})
+VI7 src7 0 PWL(0 {l7-d_away} 30u {l7-d_away} 30.1u {l7+d_toward})
 RI0 src0 vin0 10k
 RI1 src1 vin1 10k
 RI2 src2 vin2 10k
@@ -66,31 +114,31 @@ RI6 src6 vin6 10k
 RI7 src7 vin7 10k
 
 * SLICES, OUTPUT STAGES AND LOADS
-XC0 vin0 ref0 en_comp vbp outb0 vddslice 0 comparator_wired
-XC1 vin1 ref1 en_comp vbp outb1 vddslice 0 comparator_wired
-XC2 vin2 ref2 en_comp vbp outb2 vddslice 0 comparator_wired
-XC3 vin3 ref3 en_comp vbp outb3 vddslice 0 comparator_wired
-XC4 vin4 ref4 en_comp vbp outb4 vddslice 0 comparator_wired
-XC5 vin5 ref5 en_comp vbp outb5 vddslice 0 comparator_wired
-XC6 vin6 ref6 en_comp vbp outb6 vddslice 0 comparator_wired
-XC7 vin7 ref7 en_comp vbp outb7 vddslice 0 comparator_wired
-XO0 outb0 en_comp vsp vsn 0 out0 vddout 0 outstage
-XO1 outb1 en_comp vsp vsn 0 out1 vddout 0 outstage
-XO2 outb2 en_comp vsp vsn 0 out2 vddout 0 outstage
-XO3 outb3 en_comp vsp vsn 0 out3 vddout 0 outstage
-XO4 outb4 en_comp vsp vsn 0 out4 vddout 0 outstage
-XO5 outb5 en_comp vsp vsn 0 out5 vddout 0 outstage
-XO6 outb6 en_comp vsp vsn 0 out6 vddout 0 outstage
-XO7 outb7 en_comp vsp vsn vddout out7 vddout 0 outstage
+XC0 vin0 ref0 en_comp0 vbp outb0 vddslice 0 comparator_wired
+XC1 vin1 ref1 en_comp1 vbp outb1 vddslice 0 comparator_wired
+XC2 vin2 ref2 en_comp2 vbp outb2 vddslice 0 comparator_wired
+XC3 vin3 ref3 en_comp3 vbp outb3 vddslice 0 comparator_wired
+XC4 vin4 ref4 en_comp4 vbp outb4 vddslice 0 comparator_wired
+XC5 vin5 ref5 en_comp5 vbp outb5 vddslice 0 comparator_wired
+XC6 vin6 ref6 en_comp6 vbp outb6 vddslice 0 comparator_wired
+XC7 vin7 ref7 en_comp7 vbp outb7 vddslice 0 comparator_wired
+XO0 outb0 en_comp0 vsp vsn 0 out0 vddout 0 outstage
+XO1 outb1 en_comp1 vsp vsn 0 out1 vddout 0 outstage
+XO2 outb2 en_comp2 vsp vsn 0 out2 vddout 0 outstage
+XO3 outb3 en_comp3 vsp vsn 0 out3 vddout 0 outstage
+XO4 outb4 en_comp4 vsp vsn 0 out4 vddout 0 outstage
+XO5 outb5 en_comp5 vsp vsn 0 out5 vddout 0 outstage
+XO6 outb6 en_comp6 vsp vsn 0 out6 vddout 0 outstage
+XO7 outb7 en_comp7 vsp vsn vddout out7 vddout 0 outstage
 XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en_bias) v(en_comp) v(vbp) v(vsp) v(vsn)
+save v(vbp) v(vsp) v(vsn)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 10n 25u 0 50n
-wrdata bias.txt v(en_bias) v(en_comp) v(vbp) v(vsp) v(vsn)
+tran 10n 50u 0 50n
+wrdata bias.txt v(vbp) v(vsp) v(vsn)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

@@ -19,9 +19,10 @@ VVBP vbp 0 {vdd}
 VABIAS abias 0 0
 VALADDER aladder 0 PWL(0 0 1u 0 1.01u {vdd})
 VACOMP acomp 0 0
-XEN abias aladder acomp en_bias en_ladder en_comp vddb 0 enable_drivers
-XBANK vin vrefh vrefl en_ladder en_comp vbp outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7
-+ vdd 0 bank
+XEN abias aladder acomp en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5
++ en_comp6 en_comp7 vddb 0 enable_drivers
+XBANK vin vrefh vrefl en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6
++ en_comp7 vbp outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7 vdd 0 bank
 
 .control
 set wr_singlescale

@@ -17,7 +17,8 @@ VDDB vddb 0 {vdd}
 VABIAS abias 0 {vdd}
 VALADDER aladder 0 0
 VACOMP acomp 0 {vdd}
-XEN abias aladder acomp en_bias en_ladder en_comp vddb 0 enable_drivers
+XEN abias aladder acomp en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5
++ en_comp6 en_comp7 vddb 0 enable_drivers
 VIBIAS ibias ibias_sink 0
 XSINK ibias_sink vddb 0 bias_sink
 XBIAS ibias en_bias vbp vsp vsn vddbias 0 bias
@@ -76,22 +77,22 @@ RI6 src6 vin6 10k
 RI7 src7 vin7 10k
 
 * SLICES, OUTPUT STAGES AND LOADS
-XC0 vin0 ref0 en_comp vbp outb0 vddslice 0 comparator_wired
-XC1 vin1 ref1 en_comp vbp outb1 vddslice 0 comparator_wired
-XC2 vin2 ref2 en_comp vbp outb2 vddslice 0 comparator_wired
-XC3 vin3 ref3 en_comp vbp outb3 vddslice 0 comparator_wired
-XC4 vin4 ref4 en_comp vbp outb4 vddslice 0 comparator_wired
-XC5 vin5 ref5 en_comp vbp outb5 vddslice 0 comparator_wired
-XC6 vin6 ref6 en_comp vbp outb6 vddslice 0 comparator_wired
-XC7 vin7 ref7 en_comp vbp outb7 vddslice 0 comparator_wired
-XO0 outb0 en_comp vsp vsn 0 out0 vddout 0 outstage
-XO1 outb1 en_comp vsp vsn 0 out1 vddout 0 outstage
-XO2 outb2 en_comp vsp vsn 0 out2 vddout 0 outstage
-XO3 outb3 en_comp vsp vsn 0 out3 vddout 0 outstage
-XO4 outb4 en_comp vsp vsn 0 out4 vddout 0 outstage
-XO5 outb5 en_comp vsp vsn 0 out5 vddout 0 outstage
-XO6 outb6 en_comp vsp vsn 0 out6 vddout 0 outstage
-XO7 outb7 en_comp vsp vsn vddout out7 vddout 0 outstage
+XC0 vin0 ref0 en_comp0 vbp outb0 vddslice 0 comparator_wired
+XC1 vin1 ref1 en_comp1 vbp outb1 vddslice 0 comparator_wired
+XC2 vin2 ref2 en_comp2 vbp outb2 vddslice 0 comparator_wired
+XC3 vin3 ref3 en_comp3 vbp outb3 vddslice 0 comparator_wired
+XC4 vin4 ref4 en_comp4 vbp outb4 vddslice 0 comparator_wired
+XC5 vin5 ref5 en_comp5 vbp outb5 vddslice 0 comparator_wired
+XC6 vin6 ref6 en_comp6 vbp outb6 vddslice 0 comparator_wired
+XC7 vin7 ref7 en_comp7 vbp outb7 vddslice 0 comparator_wired
+XO0 outb0 en_comp0 vsp vsn 0 out0 vddout 0 outstage
+XO1 outb1 en_comp1 vsp vsn 0 out1 vddout 0 outstage
+XO2 outb2 en_comp2 vsp vsn 0 out2 vddout 0 outstage
+XO3 outb3 en_comp3 vsp vsn 0 out3 vddout 0 outstage
+XO4 outb4 en_comp4 vsp vsn 0 out4 vddout 0 outstage
+XO5 outb5 en_comp5 vsp vsn 0 out5 vddout 0 outstage
+XO6 outb6 en_comp6 vsp vsn 0 out6 vddout 0 outstage
+XO7 outb7 en_comp7 vsp vsn vddout out7 vddout 0 outstage
 XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 
 .control

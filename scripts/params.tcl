@@ -9,7 +9,11 @@ namespace eval params {
     # enable edges and ramp windows of the parameter decks, in seconds
     variable ladderOn 1e-6
     variable biasOn 2e-6
-    variable compOn 12e-6
+    variable phases {away 12e-6 toward 32e-6}
+    variable allLength 4e-6
+    variable joinFirst 6e-6
+    variable joinPitch 1.5e-6
+    variable joinLength 1e-6
     variable windows {slow_up 5e-6 85e-6 slow_down 85e-6 165e-6 fast_up 165e-6 200e-6 fast_down 200e-6 230e-6}
     variable staticWindow {240e-6 250e-6}
     variable slowRate 0.4e3
@@ -70,13 +74,41 @@ proc params::ladder {table} {
 
 # BIAS AND WAKE-UP
 # The bias has settled once VBP, VSP and VSN stay within biasBand of their values just before
-# EN_COMP rises. After EN_COMP every output leaves the power-down pattern, and the slowest one
-# to reach its last level sets the comparators' wake-up time.
+# the slice enables first rise. The slices wake four times, all eight at once and each alone,
+# with their inputs first away from the power-down pattern and then on its side. A slice has
+# woken once its output has reached its last level inside the window, counted from its enable,
+# and settle_comp is the slowest of the four, so that the model never resolves early.
+proc params::woken {time wave half from to k side} {
+    set edges {}
+    foreach edge [waves::crossings $time $wave $half] {
+        if {[lindex $edge 0] > $from && [lindex $edge 0] < $to} {
+            lappend edges $edge
+        }
+    }
+    set high [expr {($k == 7) == ($side eq "toward")}]
+    set last [waves::value_at $time $wave [expr {$to - 0.05e-6}]]
+    if {($last > $half) != $high} {
+        error "params: out$k does not reach its $side level after its enable at [format %.3g $from] s"
+    }
+    if {[llength $edges] == 0} {
+        if {$side eq "away"} {
+            error "params: out$k does not leave the power-down pattern after its enable at [format %.3g $from] s"
+        }
+        return 0.0
+    }
+    return [expr {[lindex $edges end 0] - $from}]
+}
+
 proc params::bias {table vdd} {
     variable biasOn
-    variable compOn
+    variable phases
+    variable allLength
+    variable joinFirst
+    variable joinPitch
+    variable joinLength
     variable biasBand
     set time [waves::column $table [waves::scale $table]]
+    set compOn [lindex $phases 1]
     set settled $biasOn
     foreach name {v(vbp) v(vsp) v(vsn)} {
         set line [waves::column $table $name]
@@ -86,23 +118,27 @@ proc params::bias {table vdd} {
     if {$settled >= $compOn - 0.2e-6} {
         error "params: the bias lines do not settle before EN_COMP rises"
     }
+    set stop [expr {[lindex $phases end] + $joinFirst + 7 * $joinPitch + $joinLength}]
+    if {[lindex $time end] < $stop} {
+        error "params: the bias run ends at [lindex $time end] s, before slice 7 has been on alone"
+    }
 
     set half [expr {$vdd / 2.0}]
-    set woken $compOn
+    set figures [dict create settle_bias [expr {$settled - $biasOn}]]
     for {set k 0} {$k < 8} {incr k} {
-        set edges {}
-        foreach edge [waves::crossings $time [waves::column $table v(out$k)] $half] {
-            if {[lindex $edge 0] > $compOn} {
-                lappend edges $edge
-            }
+        set wave [waves::column $table v(out$k)]
+        set slowest 0.0
+        foreach {side start} $phases {
+            set all [params::woken $time $wave $half $start [expr {$start + $allLength}] $k $side]
+            set from [expr {$start + $joinFirst + $k * $joinPitch}]
+            set alone [params::woken $time $wave $half $from [expr {$from + $joinLength}] $k $side]
+            dict set figures settle_all_$side.$k $all
+            dict set figures settle_alone_$side.$k $alone
+            set slowest [expr {max($slowest, $all, $alone)}]
         }
-        set wanted [expr {$k == 7 ? "fall" : "rise"}]
-        if {[llength $edges] == 0 || [lindex $edges end 1] ne $wanted} {
-            error "params: out$k does not leave the power-down pattern after EN_COMP"
-        }
-        set woken [expr {max($woken, [lindex $edges end 0])}]
+        dict set figures settle_comp.$k $slowest
     }
-    return [dict create settle_bias [expr {$settled - $biasOn}] settle_comp [expr {$woken - $compOn}]]
+    return $figures
 }
 
 # SLICES
@@ -199,7 +235,10 @@ proc params::main {arguments} {
         [params::ladder [waves::read [file join $folder ladder.txt]]] \
         [params::bias [waves::read [file join $folder bias.txt]] $vdd] \
         [params::slices [waves::read [file join $folder slices.txt]] $vdd $vrefl $vrefh]]
-    params::write [file join $folder params.txt] $figures $corner "tclsh scripts/params.tcl"
+    set settling [dict filter $figures key settle_all_* settle_alone_*]
+    params::write [file join $folder settling.txt] $settling $corner "tclsh scripts/params.tcl"
+    params::write [file join $folder params.txt] [dict remove $figures {*}[dict keys $settling]] \
+        $corner "tclsh scripts/params.tcl"
     return [file join $folder params.txt]
 }
 

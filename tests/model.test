@@ -188,40 +188,78 @@ test params-ladder-missing-tap "a missing tap fails" -body {
 } -returnCodes error -match glob -result "*no vector v(xbank.t6)*"
 
 # BIAS AND WAKE-UP
-# The bias lines settle 0.5 us after EN_BIAS at 2 us; output k flips 0.1 (k + 1) us after
-# EN_COMP at 12 us, so the slowest is output 7 at 0.8 us.
-proc bias_rows {{stuck -1}} {
-    set rows {}
-    set times {0 2e-6 2.25e-6 2.5e-6 5e-6 11.9e-6 12e-6}
+# The bias lines settle 0.5 us after EN_BIAS at 2 us. Each output is away from its power-down
+# level while it is on and resolved away, and back 5 ns after its enable falls: with all eight
+# on from 12 us, output k flips 0.1 (k + 1) us in; alone from 18 + 1.5k us, 0.02 (k + 1) us in. From 32 us, all eight on pulse away
+# from 10 ns to 0.3 us and end at their power-down levels; alone they never leave them. So
+# settle_comp is 0.3 us up to slice 2 and 0.1 (k + 1) us above it. 'stuck' holds one output
+# at its power-down level throughout, 'away' keeps one away for the whole of the last phase.
+proc bias_rows {{fault {}} {end 50e-6}} {
+    lassign $fault kind faulty
+    set spans {}
     for {set k 0} {$k < 8} {incr k} {
-        lappend times [expr {12e-6 + 0.1e-6 * ($k + 1) - 1e-9}] [expr {12e-6 + 0.1e-6 * ($k + 1) + 1e-9}]
+        set own {}
+        if {!($kind eq "stuck" && $k == $faulty)} {
+            lappend own [list [expr {12e-6 + 0.1e-6 * ($k + 1)}] 16.005e-6]
+            set join [expr {18e-6 + 1.5e-6 * $k}]
+            lappend own [list [expr {$join + 0.02e-6 * ($k + 1)}] [expr {$join + 1.005e-6}]]
+            lappend own [list 32.01e-6 [expr {$kind eq "away" && $k == $faulty ? 36e-6 : 32.3e-6}]]
+        }
+        lappend spans $own
     }
-    lappend times 25e-6
-    foreach t [lsort -real -unique $times] {
-        set line [expr {$t < 2e-6 ? 1.2 : ($t < 2.5e-6 ? 0.9 : 0.7)}]
-        set row [list $t 0 0 $line $line [expr {1.2 - $line}]]
-        for {set k 0} {$k < 8} {incr k} {
-            set flipped [expr {$t > 12e-6 + 0.1e-6 * ($k + 1) && $k != $stuck}]
-            if {$k == 7} {
-                lappend row [expr {$flipped ? 0.0 : 1.2}]
-            } else {
-                lappend row [expr {$flipped ? 1.2 : 0.0}]
+    set times {0 2e-6 2.25e-6 2.5e-6 5e-6 11.9e-6 12e-6}
+    foreach own $spans {
+        foreach span $own {
+            foreach at $span {
+                lappend times [expr {$at - 1e-9}] [expr {$at + 1e-9}]
             }
+        }
+    }
+    for {set t 0.0} {$t < $end} {set t [expr {$t + 1e-6}]} {
+        lappend times $t
+    }
+    lappend times $end
+    set rows {}
+    foreach t [lsort -real -unique $times] {
+        if {$t > $end} {
+            continue
+        }
+        set line [expr {$t < 2e-6 ? 1.2 : ($t < 2.5e-6 ? 0.9 : 0.7)}]
+        set row [list $t $line $line [expr {1.2 - $line}]]
+        for {set k 0} {$k < 8} {incr k} {
+            set away 0
+            foreach span [lindex $spans $k] {
+                if {$t > [lindex $span 0] && $t < [lindex $span 1]} {
+                    set away 1
+                }
+            }
+            lappend row [expr {1.2 * ($k == 7 ? !$away : $away)}]
         }
         lappend rows $row
     }
     return $rows
 }
-set biasNames {time v(en_bias) v(en_comp) v(vbp) v(vsp) v(vsn) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)}
+set biasNames {time v(vbp) v(vsp) v(vsn) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)}
 
-test params-bias-known "bias settling and the slowest output after EN_COMP" -body {
+test params-bias-known "bias settling and the slowest wake-up of each slice" -body {
     set figures [params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows]]] 1.2]
-    list [format %.3g [dict get $figures settle_bias]] [format %.3g [dict get $figures settle_comp]]
-} -result {5e-07 8e-07}
+    lmap name {settle_bias settle_comp.0 settle_comp.2 settle_comp.3 settle_comp.7 settle_all_away.5 settle_alone_away.4
+        settle_all_toward.1 settle_alone_toward.6} {
+        format %.3g [dict get $figures $name]
+    }
+} -result {5e-07 3e-07 3e-07 4e-07 8e-07 6e-07 1e-07 3e-07 0}
 
 test params-bias-stuck-output "an output that keeps the power-down level fails" -body {
-    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows 3]]] 1.2
-} -returnCodes error -match glob -result "*out3 does not leave the power-down pattern*"
+    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {stuck 3}]]] 1.2
+} -returnCodes error -match glob -result "*out3 does not reach its away level after its enable at 1.2e-05 s"
+
+test params-bias-wrong-side "an output that stays away with its input on the power-down side fails" -body {
+    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {away 5}]]] 1.2
+} -returnCodes error -match glob -result "*out5 does not reach its toward level after its enable at 3.2e-05 s"
+
+test params-bias-short "a bias run that ends before the last slice has been on alone fails" -body {
+    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {} 45e-6]]] 1.2
+} -returnCodes error -match glob -result "*before slice 7 has been on alone"
 
 # SLICES
 # Ideal slices: static trip points at the level plus up and less down, and a lag of
