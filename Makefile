@@ -149,15 +149,33 @@ params: layout
 	done
 
 # ECG RECORD ON THE MODEL
-# Ten seconds of the synthetic ECG in tests/cases, with the typical parameters, outside CI.
-build/model/ecg_events.txt: model/prazo.sv tb/prazo_ecg_tb.sv tests/cases/ecg_10s.txt model/params/tt.txt
-	mkdir -p build/model
-	iverilog -g2012 -Wall -o build/model/ecg.vvp model/prazo.sv tb/prazo_ecg_tb.sv
-	vvp -n build/model/ecg.vvp +prazo_params=model/params/tt.txt +record=tests/cases/ecg_10s.txt +events=$@
+# Ten seconds of the synthetic ECG in tests/cases through the controller and the model with the
+# typical parameters, outside CI. The two modes run side by side, FULL throughout and TRACK from
+# READY on, and their token logs must be equal. FULL mode also logs every output edge.
+ECG_SOURCES := rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv model/prazo.sv tb/prazo_ecg_tb.sv
+ECG_PARAMS = model/params/tt.txt
+ECG_RUN = vvp -n build/model/ecg.vvp +prazo_params=$(ECG_PARAMS) +record=tests/cases/ecg_10s.txt
 
-ecg: build/model/ecg_events.txt
-	tclsh scripts/events.tcl tests/cases/ecg_10s.txt build/model/ecg_events.txt -vrefl 0.12 -vrefh 0.40 \
-	    | tee build/model/ecg_figures.txt
+build/model/ecg.vvp: $(ECG_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $(ECG_SOURCES)
+
+ecg: build/model/ecg.vvp tests/cases/ecg_10s.txt $(ECG_PARAMS)
+	rm -f build/model/ecg_*.txt build/model/ecg_*.log
+	$(ECG_RUN) +mode=full +tokens=build/model/ecg_full_tokens.txt +summary=build/model/ecg_full_summary.txt \
+	    +events=build/model/ecg_full_events.txt > build/model/ecg_full.log 2>&1 & full=$$!; \
+	$(ECG_RUN) +mode=track +tokens=build/model/ecg_track_tokens.txt +summary=build/model/ecg_track_summary.txt \
+	    > build/model/ecg_track.log 2>&1 & track=$$!; \
+	status=0; wait $$full || status=1; wait $$track || status=1; \
+	cat build/model/ecg_full.log build/model/ecg_track.log; \
+	! grep -Eq '^(ERROR|FATAL|VVP ERROR)' build/model/ecg_full.log build/model/ecg_track.log && exit $$status
+	tclsh scripts/events.tcl tests/cases/ecg_10s.txt build/model/ecg_full_events.txt -vrefl 0.12 -vrefh 0.40 \
+	    > build/model/ecg_full_outputs.txt
+	sed 's/^/full_outputs_/' build/model/ecg_full_outputs.txt
+	tclsh scripts/tokens.tcl tests/cases/ecg_10s.txt -full build/model/ecg_full_tokens.txt \
+	    -track build/model/ecg_track_tokens.txt -full_summary build/model/ecg_full_summary.txt \
+	    -track_summary build/model/ecg_track_summary.txt -vrefl 0.12 -vrefh 0.40 > build/model/ecg_figures.txt; \
+	status=$$?; cat build/model/ecg_figures.txt; exit $$status
 
 # SEQUENCER FLOW
 # A fresh folder each run, because the flow's make would reuse stale results.

@@ -205,7 +205,7 @@ module prazo_model_tb;
         EN_COMP[4] = 1'bx;
         #10;
         check($isunknown(out[4]), "OUT4 defined with EN_COMP4 unknown");
-        check(!$isunknown({out[7:5], out[3:0]}), "an output other than OUT4 unknown with EN_COMP4 unknown");
+        check((^{out[7:5], out[3:0]}) !== 1'bx, "an output other than OUT4 unknown with EN_COMP4 unknown");
         EN_COMP = 8'h00;
         #10;
         check(out === POWER_DOWN, "outputs not in the power-down pattern with EN_COMP low");
