@@ -3,7 +3,7 @@ space := $(empty) $(empty)
 comma := ,
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := trip delay power crossing wake model logic
+BENCHES := trip delay power crossing wake tracking track_power model logic
 CORNER ?= tt
 SIM = signoff sim signoff/prazo.toml
 RUNS = build/signoff/prazo.sim
@@ -12,7 +12,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 PYTHON_EXE ?= python3
 LAYOUT = build/layout
 
-.PHONY: all cosim layout test test-scripts test-rtl lint views benches corners hysteresis-range plots params ecg flow signoff check pending clean
+.PHONY: all cosim layout tracking-sine test test-scripts test-rtl lint views benches corners hysteresis-range plots params ecg flow signoff check pending clean
 
 all: cosim layout
 
@@ -21,7 +21,12 @@ build/cosim/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer.sv tb/sequencer_cosim.sv
 
-cosim: build/cosim/sequencer_cosim.vvp
+# CONTROLLER FOR D_COSIM, WITH ITS CLOCK INSIDE THE WRAPPER
+build/cosim/controller_cosim.vvp: rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv tb/controller_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s controller_cosim -o $@ rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv tb/controller_cosim.sv
+
+cosim: build/cosim/sequencer_cosim.vvp build/cosim/controller_cosim.vvp
 
 # LAYOUT
 # Each leaf is drawn by its own Magic run in its own folder, because every run writes its
@@ -101,13 +106,24 @@ build/tb/prazo_model_tb.vvp: model/prazo.sv tb/prazo_model_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -Wall -o $@ model/prazo.sv tb/prazo_model_tb.sv
 
-test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp
+CONTROLLER_RTL := rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv
+
+build/tb/controller_tb.vvp: $(CONTROLLER_RTL) model/prazo.sv tb/controller_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ $(CONTROLLER_RTL) model/prazo.sv tb/controller_tb.sv
+
+test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp build/tb/controller_tb.vvp
 	vvp -n build/tb/prazo_model_tb.vvp +prazo_params=model/params/tt.txt
 	vvp -n build/tb/sequencer_tb.vvp +prazo_params=model/params/tt.txt
+	vvp -n build/tb/controller_tb.vvp +prazo_params=model/params/tt.txt
+
+NO_LATCHES = select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
 
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
-	yosys -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*'
+	verilator --lint-only -Wall --top-module controller $(CONTROLLER_RTL)
+	yosys -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; $(NO_LATCHES)'
+	yosys -q -p 'read_slang $(CONTROLLER_RTL); synth -top controller; check -assert; $(NO_LATCHES)'
 
 # MAIN JOB: EVERY BENCH AT ONE CORNER
 benches: cosim layout
@@ -152,7 +168,7 @@ params: layout
 # Ten seconds of the synthetic ECG in tests/cases through the controller and the model with the
 # typical parameters, outside CI. The two modes run side by side, FULL throughout and TRACK from
 # READY on, and their token logs must be equal. FULL mode also logs every output edge.
-ECG_SOURCES := rtl/sequencer.sv rtl/tracker.sv rtl/controller.sv model/prazo.sv tb/prazo_ecg_tb.sv
+ECG_SOURCES := $(CONTROLLER_RTL) model/prazo.sv tb/prazo_ecg_tb.sv
 ECG_PARAMS = model/params/tt.txt
 ECG_RUN = vvp -n build/model/ecg.vvp +prazo_params=$(ECG_PARAMS) +record=tests/cases/ecg_10s.txt
 
@@ -172,12 +188,12 @@ ecg: build/model/ecg.vvp tests/cases/ecg_10s.txt $(ECG_PARAMS)
 	tclsh scripts/events.tcl tests/cases/ecg_10s.txt build/model/ecg_full_events.txt -vrefl 0.12 -vrefh 0.40 \
 	    > build/model/ecg_full_outputs.txt
 	sed 's/^/full_outputs_/' build/model/ecg_full_outputs.txt
-	tclsh scripts/tokens.tcl tests/cases/ecg_10s.txt -full build/model/ecg_full_tokens.txt \
+	tclsh scripts/modes.tcl tests/cases/ecg_10s.txt -full build/model/ecg_full_tokens.txt \
 	    -track build/model/ecg_track_tokens.txt -full_summary build/model/ecg_full_summary.txt \
 	    -track_summary build/model/ecg_track_summary.txt -vrefl 0.12 -vrefh 0.40 > build/model/ecg_figures.txt; \
 	status=$$?; cat build/model/ecg_figures.txt; exit $$status
 
-# SEQUENCER FLOW
+# CONTROLLER FLOW
 # A fresh folder each run, because the flow's make would reuse stale results.
 flow:
 	rm -rf build/flow
@@ -192,6 +208,11 @@ hysteresis-range: layout
 	signoff sim benches/corners.toml trip --corner $(subst $(space),$(comma),$(RANGE_CORNERS)) --samples 0 -j 4 --out build/range
 	tclsh scripts/range.tcl build/range/spec/trip -corners "$(RANGE_CORNERS)" -min_corner fast_hot_low -max_corner slow_hot_high \
 	    | tee build/range/hysteresis.txt
+
+# TRACK MODE UNDER THE CROSSING SINE
+# Two periods of the 1 kHz sine with the controller in TRACK mode on the macro, outside CI.
+tracking-sine: cosim layout
+	signoff sim benches/corners.toml tracking_sine --corner $(CORNER) --samples 0
 
 # RANGE CROSSINGS
 # Each block's shortest bench once at each crossing of the specification's ranges, outside CI.

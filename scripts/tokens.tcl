@@ -1,153 +1,151 @@
-source [file join [file dirname [file normalize [info script]]] events.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here waves.tcl]
+source [file join $here crossing.tcl]
 
 namespace eval tokens {}
 
-# READING
-# A token log opens with 'time start L', the level when the record starts, and then holds one
-# line 'time up L' or 'time dn L' for each move, L being the new level. Every move is one level.
-proc tokens::read {path} {
-    set start {}
-    set moves {}
-    set level {}
+# SEEN TOKENS
+# A token is a run of samples with UP or DN high and one LEVEL value. Samples with any of
+# those lines between 10% and 90% of VDD are edges and are skipped, so a level change inside
+# a run of strobes on successive cycles starts a new token. UP and DN high together give an X
+# token, which matches no ideal one.
+proc tokens::seen {table vdd start} {
+    set time [waves::column $table [waves::scale $table]]
+    set lines [list [waves::column $table v(up)] [waves::column $table v(dn)]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines [waves::column $table v(level$bit)]
+    }
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+
+    set found {}
     set last {}
-    foreach {number fields} [events::lines $path token] {
-        lassign $fields t word value
-        if {[llength $fields] != 3 || ![string is double -strict $t] || ![string is integer -strict $value]} {
-            error "tokens: $path line $number is not 'time_s word level'"
-        }
-        if {$value < 0 || $value > 8} {
-            error "tokens: $path line $number names level $value, outside 0 to 8"
-        }
-        if {$last ne {} && $t < $last} {
-            error "tokens: $path line $number goes back in time to $t s"
-        }
-        set last $t
-        if {$word eq "start"} {
-            if {$start ne {}} {
-                error "tokens: $path line $number starts the log a second time"
-            }
-            set start $value
-            set level $value
+    set index -1
+    foreach t $time {
+        incr index
+        if {$t <= $start} {
             continue
         }
-        if {$start eq {}} {
-            error "tokens: $path line $number comes before the start line"
+        set bits {}
+        foreach line $lines {
+            set value [lindex $line $index]
+            if {$value > $low && $value < $high} {
+                set bits {}
+                break
+            }
+            lappend bits [expr {$value >= $high}]
         }
-        if {$word ni {up dn}} {
-            error "tokens: $path line $number has '$word', neither up nor dn"
+        if {$bits eq {}} {
+            continue
         }
-        set wanted [expr {$word eq "up" ? $level + 1 : $level - 1}]
-        if {$value != $wanted} {
-            error "tokens: $path line $number moves $word from level $level to $value"
+        lassign $bits up dn b0 b1 b2 b3
+        set level [expr {$b0 + 2 * $b1 + 4 * $b2 + 8 * $b3}]
+        set state [expr {$up && $dn ? "X$level" : ($up ? "U$level" : ($dn ? "D$level" : ""))}]
+        if {$state ne "" && $state ne $last} {
+            lappend found [list $t $state]
         }
-        set level $value
-        lappend moves [list $t $word $value]
+        set last $state
     }
-    if {$start eq {}} {
-        error "tokens: $path holds no start line"
-    }
-    return [dict create start $start moves $moves]
+    return $found
 }
 
-# A move up to L is comparator L - 1 rising, and a move down to L is comparator L falling.
-proc tokens::events {log} {
-    lmap move [dict get $log moves] {
-        lassign $move t word level
-        if {$word eq "up"} {
-            list $t [expr {$level - 1}] rise
-        } else {
-            list $t $level fall
+# IDEAL TOKENS
+# VIN rising through level k moves the level to k + 1 and falling through it moves it to k.
+proc tokens::ideal {table vrefl vrefh start} {
+    set time [waves::column $table [waves::scale $table]]
+    set vin [waves::column $table v(vin)]
+    set found {}
+    set k 0
+    foreach level [waves::levels $vrefl $vrefh] {
+        foreach edge [waves::crossings $time $vin $level] {
+            lassign $edge at direction
+            if {$at > $start} {
+                lappend found [list $at [expr {$direction eq "rise" ? "U[expr {$k + 1}]" : "D$k"}]]
+            }
+        }
+        incr k
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# The controller's level and mode at -start. READY must be high there, and in TRACK mode
+# TRACKING must stay high from -start to the end, or the run is no tracking run at all.
+proc tokens::check_mode {table vdd start mode} {
+    set time [waves::column $table [waves::scale $table]]
+    set half [expr {$vdd / 2.0}]
+    if {$start < [lindex $time 0] || $start >= [lindex $time end]} {
+        error "tokens: start $start lies outside the run"
+    }
+    if {[waves::value_at $time [waves::column $table v(ready)] $start] < $half} {
+        error "tokens: READY is low at $start s"
+    }
+    if {$mode eq "track"} {
+        set tracking [waves::column $table v(tracking)]
+        foreach t $time value $tracking {
+            if {$t >= $start && $value < $half} {
+                error "tokens: TRACK mode does not hold from $start s to the end of the run (TRACKING low at $t s)"
+            }
         }
     }
 }
 
-# SUMMARY
-# The testbench's 'name = value' lines for one mode.
-proc tokens::summary {path} {
-    set figures [dict create]
-    foreach {number fields} [events::lines $path summary] {
-        if {[llength $fields] != 3 || [lindex $fields 1] ne "="} {
-            error "tokens: $path line $number is not 'name = value'"
-        }
-        dict set figures [lindex $fields 0] [lindex $fields 2]
+proc tokens::measure {table vdd vrefl vrefh start mode} {
+    if {$mode ni {full track}} {
+        error "tokens: mode is full or track, not '$mode'"
     }
-    foreach name {mode corner duration_s tokens awake_power_uw slices_on_mean} {
-        if {![dict exists $figures $name]} {
-            error "tokens: $path has no $name"
+    tokens::check_mode $table $vdd $start $mode
+    set time [waves::column $table [waves::scale $table]]
+    set half [expr {$vdd / 2.0}]
+
+    set level 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {[waves::value_at $time [waves::column $table v(level$bit)] $start] >= $half} {
+            incr level [expr {1 << $bit}]
         }
     }
-    foreach name {duration_s tokens awake_power_uw slices_on_mean} {
-        if {![string is double -strict [dict get $figures $name]]} {
-            error "tokens: $path gives $name as '[dict get $figures $name]', which is no number"
+    set vin [waves::value_at $time [waves::column $table v(vin)] $start]
+    set wanted 0
+    foreach threshold [waves::levels $vrefl $vrefh] {
+        if {$vin > $threshold} {
+            incr wanted
         }
+    }
+
+    set ideal [lmap event [tokens::ideal $table $vrefl $vrefh $start] {lindex $event 1}]
+    set seen [lmap event [tokens::seen $table $vdd $start] {lindex $event 1}]
+    set wrongAtStart [expr {$level != $wanted}]
+    set figures [dict create \
+        token_errors [expr {[crossing::distance $ideal $seen] + $wrongAtStart}] \
+        ideal_tokens [llength $ideal] \
+        tokens [llength $seen] \
+        level_at_start $level \
+        level_wrong_at_start $wrongAtStart \
+        tracking_at_start [expr {[waves::value_at $time [waves::column $table v(tracking)] $start] >= $half}]]
+
+    # OUTPUT TOGGLES
+    # Edges after -start on each output line that the bench saved, if any.
+    set outputs [lsearch -all -inline -regexp [dict keys $table] {^v\(out[0-7]\)$}]
+    if {[llength $outputs]} {
+        set toggles 0
+        foreach name $outputs {
+            foreach edge [waves::crossings $time [waves::column $table $name] $half] {
+                if {[lindex $edge 0] > $start} {
+                    incr toggles
+                }
+            }
+        }
+        dict set figures output_toggles $toggles
     }
     return $figures
 }
 
-# COMPARISON
-# Two token logs are equal when they start at the same level and make the same moves in the
-# same order. offset_max_us is the largest time between matching moves.
-proc tokens::compare {first second} {
-    set a [dict get $first moves]
-    set b [dict get $second moves]
-    set difference {}
-    if {[dict get $first start] != [dict get $second start]} {
-        set difference "the logs start at levels [dict get $first start] and [dict get $second start]"
-    }
-    set offset 0.0
-    set count [expr {min([llength $a], [llength $b])}]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $a $i] timeA wordA levelA
-        lassign [lindex $b $i] timeB wordB levelB
-        if {$difference eq {} && ($wordA ne $wordB || $levelA != $levelB)} {
-            set difference "move [expr {$i + 1}] is '$wordA $levelA' at $timeA s against '$wordB $levelB' at $timeB s"
-        }
-        set offset [expr {max($offset, abs($timeA - $timeB))}]
-    }
-    if {$difference eq {} && [llength $a] != [llength $b]} {
-        set difference "the logs hold [llength $a] and [llength $b] moves"
-    }
-    dict create equal [expr {$difference eq {}}] difference $difference \
-        offset_max_us [format %.3f [expr {1e6 * $offset}]]
-}
-
-# FIGURES
-proc tokens::measure {times values log vrefl vrefh} {
-    set figures [events::measure $times $values [tokens::events $log] $vrefl $vrefh]
-    dict set figures tokens [dict get $figures events]
-    dict set figures tokens_per_s [dict get $figures events_per_s]
-    dict remove $figures events events_per_s events_per_beat
-}
-
 proc tokens::main {arguments} {
-    lassign [waves::options $arguments 1 {full track full_summary track_summary vrefl vrefh}] files options
-    lassign [events::read_input [lindex $files 0]] times values
-    set vrefl [waves::number $options vrefl]
-    set vrefh [waves::number $options vrefh]
-    set logs [dict create]
-    foreach mode {full track} {
-        set log [tokens::read [dict get $options $mode]]
-        set summary [tokens::summary [dict get $options ${mode}_summary]]
-        if {[dict get $summary mode] ne $mode} {
-            error "tokens: the $mode summary is of mode [dict get $summary mode]"
-        }
-        if {[dict get $summary tokens] != [llength [dict get $log moves]]} {
-            error "tokens: the $mode summary counts [dict get $summary tokens] tokens and its log holds [llength [dict get $log moves]]"
-        }
-        set figures [tokens::measure $times $values $log $vrefl $vrefh]
-        foreach name {tokens tokens_per_s beats rebuild_rms_mv rebuild_max_mv} {
-            puts "${mode}_$name = [dict get $figures $name]"
-        }
-        foreach name {awake_power_uw slices_on_mean} {
-            puts "${mode}_$name = [dict get $summary $name]"
-        }
-        dict set logs $mode $log
-    }
-    set same [tokens::compare [dict get $logs full] [dict get $logs track]]
-    puts "tokens_equal = [dict get $same equal]"
-    puts "token_offset_max_us = [dict get $same offset_max_us]"
-    if {![dict get $same equal]} {
-        error "tokens: the two modes' token logs differ: [dict get $same difference]"
+    lassign [waves::options $arguments 1 {vdd vrefl vrefh start mode}] files options
+    set figures [tokens::measure [waves::read [lindex $files 0]] \
+        [waves::number $options vdd] [waves::number $options vrefl] [waves::number $options vrefh] \
+        [waves::number $options start] [dict get $options mode]]
+    dict for {name value} $figures {
+        puts "$name = $value"
     }
 }
 
