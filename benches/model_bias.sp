@@ -90,20 +90,29 @@ RL6 lev6 ref6 34.3k
 RL7 lev7 ref7 100
 
 * STATIC INPUTS
-* Until 30 us every input sits 2 mV past its level on the side away from the power-down
-* pattern, where a slice that wakes resolves slowest. From 30.1 us, while every slice is off,
-* each input sits 15 mV past its level on the other side, outside the hysteresis band, as for
-* the slice that joins the window when the level moves up. Inside the band a slice keeps the
-* state it powers up in, whatever the sign of its input.
-.param d_away = 0.002 d_toward = 0.015
-VI0 src0 0 PWL(0 {l0+d_away} 30u {l0+d_away} 30.1u {l0-d_toward})
-VI1 src1 0 PWL(0 {l1+d_away} 30u {l1+d_away} 30.1u {l1-d_toward})
-VI2 src2 0 PWL(0 {l2+d_away} 30u {l2+d_away} 30.1u {l2-d_toward})
-VI3 src3 0 PWL(0 {l3+d_away} 30u {l3+d_away} 30.1u {l3-d_toward})
-VI4 src4 0 PWL(0 {l4+d_away} 30u {l4+d_away} 30.1u {l4-d_toward})
-VI5 src5 0 PWL(0 {l5+d_away} 30u {l5+d_away} 30.1u {l5-d_toward})
-VI6 src6 0 PWL(0 {l6+d_away} 30u {l6+d_away} 30.1u {l6-d_toward})
-VI7 src7 0 PWL(0 {l7-d_away} 30u {l7-d_away} 30.1u {l7+d_toward})
+* While all eight wake at once in phase_a, every input sits 2 mV past its level on the side
+* away from the power-down pattern, where a slice that wakes resolves slowest. Inside the
+* hysteresis band a slice that wakes alone keeps the state it powers up in, which at fast_hot
+* is not always the input's side. So from 16.6 us, while every slice is off, each input sits
+* 15 mV past its level, outside the band, as a slice that joins the window in TRACK mode sees
+* it: away from the power-down pattern until 30 us, and on its side from 30.1 us.
+.param d_wake = 0.002 d_join = 0.015
+VI0 src0 0 PWL(0 {l0+d_wake} 16.5u {l0+d_wake} 16.6u {l0+d_join} 30u {l0+d_join}
++ 30.1u {l0-d_join})
+VI1 src1 0 PWL(0 {l1+d_wake} 16.5u {l1+d_wake} 16.6u {l1+d_join} 30u {l1+d_join}
++ 30.1u {l1-d_join})
+VI2 src2 0 PWL(0 {l2+d_wake} 16.5u {l2+d_wake} 16.6u {l2+d_join} 30u {l2+d_join}
++ 30.1u {l2-d_join})
+VI3 src3 0 PWL(0 {l3+d_wake} 16.5u {l3+d_wake} 16.6u {l3+d_join} 30u {l3+d_join}
++ 30.1u {l3-d_join})
+VI4 src4 0 PWL(0 {l4+d_wake} 16.5u {l4+d_wake} 16.6u {l4+d_join} 30u {l4+d_join}
++ 30.1u {l4-d_join})
+VI5 src5 0 PWL(0 {l5+d_wake} 16.5u {l5+d_wake} 16.6u {l5+d_join} 30u {l5+d_join}
++ 30.1u {l5-d_join})
+VI6 src6 0 PWL(0 {l6+d_wake} 16.5u {l6+d_wake} 16.6u {l6+d_join} 30u {l6+d_join}
++ 30.1u {l6-d_join})
+VI7 src7 0 PWL(0 {l7-d_wake} 16.5u {l7-d_wake} 16.6u {l7-d_join} 30u {l7-d_join}
++ 30.1u {l7+d_join})
 RI0 src0 vin0 10k
 RI1 src1 vin1 10k
 RI2 src2 vin2 10k
