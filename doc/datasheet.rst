@@ -43,15 +43,16 @@ stability or start-up analysis.
 Power-down and wake-up
 ----------------------
 
-EN_BIAS, EN_LADDER and EN_COMP are active high. With EN_BIAS low the IBIAS path is open and
-every bias line sits at its rail. With EN_LADDER low the ladder carries no current and every
-tap rises to VREFH. With EN_COMP low each slice is cut from VDD by a short-channel PMOS header,
-and the output stages hold the power-down pattern (OUT7 high, OUT0 to OUT6 low) through
-transmission gates, never against a driver. The pattern is not a thermometer code, so a bank
-that never wakes cannot raise READY.
+EN_BIAS, EN_LADDER and EN_COMP0 to EN_COMP7 are active high. With EN_BIAS low the IBIAS path
+is open and every bias line sits at its rail. With EN_LADDER low the ladder carries no current
+and every tap rises to VREFH. With EN_COMPk low slice k is cut from VDD by a short-channel
+PMOS header, and its output stage holds its power-down level (high for OUT7, low for the
+others) through a transmission gate, never against a driver. With every slice off the pattern
+is not a thermometer code, so a bank that never wakes cannot raise READY. A slice that is off
+draws leakage alone, while the bias block and the ladder keep the other slices ready.
 
 The sequencer raises EN_BIAS after WAKE, EN_LADDER N_BIAS cycles later and EN_COMP N_LADDER
-cycles after that. After N_SETTLE more cycles it raises READY on the first cycle on which the
+cycles after that. Its EN_COMP turns on every slice. After N_SETTLE more cycles it raises READY on the first cycle on which the
 synchronised code has been the same valid thermometer code on two successive samples. If no
 READY comes within N_TIMEOUT cycles of EN_COMP it raises FAULT instead. WAKE low drops READY
 and EN_COMP together, then EN_LADDER and then EN_BIAS, one cycle apart.
@@ -103,12 +104,13 @@ for two cycles. FAULT rises exactly N_TIMEOUT edges after EN_COMP when no such c
      - 2 edges
 
 The counts come from ``tb/sequencer_tb.sv``, which checks every one of them around the macro
-model. The sequencer goes through the kit's stock OpenROAD flow (``flow/``, ``make flow``) at
-1 MHz with the slow and fast Liberty corners and a 5% derate. In the flow bench of the CI
-run it routed with no detailed-routing or antenna violation, with a worst slack of 0.318 ns at
-the slow corner and 0.103 ns at the fast one, both hold paths between flops. Both corners use
-the flow's nominal parasitics, because the kit's flow has one extraction rule set. The final
-GDS with its filler cells was not checked by a separate DRC run.
+model. The specification's wake-up rows run the sequencer alone in the wake bench. In the
+chip the sequencer sits inside the controller, whose outputs pass one more flop. There every
+enable and FAULT come one edge later than in the table above, and READY two edges later (15),
+because the sequencer inside waits one more cycle so that the first counted sample still lies
+N_SETTLE cycles after the slices' enables.
+
+.. include:: controller.rst
 
 Pins
 ----
@@ -131,9 +133,12 @@ Pins
    * - IBIAS
      - in
      - I_B of 0.625 uA pulled out of the pin by an external sink
-   * - EN_BIAS, EN_LADDER, EN_COMP
+   * - EN_BIAS, EN_LADDER
      - in
      - active-high enables
+   * - EN_COMP0 to EN_COMP7
+     - in
+     - active-high enable of slice k and its output stage
    * - OUT0 to OUT7
      - out
      - OUTk high while VIN is above level k, one sg13g2 cell input each, 50 fF at most with routing
@@ -337,15 +342,15 @@ VIN, VREFH and VREFL are ``real`` voltages, IBIAS is a ``real`` current pulled o
   below tap k by its lower side;
 - its output follows the decision after d = d_k (r_ref / r)^(1/3), where r is the ramp rate of
   VIN at the crossing and d_k the delay at r_ref = 1 mV/us, the saddle-node law of the latch;
-- with EN_COMP low the outputs hold the power-down pattern, and each enable's block is ready
-  only once the enable has been high for its settling time.
+- with EN_COMPk low output k holds its power-down level, and each enable's block, every slice
+  on its own, is ready only once the enable has been high for its settling time.
 
 VIN is read as linear between updates that lie at most 20 us apart, and the crossing time is
 interpolated on that line. A longer hold ends in a step, which is taken as a ramp over 1 us.
 The rate is bounded to 0.01 mV/us to 1000 mV/us in the delay law. The model gives unknown
-outputs with VDD below 0.6 V, with EN_COMP unknown, and with EN_COMP high while EN_BIAS is
-low or I_B is out of range. It warns once for a supply outside 1.08 V to 1.32 V, for VREFH at
-or below VREFL, and for EN_COMP ahead of EN_BIAS. ``supply_current`` and
+outputs with VDD below 0.6 V, and OUTk unknown with EN_COMPk unknown or with EN_COMPk high
+while EN_BIAS is low or I_B is out of range. It warns once for a supply outside 1.08 V to
+1.32 V, for VREFH at or below VREFL, and for a slice enable ahead of EN_BIAS. ``supply_current`` and
 ``reference_current`` inside the model give the block runs' currents in each mode. The model
 has no mismatch, no noise and no dependence on VDD or temperature within a parameter set.
 
@@ -370,8 +375,9 @@ has no mismatch, no noise and no dependence on VDD or temperature within a param
    * - settle_bias
      - VBP, VSP and VSN within 2 mV after EN_BIAS
      - bias block loaded by the eight slices and output stages (``benches/model_bias.sp``)
-   * - settle_comp
-     - slowest output after EN_COMP, every input 2 mV past its level
+   * - settle_comp k
+     - slowest output of slice k after its enable, of four wake-ups (all at once and alone, on
+       both sides of its level)
      - the same run
    * - current_ladder, current_bias, current_slices, current_outputs
      - awake currents, every input at 0.08 V, the bottom of its range
@@ -409,38 +415,19 @@ These three figures come from ``make params`` (``signoff sim signoff/prazo.toml 
 corner), the runs that made the committed parameter sets. The CI run gave the same figures
 (specification table).
 
+.. include:: model_modes.rst
+
 Long records
 ------------
 
 Records too long for the transistors run on the model. ``make ecg`` runs ten seconds of a
 synthetic ECG at 72 beats a minute (``tests/cases/ecg_10s.txt``, made by ``scripts/ecg.tcl``
 from the dynamical model of McSharry, Clifford, Tarassenko and Smith, "A dynamical model for
-generating synthetic electrocardiogram signals") through the model with the typical parameter
-set (``tb/prazo_ecg_tb.sv``), and ``scripts/events.tcl`` counts the output edges. The signal
-rebuilt from the events runs straight between the crossing points (event time, level) and is
-compared with the input at its own samples.
-
-.. list-table:: Ten-second ECG record on the model, typical parameters (``make ecg``)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Events
-     - 242
-   * - Events per second
-     - 24.2
-   * - Heartbeats
-     - 12
-   * - Events per heartbeat
-     - 20.2
-   * - Rebuild error, rms
-     - 23.1 mV
-   * - Rebuild error, largest
-     - 50.3 mV
-
-The rebuild error is of the order of a level spacing (40 mV), as expected of eight levels
-with no timing of the slope between them. The events per second set the microcontroller's
-wake-up rate.
+generating synthetic electrocardiogram signals") through the controller and the model with
+the typical parameter set, once in FULL mode and once in TRACK mode. The figures are in
+the table of the ECG record above. The rebuild error is of the order of a level spacing
+(40 mV), as expected of eight levels with no timing of the slope between them. The tokens
+per second set the microcontroller's wake-up rate.
 
 Noise, stability and start-up
 -----------------------------
@@ -525,7 +512,9 @@ tap k rises straight into slice k's reference input. VIN runs as a Metal3 bus be
 ladder and the slices. In each slice the header, tail and input pair sit at the VDD edge
 next to the ladder. The pair is split into 5u/2u units in the order dummy, M1, M2, M2, M1,
 dummy in one n-well, and the load stacks of A and B are mirror images about the slice's
-centre line. The outputs leave at the far edge.
+centre line. The tail's four 1u/4u units lie between gate-tied end dummies with 2.4 um of
+n-well margin, as the bias block's diode units that they copy. Each slice's enable is a short
+Metal3 stub of its own. The outputs leave at the far edge.
 
 .. image:: bank_layout.png
 
@@ -534,13 +523,15 @@ slice's tail procedure, 1u/4u units in the tail's orientation with a gate-tied d
 end of a row, its NMOS units inside their own substrate-tie ring, and its twelve level-shift
 rppd bars as one row of unit bars with a dummy at each end. The output stage (40 um by
 13.2 um, ``layout/outstage.tcl``) is drawn once and placed eight times on the bank's top edge
-at the slice pitch, so each OUTBk runs straight into its stage. Its EN, VSN and VSP lines run
-the length of the row on Metal3, with a VSS shield between EN and the starve lines and a
-VDD shield above VSP.
+at the slice pitch, so each OUTBk runs straight into its stage. Its VSN and VSP lines run the
+length of the row on Metal3, with a VSS shield between them and the stage's own EN line and a
+VDD shield above VSP. The EN line stops short of the cell's edges, so each stage keeps its
+own enable.
 
 The top cell ``prazo`` (``layout/prazo.tcl``) places the leaves and draws only wires: Metal4
 lanes from the bias block to the bank and the output-stage row carry VSN between VSS shields,
-VSP between VDD shields, and the enables and VIN. A Metal5 VSS plate in strips under 30 um
+VSP between VDD shields, EN_BIAS, EN_LADDER and VIN. EN_COMPk comes down from the top edge on
+a Metal4 lane of its own over stage k and slice k, so an enable crosses no other slice. A Metal5 VSS plate in strips under 30 um
 covers the macro, and a VDD ring runs outside it, horizontal on Metal5 and vertical on Metal4.
 
 .. list-table:: Macro abstract (``layout/prazo.lef``)
@@ -554,8 +545,11 @@ covers the macro, and a VDD ring runs outside it, horizontal on Metal5 and verti
      - Metal4 pins on the bottom edge (the ladder's side)
    * - VREFL, IBIAS
      - Metal2 pins on the bottom edge
-   * - EN_BIAS, EN_LADDER, EN_COMP
+   * - EN_BIAS, EN_LADDER, EN_COMP0 to EN_COMP7
      - Metal4 pins on the top edge
+   * - Pin direction and use
+     - INPUT ANALOG for VIN, VREFH, VREFL and IBIAS, INPUT SIGNAL for the enables, OUTPUT
+       SIGNAL for OUTk, INOUT POWER for VDD and INOUT GROUND for VSS
    * - OUT0 to OUT7
      - Metal2 pins on the top edge, 40 um apart
    * - VDD
@@ -597,7 +591,8 @@ transistors with bcs passives in CI as well.
 Not yet characterised
 ---------------------
 
-- The slice tails carry no end dummies and a 2.1 um n-well margin, while the bias diode units
-  that they mirror have dummies and 2.4 um. The mirror error of that difference was not
-  simulated (``signoff/pending``).
+- The controller's own power at 1 MHz, 7.98 uW to 11.85 uW by the flow's estimate, is more
+  than TRACK mode saves in the macro. A slower clock in TRACK mode or clock gating of the
+  tracker was not tried.
+- The TRACK mode sine (``make tracking-sine``) ran at tt only.
 - The sequencer's final GDS with its filler cells in a separate DRC run.

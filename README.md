@@ -5,8 +5,11 @@ SG13G2. Eight continuous-time comparators watch fixed levels from 0.12 V to 0.40
 steps and wake the microcontroller only when the amplified ECG crosses one of them. Each
 comparator's hysteresis is set by a layout ratio: its PMOS input pair runs in weak inversion
 and its cross-coupled NMOS loads are 4/3 of its diode loads, counted in unit fingers, so each
-side of the hysteresis is close to n·UT·ln(4/3). A SystemVerilog sequencer clocked at 1 MHz
-wakes the macro in order and raises READY once the code is a settled thermometer code.
+side of the hysteresis is close to n·UT·ln(4/3). Each slice has its own enable. A
+SystemVerilog controller clocked at 1 MHz wakes the macro in order, raises READY once the code
+is a settled thermometer code, and then reports every level crossing as an UP or DN token with
+the new level. In FULL mode all eight slices are on. In TRACK mode only the two slices that
+bracket VIN are on, which cuts the macro's awake power from about 17 uW to about 5 uW at tt.
 
 Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors, and the whole
 macro is drawn by short Magic Tcl scripts from the kit's device generators: three leaf cells
@@ -16,12 +19,12 @@ them, draws only wires and has a LEF abstract for the chip. Every macro run simu
 three leaves' extractions with the top cell's wiring taken from its own extraction, and one
 row simulates the whole drawn macro. A real-number SystemVerilog model of the macro
 (`model/prazo.sv`) takes its parameters from block runs at each corner and serves the chip's
-own simulations, the sequencer's testbench and long records. The sequencer goes through the
+own simulations, the controller's testbench and long records. The controller goes through the
 kit's stock OpenROAD flow (`flow/`).
 
 ```
  VREFH ──┬───────────────────────────── T7 ─┐
-         R  ladder, 7 x 40 kOhm rppd         │      slice k = 0..7, PMOS header on EN_COMP
+         R  ladder, 7 x 40 kOhm rppd         │      slice k = 0..7, PMOS header on EN_COMPk
          ├───────────────────────────── T6   │   ┌──────────────┐   ┌───────────┐
          ⋮                                   ├──►│ - ref = Tk   │   │ starved   │
          ├───────────────────────────── T0   │   │ PMOS pair,   ├──►│ inverter, ├──► OUTk
@@ -29,7 +32,10 @@ kit's stock OpenROAD flow (`flow/`).
  VREFL ──┘                                   │   └──────▲───────┘   └─────▲─────┘
  VIN ────────────────────────────────────────┴──► + (all eight)      │
  IBIAS ──► bias: cascoded mirror, power-down switches (EN_BIAS) ─────┴── tail and starve lines
- sequencer (1 MHz): WAKE ► EN_BIAS ► EN_LADDER ► EN_COMP ► settle ► two equal valid codes ► READY
+ controller (1 MHz)
+   sequencer: WAKE ► EN_BIAS ► EN_LADDER ► all EN_COMPk ► settle ► two equal valid codes ► READY
+   tracker:   level L from OUTk ► UP or DN with LEVEL[3:0] at every move of L
+              TRACK mode: EN_COMPk on for k = L-1 and L only
 ```
 
 ## Results
@@ -93,8 +99,9 @@ make layout      # the leaves' and the top cell's GDS, extractions, folded netli
 make views       # copies the built LEF and top-level wiring over the committed ones
 make benches     # every macro bench at tt, printing its figures (CORNER=slow_cold for another)
 make params      # the model's parameter sets in model/params, from the model bench at each corner
-make ecg         # ten seconds of a synthetic ECG on the model, events and rebuild error
-make flow        # the sequencer through the kit's OpenROAD flow, in build/flow
+make ecg         # ten seconds of a synthetic ECG through the controller and the model in both modes
+make flow        # the controller through the kit's OpenROAD flow, in build/flow
+make tracking-sine  # the crossing bench's 1 kHz sine with the controller in TRACK mode, outside CI
 make corners     # each block's shortest bench at the range crossings, outside CI
 make hysteresis-range  # the macro's trip bench at the eight extremes of the range, outside CI
 make plots       # the datasheet's plots, from the last whole sign-off run and a few own runs
@@ -117,14 +124,21 @@ which was not run. The figures above and in the datasheet are from that run. No
 | VIN | in | signal, 0.08 V to 0.44 V, from a 10 kOhm source |
 | VREFH, VREFL | in | references of 0.40 V and 0.12 V, each through 100 Ohm |
 | IBIAS | in | bias current sink. The bench pulls I_B = 0.625 uA out of the pin through an NMOS mirror; I_B comes from VDD through the macro and counts in its power |
-| EN_BIAS, EN_LADDER, EN_COMP | in | active-high enables from the sequencer, driven by sg13g2 buffers |
-| OUT0 to OUT7 | out | OUTk is high while VIN is above level k, and each drives one sg13g2 cell input, 50 fF at most with its routing. While EN_COMP is low the outputs hold OUT7 high and OUT0 to OUT6 low, which is no thermometer code |
+| EN_BIAS, EN_LADDER | in | active-high enables from the controller, driven by sg13g2 buffers |
+| EN_COMP0 to EN_COMP7 | in | active-high enable of slice k and its output stage, one flop each in the controller |
+| OUT0 to OUT7 | out | OUTk is high while VIN is above level k, and each drives one sg13g2 cell input, 50 fF at most with its routing. While EN_COMPk is low OUTk holds its power-down level, high for OUT7 and low for the others, so the pattern with every slice off is no thermometer code |
 
 Level k is VREFL + k·(VREFH − VREFL)/7.
 
-The sequencer (`rtl/sequencer.sv`) has ports CLK, RST_N, WAKE, CODE[7:0], EN_BIAS, EN_LADDER,
-EN_COMP, READY and FAULT, and parameters N_BIAS = 4, N_LADDER = 1, N_SETTLE = 3 and
-N_TIMEOUT = 32 clock cycles.
+The LEF gives VIN, VREFH, VREFL and IBIAS as analog inputs, the enables as signal inputs,
+OUTk as signal outputs and VDD and VSS as power and ground.
+
+The controller (`rtl/controller.sv`, holding `rtl/sequencer.sv` and `rtl/tracker.sv`) has
+ports CLK, RST_N, WAKE, MODE, CODE[7:0], EN_BIAS, EN_LADDER, EN_COMP[7:0], READY, FAULT,
+TRACKING, UP, DN and LEVEL[3:0], and parameters N_BIAS = 4, N_LADDER = 1, N_SETTLE = 3,
+N_TIMEOUT = 32 and N_SLICE = 3 clock cycles. MODE high asks for TRACK mode. UP and DN are
+one-cycle strobes with LEVEL the new level, given only while READY is high. The datasheet
+(`doc/datasheet.rst`, Modes and tokens) has the timing and the TRACK mode slew limit.
 
 ## Layout of the project
 
@@ -133,9 +147,9 @@ N_TIMEOUT = 32 clock cycles.
 | spice/ | ladder, comparator, bank (ladder and eight slices), bias, outstage, and the top level prazo |
 | layout/ | the Magic scripts of the slice, the ladder, the bank, the bias block, the output stage and the top cell, the GDS, flattening, LEF and picture steps, and the committed LEF `prazo.lef` |
 | benches/ | ngspice decks: macro benches, block benches, the bench-side wire loads and the top cell's generated wiring |
-| rtl/, tb/ | the sequencer, its testbench around the model, its d_cosim wrapper, and the model's trip-ramp and ECG testbenches |
+| rtl/, tb/ | the controller, sequencer and tracker, their testbenches around the model, their d_cosim wrappers (the controller's with its clock inside), and the model's trip-ramp and ECG testbenches |
 | model/ | the real-number model of the macro and its committed parameter sets |
-| flow/ | the sequencer's OpenROAD flow: configuration, constraints and the run script |
+| flow/ | the controller's OpenROAD flow: configuration, constraints and the run script |
 | scripts/ | Tcl measurements that the benches call, the model's parameter and comparison scripts, the ECG generator and event count, the plots, the hysteresis-range summary, the top-level wiring and the script that folds the extracted netlist, tested in tests/ |
 | signoff/ | configurations, the copy of the locked limits, and the pending list |
 | doc/ | design review, design failures, datasheet |
