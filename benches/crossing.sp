@@ -27,6 +27,11 @@ RRST rst_source rst_n 1k
 VWAKE wake_source 0 PWL(0 0 2.8u 0 2.805u {vdd})
 RWAKE wake_source wake 1k
 
+* OPERATING POINT
+* In power-down the slices' inner nodes are held by leakage alone, and gmin stepping cannot
+* settle them. A 1 TOhm shunt on every node defines them. This bench measures no current.
+.option rshunt=1e12
+
 * SEQUENCER, MACRO AND LOADS
 XSEQ clk rst_n wake out0 out1 out2 out3 out4 out5 out6 out7
 + en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5 en_comp6 en_comp7 ready fault vddb 0
