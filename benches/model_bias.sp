@@ -23,7 +23,7 @@ VABIAS abias 0 PWL(0 0 2u 0 2.01u {vdd})
 VALADDER aladder 0 0
 VACOMP acomp 0 0
 XEN abias aladder acomp en_bias en_ladder nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 vddb 0 enable_drivers
-.param phase_a = 12u phase_b = 32u all_length = 4u join_first = 6u join_pitch = 1.5u join_length = 1u
+.param phase_a = 7u phase_b = 27u all_length = 4u join_first = 6u join_pitch = 1.5u join_length = 1u
 VA0 a0 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
 + {phase_a+join_first} 0 {phase_a+join_first+10n} {vdd} {phase_a+join_first+join_length} {vdd} {phase_a+join_first+join_length+10n} 0
 + {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
@@ -93,26 +93,26 @@ RL7 lev7 ref7 100
 * While all eight wake at once in phase_a, every input sits 2 mV past its level on the side
 * away from the power-down pattern, where a slice that wakes resolves slowest. Inside the
 * hysteresis band a slice that wakes alone keeps the state it powers up in, which at fast_hot
-* is not always the input's side. So from 16.6 us, while every slice is off, each input sits
+* is not always the input's side. So from 11.6 us, while every slice is off, each input sits
 * 15 mV past its level, outside the band, as a slice that joins the window in TRACK mode sees
-* it: away from the power-down pattern until 30 us, and on its side from 30.1 us.
+* it: away from the power-down pattern until 25 us, and on its side from 25.1 us.
 .param d_wake = 0.002 d_join = 0.015
-VI0 src0 0 PWL(0 {l0+d_wake} 16.5u {l0+d_wake} 16.6u {l0+d_join} 30u {l0+d_join}
-+ 30.1u {l0-d_join})
-VI1 src1 0 PWL(0 {l1+d_wake} 16.5u {l1+d_wake} 16.6u {l1+d_join} 30u {l1+d_join}
-+ 30.1u {l1-d_join})
-VI2 src2 0 PWL(0 {l2+d_wake} 16.5u {l2+d_wake} 16.6u {l2+d_join} 30u {l2+d_join}
-+ 30.1u {l2-d_join})
-VI3 src3 0 PWL(0 {l3+d_wake} 16.5u {l3+d_wake} 16.6u {l3+d_join} 30u {l3+d_join}
-+ 30.1u {l3-d_join})
-VI4 src4 0 PWL(0 {l4+d_wake} 16.5u {l4+d_wake} 16.6u {l4+d_join} 30u {l4+d_join}
-+ 30.1u {l4-d_join})
-VI5 src5 0 PWL(0 {l5+d_wake} 16.5u {l5+d_wake} 16.6u {l5+d_join} 30u {l5+d_join}
-+ 30.1u {l5-d_join})
-VI6 src6 0 PWL(0 {l6+d_wake} 16.5u {l6+d_wake} 16.6u {l6+d_join} 30u {l6+d_join}
-+ 30.1u {l6-d_join})
-VI7 src7 0 PWL(0 {l7-d_wake} 16.5u {l7-d_wake} 16.6u {l7-d_join} 30u {l7-d_join}
-+ 30.1u {l7+d_join})
+VI0 src0 0 PWL(0 {l0+d_wake} 11.5u {l0+d_wake} 11.6u {l0+d_join} 25u {l0+d_join}
++ 25.1u {l0-d_join})
+VI1 src1 0 PWL(0 {l1+d_wake} 11.5u {l1+d_wake} 11.6u {l1+d_join} 25u {l1+d_join}
++ 25.1u {l1-d_join})
+VI2 src2 0 PWL(0 {l2+d_wake} 11.5u {l2+d_wake} 11.6u {l2+d_join} 25u {l2+d_join}
++ 25.1u {l2-d_join})
+VI3 src3 0 PWL(0 {l3+d_wake} 11.5u {l3+d_wake} 11.6u {l3+d_join} 25u {l3+d_join}
++ 25.1u {l3-d_join})
+VI4 src4 0 PWL(0 {l4+d_wake} 11.5u {l4+d_wake} 11.6u {l4+d_join} 25u {l4+d_join}
++ 25.1u {l4-d_join})
+VI5 src5 0 PWL(0 {l5+d_wake} 11.5u {l5+d_wake} 11.6u {l5+d_join} 25u {l5+d_join}
++ 25.1u {l5-d_join})
+VI6 src6 0 PWL(0 {l6+d_wake} 11.5u {l6+d_wake} 11.6u {l6+d_join} 25u {l6+d_join}
++ 25.1u {l6-d_join})
+VI7 src7 0 PWL(0 {l7-d_wake} 11.5u {l7-d_wake} 11.6u {l7-d_join} 25u {l7-d_join}
++ 25.1u {l7+d_join})
 RI0 src0 vin0 10k
 RI1 src1 vin1 10k
 RI2 src2 vin2 10k
@@ -146,7 +146,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vbp) v(vsp) v(vsn)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 10n 50u 0 50n
+tran 10n 45u 0 100n
 wrdata bias.txt v(vbp) v(vsp) v(vsn)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc

@@ -5,8 +5,11 @@ Prazo is a level-crossing converter macro for IHP SG13G2. Eight continuous-time 
 compare the amplified ECG (VIN) with eight levels from a resistor ladder, 0.12 V to 0.40 V in
 40 mV steps. Their outputs form a thermometer code, and every crossing of a level toggles
 exactly one output. Nothing in the signal path is clocked, so a flat input costs only bias
-current. A wake-up sequencer powers the macro up in order and raises READY once the code is
-valid and settled. Powered down, the macro draws leakage alone.
+current. A controller powers the macro up in order, raises READY once the code is valid and
+settled, and then gives an UP or DN token with the new level at every crossing. In FULL mode
+all eight comparators are on. In TRACK mode only the two that bracket VIN are on, and the
+macro's awake power falls from about 17 uW to about 5 uW at tt. Powered down, the macro draws
+leakage alone.
 
 The whole macro is drawn: the comparator bank (the ladder, the eight comparators and the wires
 between them), the bias block and the output stage are leaf cells, and the top cell
@@ -459,7 +462,7 @@ noise alone cannot make a slice toggle back.
 No stability or start-up proof is needed. The macro holds no feedback amplifier, since each
 comparator is an open-loop pair into a latch, and no self-biased block, since the bias block
 copies the current that the bench sinks from IBIAS through mirrors with no loop. With IBIAS
-open every slice stays without current and the sequencer raises FAULT, as the review's
+open every slice stays without current and the controller raises FAULT, as the review's
 ``wake_nobias`` bench shows.
 
 Plots
@@ -489,6 +492,12 @@ the trend of every other point. That point was not traced.
 .. image:: crossing_tt.png
 
 .. image:: wake_slow_cold.png
+
+.. image:: tokens_tt.png
+
+The token plot is read from the tracking bench of the same run. Each move of the level comes
+about 3 us after VIN passes the comparator's trip point under this 2 mV/us sweep: the
+comparator's own delay, up to one cycle to the next sample and two cycles of synchroniser.
 
 .. image:: power_split.png
 

@@ -335,4 +335,7 @@ small' at 5.5 us, on the EN_BIAS edge, and signoff noted that its operating poin
 converged only through ngspice's transient fallback. With IBIAS open the bias lines and the
 powered-down slices' inner nodes are held by leakage alone. The bench now carries the same
 1 TOhm shunt on every node as the wake bench, and it ends in FAULT with READY low at the four
-review corners (scratch run of ``review:wake_nobias``).
+review corners (scratch run of ``review:wake_nobias``). The bench then took over 3 minutes a
+corner, most of it in its 50 clock cycles through the cell netlists, so it now runs the
+controller with its clock inside the d_cosim wrapper. The controller holds the same
+sequencer and raises FAULT at 43.5 us, and a corner takes about 30 s.

@@ -9,7 +9,7 @@ namespace eval params {
     # enable edges and ramp windows of the parameter decks, in seconds
     variable ladderOn 1e-6
     variable biasOn 2e-6
-    variable phases {away 12e-6 toward 32e-6}
+    variable phases {away 7e-6 toward 27e-6}
     variable allLength 4e-6
     variable joinFirst 6e-6
     variable joinPitch 1.5e-6

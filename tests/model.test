@@ -190,24 +190,24 @@ test params-ladder-missing-tap "a missing tap fails" -body {
 # BIAS AND WAKE-UP
 # The bias lines settle 0.5 us after EN_BIAS at 2 us. Each output is away from its power-down
 # level while it is on and resolved away, and back 5 ns after its enable falls: with all eight
-# on from 12 us, output k flips 0.1 (k + 1) us in; alone from 18 + 1.5k us, 0.02 (k + 1) us in. From 32 us, all eight on pulse away
+# on from 7 us, output k flips 0.1 (k + 1) us in; alone from 13 + 1.5k us, 0.02 (k + 1) us in. From 27 us, all eight on pulse away
 # from 10 ns to 0.3 us and end at their power-down levels; alone they never leave them. So
 # settle_comp is 0.3 us up to slice 2 and 0.1 (k + 1) us above it. 'stuck' holds one output
 # at its power-down level throughout, 'away' keeps one away for the whole of the last phase.
-proc bias_rows {{fault {}} {end 50e-6}} {
+proc bias_rows {{fault {}} {end 45e-6}} {
     lassign $fault kind faulty
     set spans {}
     for {set k 0} {$k < 8} {incr k} {
         set own {}
         if {!($kind eq "stuck" && $k == $faulty)} {
-            lappend own [list [expr {12e-6 + 0.1e-6 * ($k + 1)}] 16.005e-6]
-            set join [expr {18e-6 + 1.5e-6 * $k}]
+            lappend own [list [expr {7e-6 + 0.1e-6 * ($k + 1)}] 11.005e-6]
+            set join [expr {13e-6 + 1.5e-6 * $k}]
             lappend own [list [expr {$join + 0.02e-6 * ($k + 1)}] [expr {$join + 1.005e-6}]]
-            lappend own [list 32.01e-6 [expr {$kind eq "away" && $k == $faulty ? 36e-6 : 32.3e-6}]]
+            lappend own [list 27.01e-6 [expr {$kind eq "away" && $k == $faulty ? 31e-6 : 27.3e-6}]]
         }
         lappend spans $own
     }
-    set times {0 2e-6 2.25e-6 2.5e-6 5e-6 11.9e-6 12e-6}
+    set times {0 2e-6 2.25e-6 2.5e-6 5e-6 6.9e-6 7e-6}
     foreach own $spans {
         foreach span $own {
             foreach at $span {
@@ -251,14 +251,14 @@ test params-bias-known "bias settling and the slowest wake-up of each slice" -bo
 
 test params-bias-stuck-output "an output that keeps the power-down level fails" -body {
     params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {stuck 3}]]] 1.2
-} -returnCodes error -match glob -result "*out3 does not reach its away level after its enable at 1.2e-05 s"
+} -returnCodes error -match glob -result "*out3 does not reach its away level after its enable at 7e-06 s"
 
 test params-bias-wrong-side "an output that stays away with its input on the power-down side fails" -body {
     params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {away 5}]]] 1.2
-} -returnCodes error -match glob -result "*out5 does not reach its toward level after its enable at 3.2e-05 s"
+} -returnCodes error -match glob -result "*out5 does not reach its toward level after its enable at 2.7e-05 s"
 
 test params-bias-short "a bias run that ends before the last slice has been on alone fails" -body {
-    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {} 45e-6]]] 1.2
+    params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {} 40e-6]]] 1.2
 } -returnCodes error -match glob -result "*before slice 7 has been on alone"
 
 # SLICES
