@@ -55,7 +55,7 @@ k`` is the slowest of the four, so the model never resolves early. Slices 0 to 6
 inputs on the power-down side pulse away from it before they settle back, and the pulse lasts
 about three times as long with all eight at once as with one alone.
 
-.. list-table:: Wake-up of each slice at tt, ns (``signoff sim signoff/prazo.toml model --corner tt`` on a14d1f3)
+.. list-table:: Wake-up of each slice at tt, ns (``signoff sim signoff/prazo.toml model --corner tt`` on 55fa930)
    :header-rows: 1
 
    * - Case
@@ -105,10 +105,10 @@ value, a comparator outside 0 to 7, an unknown name, or a side, delay or settlin
 is not positive. ``tests/model.test`` plants each of these in a copy of a made-up set (a
 zero settling time for the last), and checks that each committed set is read.
 
-The committed sets come from ``make params`` on the layout with eight slice enables, committed
-in a14d1f3. Its model bench runs gave a largest trip-point distance of 0.176 mV at tt,
-0.205 mV at slow_cold and 0.166 mV at fast_hot (limit 3 mV). The three runs took 15 min 23 s
-in all.
+The committed sets come from the model bench's runs at the three corners on the layout with
+eight slice enables, committed in 55fa930 and copied as ``make params`` copies them. Those runs
+gave a largest trip-point distance of 0.176 mV at tt, 0.205 mV at slow_cold and 0.166 mV at
+fast_hot (limit 3 mV), and took about 5 minutes each.
 
 ECG record in both modes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,7 +127,7 @@ level and make the same moves in the same order. The awake power is the model's
 ``supply_current`` at VDD plus its ``reference_current`` at VREFH less VREFL, averaged over the
 record. It leaves out the controller, whose power is given in the controller section.
 
-.. list-table:: Ten-second ECG record, tt parameters (``make ecg`` on a14d1f3)
+.. list-table:: Ten-second ECG record, tt parameters (``make ecg`` on 55fa930)
    :header-rows: 1
 
    * - Figure
