@@ -64,8 +64,8 @@ points lie 40 mV apart less 3·√2·σ, so VIN may move at most
 
    (40 mV − 3·√2·σ) / (N_SLICE + 3) = (40 mV − 3·√2·σ) / 6 per cycle
 
-with no token late. With σ = 3.47 mV, the largest trip sigma of the slow_cold Monte Carlo in
-the README's table, this is 4.2 mV/us at 1 MHz. A faster input is not lost. L walks one level
+with no token late. With σ = 3.12 mV, the largest trip sigma of the slow_cold Monte Carlo in
+the README's table, this is 4.5 mV/us at 1 MHz. A faster input is not lost. L walks one level
 for each window move, and the tokens come late but complete and in order.
 
 Ports
@@ -175,11 +175,10 @@ dropped in TRACK mode at L = 7 and L = 3 followed by a wake-up, one low cycle of
 swapped references and reset in TRACK mode. At the slew limit every TRACK token must come
 within one cycle of the same token in FULL mode.
 
-On commit dd19fcd, with the model of the per-slice enables (``model/prazo.sv`` of commit
-be483b6) and a parameter set made at tt by ``scripts/params.tcl``, the testbench printed 0 for
-all three figures. The planted fault
+In the clean-clone CI run of commit f0ef7c5 the logic bench, with parameters made at tt in
+the same run, printed 0 for all three figures. The planted fault
 ``tests/faults/slice_mask_short.patch`` shortens the joining slice's mask by the synchroniser
-cycles, and on that run it gave 61 failed checks in seven cases.
+cycles, and the same run caught it with 61 failed checks.
 
 The model never gives an invalid code in FULL mode while READY is high, so the testbench
 does not exercise the rule that L moves only on a valid code.
@@ -193,7 +192,7 @@ with the slow and fast Liberty corners and a 5% derate. The clock tree is buffer
 limit of 8. Power is taken from OpenROAD's report_power with every input toggling on one cycle
 in ten and a duty of 0.5. The cell count leaves out fill, decap and antenna cells.
 
-.. list-table:: Controller flow, ``bash flow/run.sh build/flow`` on commit dd19fcd
+.. list-table:: Controller flow, the flow bench of the clean-clone CI run of commit f0ef7c5
    :header-rows: 1
 
    * - Figure
@@ -212,8 +211,9 @@ in ten and a duty of 0.5. The cell count leaves out fill, decap and antenna cell
      - 7.98 uW
      - 11.85 uW
 
-The run took 108 s on two cores. Both corners use the flow's nominal parasitics, because the
-kit's flow has one extraction rule set. Of the 11.85 uW at the fast corner, 5.9 uW is in the
-80 flops and 4.8 uW in the clock tree. By the currents in ``model/params/tt.txt``, the macro
+Both corners use the flow's nominal parasitics, because the kit's flow has one extraction rule
+set. A run of ``bash flow/run.sh build/flow`` on commit dd19fcd, whose RTL differs from the
+CI's in comments alone, took 108 s on two cores and put 5.9 uW of the 11.85 uW at the fast
+corner in the 80 flops and 4.8 uW in the clock tree. By the currents in ``model/params/tt.txt``, the macro
 draws about 5.7 uW in TRACK mode with two slices on, so at 1 MHz the controller's clock, not
 the slices, sets the power while tracking.

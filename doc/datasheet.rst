@@ -192,11 +192,13 @@ Specification
 -------------
 
 Every row of the specification, with its figure at each corner where the row applies, from
-the clean-clone CI run of commit 1dcfb31 named in the README. The macro rows simulate the
+the clean-clone CI run of commit f0ef7c5 named in the README. The macro rows simulate the
 extractions of the drawn bank, bias block and output stages, with the top cell's wiring from
-its own extraction (``benches/top_wires.spice``). The trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at
+its own extraction (``benches/top_wires.spice``), and all eight slice enables driven
+together. The trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at
 slow_cold (marked σ). The model row compares the model with the macro at each corner. The
-sequencer rows run once, with no process corner, and are listed under tt.
+sequencer rows judge the sequencer's testbench and the routed controller that holds it. They
+run once, with no process corner, and are listed under tt.
 
 .. include:: spec_table.rst
 
@@ -322,10 +324,29 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - 20.5
      - 24.3
      - ns
+   * - Active power, TRACK mode
+     - two slices on, worst window, VIN midway between their levels, with ladder and I_B
+     - 5.13
+     - 
+     - 
+     - uW
+   * - Token errors, TRACK mode
+     - VIN 0.08 V to 0.44 V and back at 2 mV/us, 16 tokens
+     - 0
+     - 0
+     - 0
+     - tokens
+   * - Wake-up to READY through the controller
+     - VIN at 0.08 V
+     - 15.70
+     - 15.70
+     - 15.70
+     - us
 
-Every figure of this table comes from the clean-clone CI run of commit 1dcfb31. The macro
-rows come from ``prazo.toml`` (benches trip, delay, crossing, wake and power) at the corners
-that each row names, and the whole macro's delay from ``macro.toml`` on its folded
+Every figure of this table comes from the clean-clone CI run of commit f0ef7c5. The macro
+rows come from ``prazo.toml`` (benches trip, delay, crossing, wake, power, tracking and
+track_power) at the corners that each row names, the wake-up through the controller being
+read from the tracking bench's READY, and the whole macro's delay from ``macro.toml`` on its folded
 extraction. The ladder, tail and bias-settling rows come from the block benches of
 ``review.toml`` (ladder_block, comparator_op, bias_block) on the schematics, and the bias unit
 and output edge rows from ``bias.toml`` and ``outstage.toml`` on the drawn cells. Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond

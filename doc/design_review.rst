@@ -222,7 +222,8 @@ Findings
        slice L reads high, down while slice L − 1 reads low.
      - ``tb/controller_tb.sv`` jump cases in both modes (``logic`` bench,
        ``controller_failures`` = 0, ``full_token_errors`` = 0), and ``tracking`` on the
-       extracted leaves: 16 tokens and 0 errors at tt, slow_cold and fast_hot.
+       extracted leaves: 16 tokens and 0 errors at tt, slow_cold and fast_hot, both in the CI
+       run of commit f0ef7c5.
 
    * - T2
      - WAKE dropped in TRACK mode. EN_COMP falls at once, OUT(L − 1) falls to its power-down
@@ -250,8 +251,8 @@ Findings
      - The TRACK slew limit was 1.7 times too high, because the chain after a crossing was
        counted short.
      - medium
-     - The limit is (40 mV − 3·√2·σ) / (N_SLICE + 3) cycles, 4.2 mV/us with N_SLICE = 3 and
-       σ = 3.47 mV.
+     - The limit is (40 mV − 3·√2·σ) / (N_SLICE + 3) cycles, 4.5 mV/us with N_SLICE = 3 and
+       σ = 3.12 mV.
      - Datasheet, Modes and tokens. The sweep at 2 mV/us gives every token in order.
 
    * - T5
@@ -271,9 +272,9 @@ Findings
      - medium
      - None needed: the kick of VBP moves the tail current, not the ratio that sets the trip.
      - ``review:track_exit`` with VIN 12 mV above level 3: no edge of OUT3 or OUT4 and no
-       token at tt and slow_cold in scratch runs. VIN moved by +6.8 mV and −3.1 mV for about
-       0.1 us at tt, and a scratch run of the drawn macro put about 80 mV on VBP, back within
-       1 mV after 1.3 us.
+       token at tt, slow_cold, slow_bcs and fast_hot in the CI run of commit f0ef7c5. In
+       scratch runs VIN moved by +6.8 mV and −3.1 mV for about 0.1 us at tt, and the drawn
+       macro put about 80 mV on VBP, back within 1 mV after 1.3 us.
 
 Hysteresis over the range
 -------------------------
@@ -318,12 +319,13 @@ The largest side stays 3.59 mV below 16 mV and the smallest 4.59 mV above 4 mV. 
 Runs
 ----
 
-Each figure below is from the clean-clone CI run of commit 1dcfb31 (README). The block benches
-(``review.toml``: comparator_op, comparator_ramp, wake_nobias) ran on the slice's schematic
-wrapped with the drawn slice's extracted wiring (``benches/wires.spice``) and bench-side bias
-diodes. The macro figures (``prazo.toml``: trip, delay, power, wake) ran on the extractions of
-the drawn bank, bias block and output stages, with the top cell's wiring from
-``benches/top_wires.spice``. No figure includes mismatch.
+Each figure below is from the clean-clone CI run of commit f0ef7c5 (README). The block benches
+(``review.toml``: comparator_op, comparator_ramp) ran on the slice's schematic wrapped with
+the drawn slice's extracted wiring (``benches/wires.spice``) and bench-side bias diodes. The
+macro figures (``prazo.toml``: trip, delay, power, wake, and ``review.toml``: wake_nobias,
+which runs the controller in d_cosim) ran on the extractions of the drawn bank, bias block and
+output stages, with the top cell's wiring from ``benches/top_wires.spice``. No figure includes
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +339,7 @@ the drawn bank, bias block and output stages, with the top cell's wiring from
      - ``comparator_op`` diode node at the trip, level 0 and level 7 (V)
      - 0.389, 0.388
      - 0.482, 0.481
-     - 0.283, 0.283
+     - 0.282, 0.283
    * - R1
      - ``comparator_op`` hysteresis sides, smallest and largest (mV)
      - 10.35, 10.65
@@ -360,7 +362,7 @@ the drawn bank, bias block and output stages, with the top cell's wiring from
      - 3.76
    * - R3
      - ``power`` macro power-down current pd_na (nA)
-     - 0.609
+     - 0.368
      - 
      - 17.1
    * - R4
@@ -370,8 +372,8 @@ the drawn bank, bias block and output stages, with the top cell's wiring from
      - 0.701
    * - R4
      - ``delay`` worst of the macro's sixteen edges (us)
-     - 0.808
-     - 1.021
+     - 0.807
+     - 1.020
      - 0.686
    * - R5
      - ``wake_nobias`` READY and FAULT at the end of the run

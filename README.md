@@ -40,35 +40,55 @@ kit's stock OpenROAD flow (`flow/`).
 
 ## Results
 
-Figures from the clean-clone CI run of commit 1dcfb31 (`bash .ci/run`, below). The macro rows
+Figures from the clean-clone CI run of commit f0ef7c5 (`bash .ci/run`, below). The macro rows
 simulate the extractions of the drawn bank (Magic's C-only extraction, folded back into
 multi-finger devices), bias block and output stages, with the top cell's wiring from its own
 extraction (`benches/top_wires.spice`). Corners: tt is typical, 1.2 V, 27 C; slow_cold is
-slow, 1.08 V, 0 C; fast_hot is fast, 1.32 V, 70 C. The datasheet (`doc/datasheet.rst`) lists
-every row at every corner.
+slow, 1.08 V, 0 C; fast_hot is fast, 1.32 V, 70 C. The specification's rows are judged with
+all eight slice enables driven together. The datasheet (`doc/datasheet.rst`) lists every row
+at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.76 to 3.47 mV | | trip |
+| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.76 to 3.12 mV | | trip |
 | hysteresis_min: smallest side of the eight comparators | at least 4 mV | 10.42 mV | 9.64 mV | 8.79 mV | trip |
 | hysteresis_max: largest side | at most 16 mV | 11.13 mV | 10.62 mV | 9.39 mV | trip |
 | crossings_typical, crossings: missing, extra or out-of-order toggles in two periods of a 1 kHz sine, 0.08 V to 0.44 V | 0 | 0 | 0 | 0 | crossing |
-| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.808 us | 1.021 us | 0.686 us | delay |
+| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.807 us | 1.020 us | 0.686 us | delay |
 | wake_time: WAKE to READY, VIN 2 mV above level 3 (binding at slow_cold) | at most 20 us | | 13.70 us | | wake |
 | wake_toggles: output toggles after READY (binding at slow_cold) | 0 | | 0 | | wake |
-| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 17.37 uW | | | power |
+| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 17.36 uW | | | power |
 | pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | | | 17.1 nA | power |
-| pd_current_typical: stretch row at tt | at most 100 nA | 0.61 nA | | | power |
-| model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.177 mV | 0.203 mV | 0.166 mV | model |
+| pd_current_typical: stretch row at tt | at most 100 nA | 0.37 nA | | | power |
+| model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.176 mV | 0.205 mV | 0.166 mV | model |
 | sequencer_bench: failed checks of the sequencer's testbench around the model | 0 | 0 | | | logic |
 | sequencer_reset: sequencer outputs unknown after reset | 0 | 0 | | | logic |
-| sequencer_slack_slow, sequencer_slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | | 0.318 ns (slow Liberty) | 0.103 ns (fast Liberty) | flow |
-| sequencer_route: detailed-routing and antenna violations | 0 | 0 | | | flow |
+| sequencer_slack_slow, sequencer_slack_fast: worst setup or hold slack of the routed controller, 5% derate | at least 0 ns | | 0.315 ns (slow Liberty) | 0.101 ns (fast Liberty) | flow |
+| sequencer_route: detailed-routing and antenna violations of the routed controller | 0 | 0 | | | flow |
+
+The project's own rows for the slice enables and the controller (`signoff/prazo.toml`):
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| tracking_tokens: missing, extra or out-of-order tokens in TRACK mode, VIN 0.08 V to 0.44 V and back at 2 mV/us | 0 | 0 of 16 | 0 of 16 | 0 of 16 | tracking |
+| tracking_power: TRACK mode, two slices on, worst static input, with ladder and I_B | at most 7 uW | 5.13 uW | | | track_power |
+| controller_bench: failed checks of the controller's testbench around the model, both modes | 0 | 0 | | | logic |
+| controller_full_tokens: token errors in FULL mode in that testbench | 0 | 0 | | | logic |
+| controller_reset: controller outputs unknown after reset | 0 | 0 | | | logic |
+
+The routed controller has 605 cells (fill, decap and antenna cells left out) and draws
+7.98 uW at the slow Liberty corner and 11.85 uW at the fast one at 1 MHz, by OpenROAD's
+report_power with every input toggling on one cycle in ten. That is more than TRACK mode saves
+in the macro, so at 1 MHz the controller's clock, not the slices, sets the power while
+tracking. A slower clock in TRACK mode or clock gating was not tried.
 
 The trip points come from ramps of 0.4 mV/us, so they lie about 0.5 mV beyond the static ones
 at slow_cold, and the hysteresis figures include that. The delay runs from static trip points
 found from the 0.4 mV/us and 1 mV/us ramps. The worst static input for active power is the
-bottom of the VIN range, where every slice keeps current in its second stage.
+bottom of the VIN range, where every slice keeps current in its second stage. The
+specification's wake-up rows run the sequencer alone, as the specification names it. Inside
+the controller every output passes one more flop, and READY came 15.70 us after WAKE at all
+three corners of the tracking bench.
 
 Each drawn leaf and the top cell have a configuration of kind analog, and each passed the
 kit's DRC with no error and matched its schematic in LVS in that run:
@@ -80,15 +100,20 @@ kit's DRC with no error and matched its schematic in LVS in that run:
 | `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0001 mV | 0.0001 mV | 0.003 mV |
 | `outstage` | slowest 10 to 90% edge into one cell input (at most 50 ns) | 22.2 ns | 20.5 ns | 24.3 ns |
 | `outstage` | power-down output from its level (at most 50 mV) | 0.0001 mV | 0.00004 mV | 0.003 mV |
-| `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.877 us | 0.976 us | 0.789 us |
+| `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.876 us | 0.976 us | 0.789 us |
 
-`signoff/macro.toml` also checks the LEF (401 by 112 um, obstruction on Metal1 to Metal5) and
-that the committed `layout/prazo.lef` and `benches/top_wires.spice` equal the ones built.
-`signoff/review.toml` holds the block benches' own rows, the review's cases and the macro's
-trip bench at the two corners of the supply, temperature and process range where each
-hysteresis limit is nearest: 12.41 mV at slow, 1.32 V, 70 C and 8.59 mV at fast, 1.08 V,
-70 C, each held 2 mV inside the specification's limits. `signoff/pending` holds one open
-item of the layout, the slice tails' missing end dummies.
+`signoff/macro.toml` also checks the LEF (401 by 112 um, obstruction on Metal1 to Metal5,
+every pin with its direction and use) and that the committed `layout/prazo.lef` and
+`benches/top_wires.spice` equal the ones built. `signoff/review.toml` holds the block benches'
+own rows, the review's cases and the macro's trip bench at the two corners of the supply,
+temperature and process range where each hysteresis limit is nearest: 12.41 mV at slow,
+1.32 V, 70 C and 8.59 mV at fast, 1.08 V, 70 C, each held 2 mV inside the specification's
+limits. It also holds the exit from TRACK mode, where six slices join at once beside the two
+that bracket VIN: no edge on those two outputs and no token at any of its four corners.
+`signoff/pending` is empty.
+
+Outside CI, `make tracking-sine` ran the crossing bench's two periods of the 1 kHz sine with
+the controller in TRACK mode at tt on commit 82f819b: 32 tokens, 0 errors, in 18 minutes.
 
 ## Running it
 
@@ -109,11 +134,13 @@ make check       # what CI runs: build, tests, signoff run on every configuratio
 ```
 
 `bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean
-clone of commit 1dcfb31, with an empty HOME, a copy of the shared folder beside it and 8 cores,
-took 982 s (16.4 minutes) and 111 core-minutes (user and system time of every process it
+clone of commit f0ef7c5, with an empty HOME, a copy of the shared folder beside it and 8 cores,
+took 1574 s (26.2 minutes) and 149 core-minutes (user and system time of every process it
 started), and ended with bank, bias, macro, outstage, prazo and review SIGNOFF PASS, the
-pending list printed, and exit status 0. Spread over 2 cores that work is about 56 minutes,
-which was not run. The figures above and in the datasheet are from that run. No
+empty pending list printed, and exit status 0. The planted faults of `prazo.toml` run after
+its rows, and the model bench that `crossed_output_stages` reruns at three corners takes the
+last 10 minutes almost alone. Spread over 2 cores the work is about 75 minutes, which was not
+run. The figures above and in the datasheet are from that run unless they name another. No
 `signoff run --release` was made on this commit.
 
 ## Ports
