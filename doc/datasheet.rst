@@ -461,7 +461,7 @@ with VIN at level 3, in the middle of its hysteresis band: the noise at the latc
 up to 100 MHz, referred to VIN by the low-frequency gain. ngspice has no periodic noise
 analysis, so the estimate leaves out the latch's regeneration.
 
-.. list-table:: Slice noise estimate, schematic with drawn wiring (``make plots``)
+.. list-table:: Slice noise estimate, schematic with drawn wiring (``make plots`` on commit f0ef7c5)
    :header-rows: 1
 
    * - Figure
@@ -469,8 +469,8 @@ analysis, so the estimate leaves out the latch's regeneration.
      - slow_cold
      - fast_hot
    * - Input-referred noise (uV rms)
-     - 303
-     - 180
+     - 187
+     - 281
      - 303
    * - Smallest hysteresis side (mV), macro
      - 10.42
@@ -490,8 +490,8 @@ Plots
 -----
 
 ``make plots`` draws the plots with ``scripts/plots.tcl``. The trip points, the Monte Carlo
-spread, the crossing run and the wake-up are read from the clean-clone CI run of
-``prazo.toml`` on commit 1dcfb31. The delay against ramp rate comes from ``benches/delay_rates.sp`` (one
+spread, the crossing run, the wake-up and the tokens are read from the clean-clone CI run of
+``prazo.toml`` on commit f0ef7c5, and the other plots were made on that commit too. The delay against ramp rate comes from ``benches/delay_rates.sp`` (one
 slice at level 3 under seven rates, on the schematic with the drawn wiring, static trip
 points from the two slowest rates), run with ``signoff sim benches/corners.toml`` at each
 corner. The power split comes from the committed parameter sets. In the wake-up, OUT3 to OUT6
@@ -609,7 +609,7 @@ Operating range
 Each block's shortest bench ran once at the crossings of the specification's ranges beyond
 the three sign-off corners (``make corners``): slow at 1.08 V and 0 C, fast at 1.08 V and
 70 C, slow transistors with bcs passives at 1.08 V and 0 C, and fast transistors with wcs
-passives at 1.32 V and 70 C, on commit 1dcfb31. Every review row held at each of them. The
+passives at 1.32 V and 70 C, on commit f0ef7c5. Every review row held at each of them. The
 closest was the input pair's VSD at level 0 at slow and 1.08 V, 0.136 V against 0.118 V. The
 largest hysteresis side over the eight extremes of process, supply and temperature is
 12.41 mV (slow, 1.32 V, 70 C) and the smallest 8.59 mV (fast, 1.08 V, 70 C), from

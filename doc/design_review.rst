@@ -391,7 +391,7 @@ Range crossings
 
 ``make corners`` ran each block's shortest bench once at the crossings that the
 specification's supply, temperature and process ranges allow beyond the three sign-off
-corners, on commit 1dcfb31 with the final layout: the ladder and the slice on their schematics
+corners, on commit f0ef7c5 with the final layout: the ladder and the slice on their schematics
 (the slice through ``benches/wires.spice``), the bias block on its extraction. fast_hot_low is
 fast at 1.08 V and 70 C, slow_bcs is slow transistors with bcs passives at 1.08 V and 0 C, and
 fast_wcs is fast transistors with wcs passives at 1.32 V and 70 C. Every review row held.
@@ -418,7 +418,7 @@ fast_wcs is fast transistors with wcs passives at 1.32 V and 70 C. Every review 
      - 0.482
      - 0.283
      - 0.482
-     - 0.283
+     - 0.282
    * - ``comparator_op`` hysteresis sides, smallest and largest (mV)
      - 9.65, 10.15
      - 8.65, 8.85
