@@ -55,10 +55,11 @@ is not a thermometer code, so a bank that never wakes cannot raise READY. A slic
 draws leakage alone, while the bias block and the ladder keep the other slices ready.
 
 The sequencer raises EN_BIAS after WAKE, EN_LADDER N_BIAS cycles later and EN_COMP N_LADDER
-cycles after that. Its EN_COMP turns on every slice. After N_SETTLE more cycles it raises READY on the first cycle on which the
-synchronised code has been the same valid thermometer code on two successive samples. If no
-READY comes within N_TIMEOUT cycles of EN_COMP it raises FAULT instead. WAKE low drops READY
-and EN_COMP together, then EN_LADDER and then EN_BIAS, one cycle apart.
+cycles after that. Its EN_COMP turns on every slice. After N_SETTLE more cycles it raises
+READY on the first cycle on which the synchronised code has been the same valid thermometer
+code on two successive samples. If no READY comes within N_TIMEOUT cycles of EN_COMP it
+raises FAULT instead. WAKE low drops READY and EN_COMP together, then EN_LADDER and then
+EN_BIAS, one cycle apart.
 
 .. list-table:: Sequencer parameters
    :header-rows: 1

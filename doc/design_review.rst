@@ -280,7 +280,7 @@ Hysteresis over the range
 -------------------------
 
 ``make hysteresis-range`` ran the macro's trip bench (extracted leaves, no mismatch) at the
-eight extremes of process, supply and temperature on the final layout. Sides in mV:
+eight extremes of process, supply and temperature on commit f0ef7c5. Sides in mV:
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +289,13 @@ eight extremes of process, supply and temperature on the final layout. Sides in 
      - Smallest side
      - Largest side
    * - slow, 1.08 V, 0 C (slow_cold)
-     - 9.639
+     - 9.640
      - 10.620
    * - slow, 1.32 V, 0 C
      - 9.980
      - 10.735
    * - slow, 1.08 V, 70 C
-     - 11.047
+     - 11.049
      - 12.328
    * - slow, 1.32 V, 70 C (slow_hot_high)
      - 11.537
@@ -310,7 +310,7 @@ eight extremes of process, supply and temperature on the final layout. Sides in 
      - 8.594
      - 9.319
    * - fast, 1.32 V, 70 C (fast_hot)
-     - 8.786
+     - 8.785
      - 9.393
 
 The largest side stays 3.59 mV below 16 mV and the smallest 4.59 mV above 4 mV. With alpha at
