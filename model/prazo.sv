@@ -237,7 +237,13 @@ module prazo #(
                             && $realtime - comp_since[k] >= settle_comp[k] * 1e9 - 1e-3;
         end
         live = comp_ready & {8{bias_ready === 1'b1}};
-        if ((enable & ~{8{EN_BIAS}}) != 8'b0 && !warned_order) begin
+    end
+
+    // The order is looked at 1 ps after a change, because enables that fall on one clock edge
+    // (a reset, for example) arrive here one at a time.
+    always @(enable or EN_BIAS) begin
+        #0.001;
+        if ((enable & ~{8{EN_BIAS === 1'b1}}) != 8'b0 && !warned_order) begin
             $warning("prazo: an EN_COMP input is high while EN_BIAS is not");
             warned_order = 1;
         end
