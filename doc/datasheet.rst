@@ -626,4 +626,10 @@ Not yet characterised
   than TRACK mode saves in the macro. A slower clock in TRACK mode or clock gating of the
   tracker was not tried.
 - The TRACK mode sine (``make tracking-sine``) ran at tt only.
+- The controller's testbench never sees an invalid code in FULL mode while READY is high,
+  because the model gives none, so the rule that L moves only on a valid code is not
+  exercised.
+- The flow's violation figure counts detailed-routing and antenna violations. Slew,
+  capacitance and fanout violators were read as zero in one flow run outside CI and are not
+  judged in CI.
 - The sequencer's final GDS with its filler cells in a separate DRC run.
