@@ -339,3 +339,24 @@ review corners (scratch run of ``review:wake_nobias``). The bench then took over
 corner, most of it in its 50 clock cycles through the cell netlists, so it now runs the
 controller with its clock inside the d_cosim wrapper. The controller holds the same
 sequencer and raises FAULT at 43.5 us, and a corner takes about 30 s.
+
+Slices woken alone inside their band kept the power-down state
+---------------------------------------------------------------
+
+The first parameter run with each slice woken alone (``make params`` with
+``benches/model_bias.sp``) failed at fast_hot: with its input 2 mV past its level, inside
+the hysteresis band, slices 2 to 5 woke in the power-down state and stayed there, since a
+slice inside its band keeps the state that it powers up in. The alone wake-ups now put the
+input 15 mV past the level, outside the band, as a slice that joins the window in TRACK mode
+sees it. The all-at-once wake-up keeps 2 mV, the slowest case of a FULL wake-up.
+
+CI over its 30 minutes
+----------------------
+
+The first clean-clone CI run with the tracking benches (commit 5a92c9e) passed but took
+2011 s and 200 core-minutes. The runs of ``prazo.toml`` start in the order of its benches,
+so the tracking and model benches started after the trip bench's Monte Carlo, and the dead-bank
+bench spent over 3 minutes a corner on its clock edges. The benches are now ordered longest
+first, the dead-bank bench runs the controller with its clock inside the wrapper, and the
+parameter run's bias deck starts its wake-ups 5 us earlier with a 100 ns largest step. The
+run of commit f0ef7c5 took 1574 s and 149 core-minutes.
