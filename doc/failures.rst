@@ -359,4 +359,5 @@ so the tracking and model benches started after the trip bench's Monte Carlo, an
 bench spent over 3 minutes a corner on its clock edges. The benches are now ordered longest
 first, the dead-bank bench runs the controller with its clock inside the wrapper, and the
 parameter run's bias deck starts its wake-ups 5 us earlier with a 100 ns largest step. The
-run of commit f0ef7c5 took 1574 s and 149 core-minutes.
+run of commit f0ef7c5 took 1574 s and 149 core-minutes, and that of commit c82d052 1426 s and
+130 core-minutes.

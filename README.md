@@ -140,8 +140,12 @@ started), and ended with bank, bias, macro, outstage, prazo and review SIGNOFF P
 empty pending list printed, and exit status 0. The planted faults of `prazo.toml` run after
 its rows, and the model bench that `crossed_output_stages` reruns at three corners takes the
 last 10 minutes almost alone. Spread over 2 cores the work is about 75 minutes, which was not
-run. The figures above and in the datasheet are from that run unless they name another. No
-`signoff run --release` was made on this commit.
+run. The figures above and in the datasheet are from that run unless they name another.
+A second run in the same way on commit c82d052, which also moves the model's enable-order
+check by 1 ps and changes only documents besides, took 1426 s (23.8 minutes) and 130
+core-minutes, ended with the same six SIGNOFF PASS and the empty pending list, and gave the
+same figure for every row of every configuration. Since c82d052 only documents have changed.
+No `signoff run --release` was made.
 
 ## Ports
 
