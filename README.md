@@ -144,7 +144,9 @@ run. The figures above and in the datasheet are from that run unless they name a
 A second run in the same way on commit c82d052, which also moves the model's enable-order
 check by 1 ps and changes only documents besides, took 1426 s (23.8 minutes) and 130
 core-minutes, ended with the same six SIGNOFF PASS and the empty pending list, and gave the
-same figure for every row of every configuration. Since c82d052 only documents have changed.
+same figure for every row of every configuration. Since c82d052 only documents and the
+reason text of the TRACK exit rows in `signoff/review.toml` have changed, and `signoff run
+signoff/review.toml` passed again after that.
 No `signoff run --release` was made.
 
 ## Ports
