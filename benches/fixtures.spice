@@ -4,11 +4,18 @@
 .param ibias_bench = 0.625u
 
 * BIAS CURRENT SINK
-* The bench's reference current pulls I_B out of the IBIAS pin through a kit NMOS mirror.
-.subckt bias_sink IBIAS VDDB VSS ib={ibias_bench}
-IREF VDDB NREF {ib}
-XMREF NREF NREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSINK IBIAS NREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow and long, in strong inversion, so I_B barely moves with the pin voltage
+* The bench's reference current pulls I_B out of the IBIAS pin through a cascoded kit NMOS
+* mirror. The cascode gate comes from its own branch, so the mirror pair sits at equal VDS and
+* the sink holds its setting within 1% from 0.3 V on the pin. I_B arrives at t = arrive, after
+* a 0.2 us rise; arrive = 0 gives it from the operating point on.
+.subckt bias_sink IBIAS VDDB VSS ib={ibias_bench} arrive=0
+IREF VDDB NREF PWL(0 {arrive > 0 ? 0 : ib} {max(arrive, 1n)} {arrive > 0 ? 0 : ib} {max(arrive, 1n) + 0.2u} {ib})
+ICASCODE VDDB NCASCODE PWL(0 {arrive > 0 ? 0 : ib} {max(arrive, 1n)} {arrive > 0 ? 0 : ib} {max(arrive, 1n) + 0.2u} {ib})
+XMBIAS NCASCODE NCASCODE VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode gate about 0.15 V above the mirror's sources
+XMREFC NREF NCASCODE NMID VSS sg13_lv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; wide, low VGS
+XMREF NMID NREF VSS VSS sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 40 um2, so its mismatch moves I_B by about 2% a sigma
+XMSINKC IBIAS NCASCODE NOUT VSS sg13_lv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSINK NOUT NREF VSS VSS sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends
 
 * ENABLE DRIVERS
