@@ -131,19 +131,20 @@ namespace eval slice {
         rect metal2 17.19 7.45 22.81 7.75
 
         # TAIL
-        # Four units between two end dummies, as the bias block draws the diode units that the
-        # tail copies. The dummies have both sides on VDDS under the row's own gate, and the
-        # n-well reaches 2.4 um past the row, the bias rows' margin.
-        device XMT sg13_lv_pmos 20.0 9.7 w 1 l 4 nf 6 topc 0 botc 1 conn_gates 1
-        foreach x {15.62 24.38} {
+        # Three units between two end dummies, as the bias block draws the diode unit that the
+        # tail copies. An odd count leaves TAIL on one end of the units, so the left dummy has
+        # both sides on TAIL and the right one both on VDDS, each under the row's own gate.
+        device XMT sg13_lv_pmos 20.0 9.7 w 1 l 4 nf 5 topc 0 botc 1 conn_gates 1
+        foreach x {9.05 13.43 22.19} {
             via $x 9.6
             via $x 8.45
             rect metal2 [expr {$x - 0.15}] 8.45 [expr {$x + 0.15}] 9.6
         }
-        foreach x {6.86 11.24 20.0 28.76 33.14} {
+        rect metal1 8.9 8.3 13.86 8.6
+        foreach x {17.81 26.57 30.95} {
             rect metal1 [expr {$x - 0.13}] 10.0 [expr {$x + 0.13}] 10.75
         }
-        rect metal1 6.73 10.45 33.44 10.75
+        rect metal1 17.68 10.45 33.44 10.75
         via 12.0 9.075
         via 12.0 1.2 3 {0.3 0.3} 2
         rect metal2 11.85 1.2 12.15 9.075

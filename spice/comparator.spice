@@ -6,8 +6,8 @@ XMENN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 XMH VDDS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 mV drop at 1.25 uA, short channel for low leakage when off
 
 * TAIL
-XMT TAIL VBP VDDS VDD sg13_lv_pmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u  $ four PMOS units of 1u/4u, 0.31 uA each from VBP, I0 = 1.25 uA
-XMTDL VDDS VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ end dummies of the unit row, under its gate
+XMT TAIL VBP VDDS VDD sg13_lv_pmos w=3u l=4u ng=3 ad=0.76p as=0.76p pd=5.52u ps=5.52u  $ three PMOS units of 1u/4u, I_B each from VBP, I0 = 1.88 uA for 1.5 us of delay at I_B/4
+XMTDL TAIL VBP TAIL VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ end dummies of the unit row, under its gate
 XMTDR VDDS VBP VDDS VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT PAIR
