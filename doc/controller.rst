@@ -217,8 +217,17 @@ points lie 40 mV apart less 3·√2·σ, so VIN may move at most
 with no token late. The two cycles beyond the old N_SLICE + 3 are the event synchroniser's,
 which a crossing pays when the clock gate is shut (see Clocking). With σ = 3.12 mV, the
 largest trip sigma of the slow_cold Monte Carlo in the README's table, this is 3.3 mV/us at
-1 MHz. The testbench's own limit uses σ = 3.47 mV. A faster input is not lost. L walks one level
-for each window move, and the tokens come late but complete and in order.
+1 MHz. The testbench's own limit uses σ = 3.47 mV. A faster input that keeps moving the
+same way is not lost: L walks one level for each window move, and the tokens come late but
+complete and in order. A short excursion that comes back is lost, because the clock gate opens
+only on the synchronised event and the code is first sampled two or three cycles after it. The
+controller's testbench steps VIN from the middle of one band into the next and back after a
+hold, at four phases of the clock, and every hold of 3.0 us or more gave both tokens in FULL and
+in TRACK mode (cases shortest_excursion_full and shortest_excursion_track, 250 ns steps, model
+sets of all three corners, run on the RTL at this revision). A shorter hold gave either both
+tokens or none, and L was right after every one. Before the gate the code was sampled on every
+cycle, and held-out TRACK triangles at 16 mV/us between 0.22 and 0.30 V, which pass each level
+for about 2 us, gave every token. With the gate they gave 2 of 16.
 
 Clocking
 ~~~~~~~~

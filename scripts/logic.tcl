@@ -8,7 +8,8 @@ namespace eval logic {
             {failures unknown_outputs}
         controller_tb {rtl/clock_gate.sv rtl/sequencer_core.sv rtl/tracker.sv rtl/controller.sv
                        model/prazo.sv tb/controller_tb.sv}
-            {controller_failures controller_unknown_outputs full_token_errors}
+            {controller_failures controller_unknown_outputs full_token_errors
+             shortest_excursion_full_ns shortest_excursion_track_ns}
     }
 }
 

@@ -473,12 +473,56 @@ module controller_tb;
         check(EN_COMP === window(bench_band), "TRACK window not around L");
     endtask
 
+    // SHORTEST EXCURSION
+    // VIN steps from the middle of band 3 to the middle of band 4 and back after a hold, at
+    // four phases of the clock. A short excursion gives no token at all, because the gate
+    // opens only on the synchronised event and the code is sampled after it. Every hold must
+    // leave L at 3 with either no token or UP 4 then DN 3. The figure is the shortest hold
+    // from which on every hold and phase gives both tokens.
+    localparam int HOLD_STEP_NS = 250;
+    localparam int HOLD_STEPS   = 32;
+
+    task automatic excursion_sweep(output int shortest_ns);
+        int  hold_ns;
+        logic unbroken;
+        shortest_ns = -1;
+        unbroken = 1'b1;
+        tokens_expected = 1'b0;
+        for (int step = HOLD_STEPS; step >= 1; step--) begin
+            hold_ns = step * HOLD_STEP_NS;
+            for (int phase = 0; phase < 4; phase++) begin
+                clear_tokens();
+                @(negedge CLK);
+                #(phase * 250 + 5);
+                ramp_rate = 0.0;
+                ramp_to = band(4);
+                #(hold_ns);
+                ramp_to = band(3);
+                wait_edges(N_SLICE + 12);
+                check(LEVEL === 4'd3, $sformatf("L = %0d after a hold of %0d ns", LEVEL, hold_ns));
+                if (got_tokens.size() == 2 && got_tokens[0] == 16 + 4 && got_tokens[1] == 3) begin
+                    continue;
+                end
+                check(got_tokens.size() == 0, $sformatf("tokens%s after a hold of %0d ns at phase %0d",
+                                                        stream_text(1'b1), hold_ns, phase));
+                unbroken = 1'b0;
+            end
+            if (unbroken)
+                shortest_ns = hold_ns;
+        end
+        check(shortest_ns == HOLD_STEPS * HOLD_STEP_NS || shortest_ns > 0, "no hold gave both tokens");
+        check(shortest_ns > 0, $sformatf("a hold of %0d ns lost a token", HOLD_STEPS * HOLD_STEP_NS));
+        clear_tokens();
+        hold_band(3);
+    endtask
+
     // TESTS
     int wake_edge, low_edge, high_edge, mode_edge;
     int shut, ups;
     logic [7:0] invalid_codes[3] = '{8'b0010_0111, 8'b1000_0000, 8'b0000_0101};
     realtime full_latency[9];
     realtime latency;
+    int shortest_full_ns = -1, shortest_track_ns = -1;
 
     initial begin
         // RESET
@@ -955,6 +999,22 @@ module controller_tb;
         power_down();
         end_case();
 
+        // SHORTEST EXCURSION IN EACH MODE
+        start_case("shortest_excursion_full");
+        set_mode(1'b0, mode_edge);
+        wake_up(3);
+        check(TRACKING === 1'b0 && EN_COMP === 8'hff, "not in FULL mode");
+        excursion_sweep(shortest_full_ns);
+        power_down();
+        end_case();
+
+        start_case("shortest_excursion_track");
+        wake_up(3);
+        enter_track();
+        excursion_sweep(shortest_track_ns);
+        power_down();
+        end_case();
+
         // SUMMARY
         $display("cases = %0d", cases_run);
         foreach (misses[i])
@@ -964,6 +1024,8 @@ module controller_tb;
 `else
         $display("gate_check_hits = %0d", dut.gate_violations);
 `endif
+        $display("shortest_excursion_full_ns = %0d", shortest_full_ns);
+        $display("shortest_excursion_track_ns = %0d", shortest_track_ns);
         $display("controller_failures = %0d", failures);
         $display("controller_unknown_outputs = %0d", unknown_outputs);
         $display("full_token_errors = %0d", full_token_errors);
@@ -975,7 +1037,7 @@ module controller_tb;
     // WATCHDOG
     // A run that hangs prints no summary, so logic.tcl gives no figure for it.
     initial begin
-        #(5 * 1000 * PERIOD);
+        #(12 * 1000 * PERIOD);
         $fatal(1, "controller_tb: time-out in case %s", case_name);
     end
 

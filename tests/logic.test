@@ -40,7 +40,7 @@ test logic-testbench-missing "a missing source fails" -body {
 } -returnCodes error -match glob -result "*logic_no_such_tb.sv*"
 
 test logic-benches "both testbenches are run, each with its own figures" -body {
-    lmap {name sources names} $logic::benches {list $name $names}
-} -result {{sequencer_tb {failures unknown_outputs}} {controller_tb {controller_failures controller_unknown_outputs full_token_errors}}}
+    lmap {name sources names} $logic::benches {list $name [list {*}$names]}
+} -result {{sequencer_tb {failures unknown_outputs}} {controller_tb {controller_failures controller_unknown_outputs full_token_errors shortest_excursion_full_ns shortest_excursion_track_ns}}}
 
 cleanupTests
