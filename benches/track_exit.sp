@@ -13,11 +13,11 @@ VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
 * INPUT
-* VIN sits 12 mV above level 3, past slice 3's upper side, so the slice wakes high and the level
-* is 4. Slice 3 then sits closest of the window to its flip point, 22 mV above its lower side
-* at tt. The six slices that join at 42.5 us kick VIN through their input pairs (about +8 mV
-* and -2 mV for 0.1 us at tt) and the shared VBP line through their tails.
-VVIN src 0 {vrefl + 3 * (vrefh - vrefl) / 7 + 12m}
+* VIN sits 16 mV above level 3, outside slice 3's band and 24 mV below level 4, so slice 3
+* wakes high and the level is 4. The six slices that join at 42.5 us kick VIN through their
+* input pairs (about +8 mV and -2 mV for 0.1 us at tt), which still leaves VIN outside slice 4's
+* band, and the shared VBP line through their tails.
+VVIN src 0 {vrefl + 3 * (vrefh - vrefl) / 7 + 16m}
 RVIN src vin 10k
 
 * RESET, WAKE AND MODE

@@ -46,7 +46,9 @@ XLOADFAULT load_fault fault vddb 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(wake) v(ready) v(fault) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+save v(en_comp0) v(xdut.xcore.vbp) v(xdut.xcore.vsp) v(xdut.xcore.vsn)
 tran 10n 40u 0 50n
 wrdata wake.txt v(wake) v(ready) v(fault) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+wrdata lines.txt v(en_comp0) v(xdut.xcore.vbp) v(xdut.xcore.vsp) v(xdut.xcore.vsn)
 .endc
 .end
