@@ -14,8 +14,9 @@ VREFL refl 0 {vrefl}
 RREFL refl vrefl 100
 
 * BIAS LINES
-* Bench diodes at the bias block's unit currents stand in for it.
-IBP vbp 0 0.3125u
+* Bench diodes at the bias block's unit currents stand in for it: I_B for a tail unit, I_B/2 for
+* a starve unit.
+IBP vbp 0 0.625u
 XDBP vbp vbp vddb vddb sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 ISP vsp 0 0.3125u
 XDSP vsp vsp vddb vddb sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

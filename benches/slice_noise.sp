@@ -10,7 +10,7 @@ VDDO vddo 0 {vdd}
 VDDB vddb 0 {vdd}
 
 * BIAS LINES
-IBP vbp 0 0.3125u
+IBP vbp 0 0.625u
 XDBP vbp vbp vddb vddb sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 ISP vsp 0 0.3125u
 XDSP vsp vsp vddb vddb sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
