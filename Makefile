@@ -12,7 +12,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 PYTHON_EXE ?= python3
 LAYOUT = build/layout
 
-.PHONY: all cosim layout tracking-sine slice-join test test-scripts test-rtl lint views benches corners hysteresis-range lowbias plots params ecg ecg-settings flow signoff check pending clean
+.PHONY: all cosim layout tracking-sine slice-join test test-scripts test-rtl lint views benches corners hysteresis-range lowbias plots params sigma sigma-run ecg ecg-settings ecg-die flow signoff check pending clean
 
 all: cosim layout
 
@@ -113,8 +113,18 @@ build/tb/controller_tb.vvp: $(CONTROLLER_RTL) model/prazo.sv tb/controller_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -Wall -o $@ $(CONTROLLER_RTL) model/prazo.sv tb/controller_tb.sv
 
-test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp build/tb/controller_tb.vvp
+# The mismatch testbench draws 1000 dice in one run, once from the nominal start and once from
+# a die given by its plusarg.
+SIGMA_FILE = model/params/sigma.txt
+
+build/tb/prazo_mismatch_tb.vvp: model/prazo.sv tb/prazo_mismatch_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ model/prazo.sv tb/prazo_mismatch_tb.sv
+
+test-rtl: build/tb/sequencer_tb.vvp build/tb/prazo_model_tb.vvp build/tb/controller_tb.vvp build/tb/prazo_mismatch_tb.vvp
 	vvp -n build/tb/prazo_model_tb.vvp +prazo_params=model/params/tt.txt
+	vvp -n build/tb/prazo_mismatch_tb.vvp +prazo_params=model/params/tt.txt +prazo_sigma=$(SIGMA_FILE)
+	vvp -n build/tb/prazo_mismatch_tb.vvp +prazo_params=model/params/slow_cold.txt +prazo_sigma=$(SIGMA_FILE) +prazo_seed=271828
 	vvp -n build/tb/sequencer_tb.vvp +prazo_params=model/params/tt.txt
 	vvp -n build/tb/controller_tb.vvp +prazo_params=model/params/tt.txt
 
@@ -184,6 +194,19 @@ params: layout benches/$(SETTING).toml
 	done
 endif
 
+# MODEL SIGMAS
+# The trip-point sigmas of the model's mismatch mode, from the trip bench's Monte Carlo at
+# slow_cold in the last whole run of signoff/prazo.toml (SIGNED). 'make sigma-run' runs that
+# Monte Carlo alone on three cores and makes the file from it.
+SIGMA_SAMPLES = 30
+
+sigma:
+	tclsh scripts/sigma.tcl $(SIGNED) $(SIGMA_FILE) -samples $(SIGMA_SAMPLES)
+
+sigma-run: layout
+	$(SIM) trip --corner slow_cold --samples $(SIGMA_SAMPLES) -j 3
+	tclsh scripts/sigma.tcl $(RUNS).trip/spec $(SIGMA_FILE) -samples $(SIGMA_SAMPLES)
+
 # ECG RECORD ON THE MODEL
 # Ten seconds of the synthetic ECG in tests/cases through the controller and the model with the
 # typical parameters, outside CI. The two modes run side by side, FULL throughout and TRACK from
@@ -239,6 +262,30 @@ ecg-settings: build/model/ecg.vvp tests/cases/ecg_10s.txt $(foreach setting,$(EC
 	        -summary build/model/ecg_setting_$${setting}_summary.txt -vrefl 0.12 -vrefh 0.40 || status=1; \
 	done > build/model/ecg_settings.txt; \
 	cat build/model/ecg_settings.txt; exit $$status
+
+# ECG RECORD ON ONE DIE
+# The record of 'make ecg' on the die of SEED in the model's mismatch mode, outside CI, in its
+# own folder. The two modes' token logs must still be equal.
+SEED ?= 1
+ECG_DIE = build/model/die_$(SEED)
+ECG_DIE_RUN = $(ECG_RUN) +prazo_sigma=$(SIGMA_FILE) +prazo_seed=$(SEED)
+
+ecg-die: build/model/ecg.vvp tests/cases/ecg_10s.txt $(ECG_PARAMS) $(SIGMA_FILE)
+	rm -rf $(ECG_DIE) && mkdir -p $(ECG_DIE)
+	$(ECG_DIE_RUN) +mode=full +tokens=$(ECG_DIE)/full_tokens.txt +summary=$(ECG_DIE)/full_summary.txt \
+	    +events=$(ECG_DIE)/full_events.txt > $(ECG_DIE)/full.log 2>&1 & full=$$!; \
+	$(ECG_DIE_RUN) +mode=track +tokens=$(ECG_DIE)/track_tokens.txt +summary=$(ECG_DIE)/track_summary.txt \
+	    > $(ECG_DIE)/track.log 2>&1 & track=$$!; \
+	status=0; wait $$full || status=1; wait $$track || status=1; \
+	cat $(ECG_DIE)/full.log $(ECG_DIE)/track.log; \
+	! grep -Eq '^(ERROR|FATAL|VVP ERROR)' $(ECG_DIE)/full.log $(ECG_DIE)/track.log && exit $$status
+	tclsh scripts/events.tcl tests/cases/ecg_10s.txt $(ECG_DIE)/full_events.txt -vrefl 0.12 -vrefh 0.40 \
+	    > $(ECG_DIE)/full_outputs.txt
+	sed 's/^/full_outputs_/' $(ECG_DIE)/full_outputs.txt
+	tclsh scripts/modes.tcl tests/cases/ecg_10s.txt -full $(ECG_DIE)/full_tokens.txt \
+	    -track $(ECG_DIE)/track_tokens.txt -full_summary $(ECG_DIE)/full_summary.txt \
+	    -track_summary $(ECG_DIE)/track_summary.txt -vrefl 0.12 -vrefh 0.40 > $(ECG_DIE)/figures.txt; \
+	status=$$?; cat $(ECG_DIE)/figures.txt; exit $$status
 
 # CONTROLLER FLOW
 # A fresh folder each run, because the flow's make would reuse stale results.

@@ -3,7 +3,9 @@
 `timescale 1ns / 1ps
 
 module prazo #(
-    parameter string PARAMS = ""    // parameter file; +prazo_params=FILE takes precedence
+    parameter string PARAMS = "",   // parameter file; +prazo_params=FILE takes precedence
+    parameter string SIGMA  = "",   // trip-point sigma file; +prazo_sigma=FILE takes precedence
+    parameter int    SEED   = 0     // die, 0 for nominal; +prazo_seed=N takes precedence
 ) (
     input  real  VDD,
     input  real  VSS,
@@ -145,6 +147,177 @@ module prazo #(
         $display("prazo: parameters of corner %s from %s", corner, path);
     endfunction
 
+    // MISMATCH
+    // With a seed, each trip point moves by a normal draw of its own sigma from the sigma file
+    // ('make sigma'), so that a run sees one die. The sigmas are those of slow_cold, the one
+    // Monte Carlo corner in CI, and hold with every parameter set. Seed 0 keeps the nominal trip
+    // points exactly.
+    //
+    // The up and down points of one comparator share the pair's offset but not the loads'. Over
+    // the 30 samples of the trip bench at slow_cold on f820476 their correlation was 0.10 to
+    // 0.40, 0.22 pooled (95% range 0.09 to 0.34), which fits neither one draw per comparator nor
+    // independent draws. The down point therefore takes the file's correlation of the up point's
+    // draw and the rest from a draw of its own, which keeps each spread at its own sigma.
+    // Each draw hashes the seed and its index (SplitMix64), so a die depends neither on the
+    // simulator nor on the order of the draws.
+    localparam int    SIGMA_LINES = 2 * 8 + 3;   // sixteen sigmas, corner, samples, correlation
+    localparam real   SIGMA_MAX   = 0.02;        // V; a larger sigma is taken as a wrong unit
+    localparam real   TWO_PI      = 6.283185307179586;
+    localparam logic [63:0] GOLDEN = 64'h9E3779B97F4A7C15;
+
+    string sigma_corner = "", sigma_path = "";
+    int    sigma_samples = 0;
+    bit    sigma_read = 0;
+    real   sigma_up [8], sigma_down [8];      // V
+    real   sigma_correlation = 0.0;
+    int    seed = 0;                          // the die drawn, 0 for nominal
+    real   offset_up [8], offset_down [8];    // V, each trip point's move, up positive
+    real   trip_up [8], trip_down [8];        // V above and below the tap at which the die trips
+
+    function automatic void read_sigma(input string path);
+        string line, name, number, extra, text;
+        int    handle, index, count, found, whole;
+        real   value;
+        string seen [$];
+
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "prazo: cannot open the sigma file %s", path);
+        count = 0;
+        while ($fgets(line, handle) != 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
+            name = "";
+            extra = "";
+            found = $sscanf(line, "%s", name);
+            if (name == "sigma_up" || name == "sigma_down") begin
+                found = $sscanf(line, "%s %s %g %s", name, number, value, extra);
+                if (found != 3 || number.len() != 1 || number[0] < "0" || number[0] > "7")
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+                if (value <= 0.0 || value > SIGMA_MAX)
+                    $fatal(1, "prazo: %s: %s %s is %g, not a sigma in V above 0 and at most %g", path, name,
+                           number, value, SIGMA_MAX);
+                index = number.atoi();
+                if (name == "sigma_up")
+                    sigma_up[index] = value;
+                else
+                    sigma_down[index] = value;
+                name = $sformatf("%s %0d", name, index);
+            end else if (name == "corner") begin
+                found = $sscanf(line, "%s %s %s", name, sigma_corner, extra);
+                if (found != 2)
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+            end else if (name == "samples") begin
+                found = $sscanf(line, "%s %s %s", name, text, extra);
+                whole = found == 2 && text.len() > 0;
+                for (int i = 0; i < text.len(); i++)
+                    if (text[i] < "0" || text[i] > "9")
+                        whole = 0;
+                if (!whole || text.atoi() < 3)
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+                sigma_samples = text.atoi();
+            end else if (name == "correlation") begin
+                found = $sscanf(line, "%s %g %s", name, value, extra);
+                if (found != 2)
+                    $fatal(1, "prazo: %s: cannot read '%s'", path, line);
+                if (value <= -1.0 || value > 1.0)
+                    $fatal(1, "prazo: %s: correlation %g lies outside -1 (excluded) to 1", path, value);
+                sigma_correlation = value;
+            end else begin
+                $fatal(1, "prazo: %s: unknown line '%s'", path, line);
+            end
+            foreach (seen[i])
+                if (seen[i] == name)
+                    $fatal(1, "prazo: %s: '%s' is given twice", path, name);
+            seen.push_back(name);
+            count++;
+        end
+        $fclose(handle);
+        if (count != SIGMA_LINES)
+            $fatal(1, "prazo: %s holds %0d of the %0d sigma lines", path, count, SIGMA_LINES);
+        sigma_read = 1;
+        sigma_path = path;
+    endfunction
+
+    function automatic logic [63:0] scramble(input logic [63:0] z);
+        z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+        return z ^ (z >> 31);
+    endfunction
+
+    // The index-th uniform of a die, in (0, 1), from the top 53 bits of its hash.
+    function automatic real uniform(input int die, input int index);
+        logic [63:0] z, step;
+        logic [31:0] high;
+        logic [20:0] low;
+        real         high_value, low_value;
+        step = index + 1;
+        z = scramble(scramble({32'b0, die}) + step * GOLDEN);
+        high = z[63:32];
+        low = z[31:11];
+        high_value = high;
+        low_value = low;
+        return (high_value * 2097152.0 + low_value + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real normal(input int die, input int index);
+        return $sqrt(-2.0 * $ln(uniform(die, 2 * index))) * $cos(TWO_PI * uniform(die, 2 * index + 1));
+    endfunction
+
+    // Draws die 'die' (0: nominal). A testbench may call it again to look at another die; the
+    // comparators use the new trip points from VIN's next move.
+    function automatic void draw_die(input int die);
+        real z1, z2;
+        if (die < 0)
+            $fatal(1, "prazo: seed %0d is negative", die);
+        if (die != 0 && !sigma_read)
+            $fatal(1, "prazo: seed %0d needs a sigma file; give +prazo_sigma=FILE or the SIGMA parameter", die);
+        seed = die;
+        for (int k = 0; k < 8; k++) begin
+            if (die == 0) begin
+                offset_up[k] = 0.0;
+                offset_down[k] = 0.0;
+                trip_up[k] = side_up[k];
+                trip_down[k] = side_down[k];
+            end else begin
+                z1 = normal(die, 2 * k);
+                z2 = normal(die, 2 * k + 1);
+                offset_up[k] = sigma_up[k] * z1;
+                offset_down[k] = sigma_down[k] * (sigma_correlation * z1
+                                                  + $sqrt(1.0 - sigma_correlation * sigma_correlation) * z2);
+                trip_up[k] = side_up[k] + offset_up[k];
+                trip_down[k] = side_down[k] - offset_down[k];
+                if (trip_up[k] + trip_down[k] <= 0.0)
+                    $fatal(1, "prazo: seed %0d leaves comparator %0d no hysteresis", die, k);
+            end
+        end
+    endfunction
+
+    // The seed and the sigma file, each from its plusarg or else its parameter.
+    function automatic void read_die();
+        string path, text;
+        int    die;
+        bit    whole;
+        path = SIGMA;
+        void'($value$plusargs("prazo_sigma=%s", path));
+        die = SEED;
+        if ($value$plusargs("prazo_seed=%s", text)) begin
+            whole = text.len() > 0 && text.len() <= 9;
+            for (int i = 0; i < text.len(); i++)
+                if (text[i] < "0" || text[i] > "9")
+                    whole = 0;
+            if (!whole)
+                $fatal(1, "prazo: +prazo_seed=%s is not a seed of 0 to 999999999", text);
+            die = text.atoi();
+        end
+        if (path != "")
+            read_sigma(path);
+        draw_die(die);
+        if (die != 0)
+            $display("prazo: die of seed %0d, trip-point sigmas of corner %s (%0d samples) from %s", die,
+                     sigma_corner, sigma_samples, sigma_path);
+    endfunction
+
     // SUPPLY, BIAS CURRENT AND REFERENCES
     // The parameters hold at the block runs' I_B; far from it the comparators are undefined.
     bit warned_vdd = 0, warned_bias = 0, warned_refs = 0, warned_order = 0;
@@ -188,6 +361,7 @@ module prazo #(
         for (int k = 0; k < 8; k++)
             comp_since[k] = -1.0;
         read_params();
+        read_die();
         #0;
         if (EN_BIAS === 1'b1 && bias_since < 0.0)
             bias_since = $realtime;
@@ -259,11 +433,11 @@ module prazo #(
             tap[k] = ladder_ready === 1'b1 ? VREFL + (k + tap_error[k]) * (VREFH - VREFL) / 7.0 : VREFH;
 
     // COMPARATORS
-    // state[k] is the latch's decision, taken when VIN passes tap k plus side_up or less
-    // side_down. Its output follows after the delay law, d = delay (RATE_REF / rate)^(1/3),
-    // timed from the interpolated crossing. Scheduled edges carry their slice's generation,
-    // and a change of that slice's mode starts a new one, so that no stale edge lands after a
-    // power-down.
+    // state[k] is the latch's decision, taken when VIN passes tap k plus trip_up or less
+    // trip_down, which are side_up and side_down moved by the die's offsets. Its output
+    // follows after the delay law, d = delay (RATE_REF / rate)^(1/3), timed from the
+    // interpolated crossing. Scheduled edges carry their slice's generation, and a change of
+    // that slice's mode starts a new one, so that no stale edge lands after a power-down.
     logic [7:0] state;
     logic [7:0] code;
     int         generation [8];
@@ -327,10 +501,10 @@ module prazo #(
                 state[k] = VIN > tap[k];
                 last_edge[k] = $realtime * 1e-9;
                 code[k] = state[k];
-            end else if (state[k] !== 1'b1 && VIN > tap[k] + side_up[k]) begin
-                decide(k, 1'b1, tap[k] + side_up[k], delay_up[k]);
-            end else if (state[k] !== 1'b0 && VIN < tap[k] - side_down[k]) begin
-                decide(k, 1'b0, tap[k] - side_down[k], delay_down[k]);
+            end else if (state[k] !== 1'b1 && VIN > tap[k] + trip_up[k]) begin
+                decide(k, 1'b1, tap[k] + trip_up[k], delay_up[k]);
+            end else if (state[k] !== 1'b0 && VIN < tap[k] - trip_down[k]) begin
+                decide(k, 1'b0, tap[k] - trip_down[k], delay_down[k]);
             end
         end
         if (vin_time < 0.0 || VIN != vin_before) begin

@@ -176,6 +176,8 @@ module prazo_ecg_tb;
             $fatal(1, "prazo_ecg_tb: cannot write %s", summary_path);
         $fwrite(summary, "mode = %s\n", mode);
         $fwrite(summary, "corner = %s\n", dut.corner);
+        if (dut.seed != 0)
+            $fwrite(summary, "die_seed = %0d\n", dut.seed);
         $fwrite(summary, "ibias_ua = %.4f\n", 1e6 * IBIAS);
         $fwrite(summary, "duration_s = %.6f\n", duration);
         $fwrite(summary, "tokens = %0d\n", tokens);
