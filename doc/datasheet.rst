@@ -457,7 +457,8 @@ outputs with VDD below 0.6 V, and OUTk unknown with EN_COMPk unknown or with EN_
 while EN_BIAS is low or I_B is out of range. It warns once for a supply outside 1.08 V to
 1.32 V, for VREFH at or below VREFL, and for a slice enable ahead of EN_BIAS. ``supply_current`` and
 ``reference_current`` inside the model give the block runs' currents in each mode. The model
-has no mismatch, no noise and no dependence on VDD or temperature within a parameter set.
+has no noise and no dependence on VDD or temperature within a parameter set, and its trip
+points are nominal unless a seed draws a die of mismatch (Mismatch mode, below).
 
 .. list-table:: Model parameters (one file a corner, SI units)
    :header-rows: 1
