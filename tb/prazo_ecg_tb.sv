@@ -113,8 +113,8 @@ module prazo_ecg_tb;
 
     initial begin
         string record_path, tokens_path, events_path, summary_path, mode;
-        real   start, stop, at, duration;
-        int    index, summary;
+        real   start, stop, at, duration, spacing;
+        int    index, summary, band;
 
         if (!$value$plusargs("record=%s", record_path) || !$value$plusargs("tokens=%s", tokens_path)
                 || !$value$plusargs("summary=%s", summary_path) || !$value$plusargs("mode=%s", mode))
@@ -126,7 +126,12 @@ module prazo_ecg_tb;
         read_record(record_path);
         start = times[0];
         stop = times[times.size() - 1];
-        VIN = values[0];
+        // VIN wakes the macro in the middle of the band that holds the record's first value, so
+        // that no slice powers up inside its own hysteresis, and joins the record at its start.
+        spacing = (VREFH - VREFL) / 7.0;
+        band = $floor((values[0] - VREFL) / spacing) + 1;
+        band = band < 0 ? 0 : band > 8 ? 8 : band;
+        VIN = VREFL + (band - 0.5) * spacing;
 
         tokens_file = $fopen(tokens_path, "w");
         if (tokens_file == 0)
