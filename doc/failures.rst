@@ -406,3 +406,28 @@ that run. Every event of the deck after EN_BIAS is now delayed by ``bias_lead``,
 ``scripts/params.tcl`` from the ratio of the default to the bench current, which is 15.03 us
 at 0.156 uA and zero at I_B. The bias lines then settle in 4.05 to 5.29 us at the three
 corners and every corner passes.
+
+Bench sink 3 to 11% high at I_B/4
+---------------------------------
+
+The single NMOS mirror of the bench (w=0.5u l=10u) ran its output at the IBIAS pin's 0.5 to
+0.9 V while its diode sat at its own VGS, and at 0.156 uA its drain voltage moved its current
+by 1.6 to 2% per 0.1 V (a scratch DC sweep of the pin at the three corners). Every I_B/4 figure
+up to then was taken at 0.161 to 0.173 uA. The sink is now a cascoded mirror whose cascode gate
+comes from a branch of its own, so the mirror pair sits at equal VDS. ``bias_sink`` in
+``signoff/review.toml`` holds it within 1% of its setting from 0.3 V on the pin to 0.4 V below
+the supply, at both settings and the three sign-off corners (worst 0.83% at fast_hot and
+I_B/4, commit 2b179a5).
+
+Delay at I_B/4 over 1.5 us on the true current
+----------------------------------------------
+
+The macro's delay bench at slow_cold and I_B/4 gave 1.705 us on the old sink, and a scratch
+run of comparator 3's rising edge on the corrected sink gave 1.73 us against the 1.5 us that
+the I_B/4 setting must keep. A probe of that run put 1.5 us of it before the latch flips, so
+the output stage and the second stage are not the cause. Scratch runs with the tail widened in
+the extracted bank gave 1.54 us for five units of I_B/2 and 1.41 us for six, and 1.40 us for
+three units of I_B each. Six units at I_B raised TRACK mode to 6.71 uW at tt (``track_power``,
+limit 7 uW). The tail is now three units, each fed I_B from a one-unit VBP diode, which gives
+the same 1.5 times the slice current with a quarter less gate on VBP than the four units of
+I_B/2 had.
