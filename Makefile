@@ -42,11 +42,11 @@ $(LAYOUT)/bank.gds: layout/bank.tcl layout/slice.tcl layout/ladder.tcl layout/ex
 	test -s $(LAYOUT)/bank/bank_magic.gds
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/bank/bank_magic.gds $@
 
-$(LAYOUT)/bias.gds: layout/bias.tcl layout/slice.tcl layout/extblock.py
+$(LAYOUT)/bias.gds: layout/bias.tcl layout/slice.tcl
 	rm -rf $(LAYOUT)/bias && mkdir -p $(LAYOUT)/bias
 	cd $(LAYOUT)/bias && $(MAGIC) ../../../layout/bias.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	test -s $(LAYOUT)/bias/bias_magic.gds
-	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/bias/bias_magic.gds $@
+	cp $(LAYOUT)/bias/bias_magic.gds $@
 
 $(LAYOUT)/outstage.gds: layout/outstage.tcl layout/slice.tcl
 	rm -rf $(LAYOUT)/outstage && mkdir -p $(LAYOUT)/outstage

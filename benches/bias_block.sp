@@ -13,18 +13,21 @@ Vstarve_p_supply starve_p_supply 0 {vdd}
 Vstarve_p_drain starve_p_drain 0 {vdd/2}
 Vstarve_n_drain starve_n_drain 0 {vdd/2}
 
-* ENABLE
+* ENABLES
+* EN_LADDER follows EN_BIAS by the controller's 4 us and ends the kick. It falls 1 us before
+* EN_BIAS, as the controller drops them, and the kick runs again in that microsecond, so every
+* awake figure is read before 39 us.
 Ven en_drive 0 PWL(0 0 10u 0 10.01u {vdd} 40u {vdd} 40.01u 0)
+Vladder ladder_drive 0 PWL(0 0 14u 0 14.01u {vdd} 39u {vdd} 39.01u 0)
 Xbuffer en_bias en_drive vlogic 0 sg13g2_buf_1
+Xbuffer_ladder en_ladder ladder_drive vlogic 0 sg13g2_buf_1
 
 * IBIAS SINK
-Ireference vbench sink_gate {ibias_bench}
-Xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsink sink_drain sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow and long, in strong inversion, so that I_B depends little on the pin voltage
+Xsink sink_drain vbench 0 bias_sink
 Vpin_meter ibias sink_drain 0
 
 * DEVICE UNDER TEST
-Xbias ibias en_bias vbp vsp vsn vdd 0 bias
+Xbias ibias en_bias en_ladder vbp vsp vsn vdd 0 bias
 
 * LINE LOADS
 * Every unit drains into a bench supply, so that its current is measured. Tails sit at 0.3 V of VSD,
@@ -79,9 +82,8 @@ Xstarve_n6 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=
 Xstarve_n7 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OPERATING POINT
-* In power-down the level-shift bars carry no current, and at slow transistors with bcs passives
-* the operating point found their inner nodes singular. A 1 POhm shunt on every node settles
-* them and adds about 1 fA a node to the currents this bench measures.
+* In power-down the follower's and the kick mirror's inner nodes are held by leakage alone. A
+* 1 POhm shunt on every node defines them and adds about 1 fA a node to the currents measured.
 .option rshunt=1e15
 .option method=gear reltol=1e-4
 
@@ -97,22 +99,22 @@ let tail = -i(vtail_supply) / 32
 let starve_p = -i(vstarve_p_supply) / 8
 let starve_n = -i(vstarve_n_drain) / 8
 
-* AWAKE
-let tail_final = mean(tail[3800,4000])
-let starve_p_final = mean(starve_p[3800,4000])
-let starve_n_final = mean(starve_n[3800,4000])
+* AWAKE, 34 TO 38 US
+let tail_final = mean(tail[3400,3800])
+let starve_p_final = mean(starve_p[3400,3800])
+let starve_n_final = mean(starve_n[3400,3800])
 let tail_unit_ua = tail_final * 1e6
 let starve_p_ua = starve_p_final * 1e6
 let starve_n_ua = starve_n_final * 1e6
 print tail_unit_ua starve_p_ua starve_n_ua
-let ibias_pin_v = mean(v(ibias)[3800,4000])
-let ibias_ua = mean(i(vpin_meter)[3800,4000]) * 1e6
+let ibias_pin_v = mean(v(ibias)[3400,3800])
+let ibias_ua = mean(i(vpin_meter)[3400,3800]) * 1e6
 print ibias_pin_v ibias_ua
-let active_ua = -mean(i(vdd)[3800,4000]) * 1e6
+let active_ua = -mean(i(vdd)[3400,3800]) * 1e6
 print active_ua
 
 * SETTLING
-let window = (time gt en_rise) * (time lt 40u)
+let window = (time gt en_rise) * (time lt 38.5u)
 let outside = (abs(tail - tail_final) gt 0.01 * tail_final) + (abs(starve_p - starve_p_final) gt 0.01 * starve_p_final) + (abs(starve_n - starve_n_final) gt 0.01 * starve_n_final)
 let settle_us = (vecmax(time * window * (outside gt 0)) - en_rise) * 1e6
 print settle_us

@@ -13,18 +13,19 @@ Vstarve_p_supply starve_p_supply 0 {vdd}
 Vstarve_p_drain starve_p_drain 0 {vdd/2}
 Vstarve_n_drain starve_n_drain 0 {vdd/2}
 
-* ENABLE
-* Awake from 1 us to 16 us, then power-down to the end.
+* ENABLES
+* EN_BIAS from 1 us to 16 us and EN_LADDER from 5 us to 15.5 us, as the controller orders them,
+* then power-down, and from 28 us EN_LADDER alone.
 Ven en_drive 0 PWL(0 0 1u 0 1.01u {vdd} 16u {vdd} 16.01u 0)
+Vladder ladder_drive 0 PWL(0 0 5u 0 5.01u {vdd} 15.5u {vdd} 15.51u 0 28u 0 28.01u {vdd})
 Xbuffer en_bias en_drive vlogic 0 sg13g2_buf_1
+Xbuffer_ladder en_ladder ladder_drive vlogic 0 sg13g2_buf_1
 
 * IBIAS SINK
-Ireference vbench sink_gate {ibias_bench}
-Xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsink ibias sink_gate 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsink ibias vbench 0 bias_sink
 
 * DEVICE UNDER TEST
-Xbias ibias en_bias vbp vsp vsn vdd 0 bias
+Xbias ibias en_bias en_ladder vbp vsp vsn vdd 0 bias
 
 * LINE LOADS
 * The eight slices' tails and the eight output stages' starve units, each draining into a bench
@@ -83,13 +84,13 @@ Xstarve_n7 starve_n_drain vsn 0 0 sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=
 Vunit_target unit_target 0 {ibias_bench * 0.5e6}
 
 * OPERATING POINT
-* The level-shift bars carry no current in power-down, and their inner nodes need a shunt for
-* the operating point, as in the block bench. 1 POhm on every node adds about 1 fA a node.
+* In power-down the follower's and the kick mirror's inner nodes are held by leakage alone. A
+* 1 POhm shunt on every node defines them and adds about 1 fA a node to the currents measured.
 .option rshunt=1e15
 
 .control
-save v(en_bias) v(vdd) v(vbp) v(vsp) v(vsn) v(unit_target) i(vtail_supply) i(vstarve_p_supply) i(vstarve_n_drain)
-tran 10n 26u 0 10n
+save v(en_bias) v(vdd) v(vbp) v(vsp) v(vsn) v(unit_target) i(vdd) i(vtail_supply) i(vstarve_p_supply) i(vstarve_n_drain)
+tran 10n 36u 0 10n
 linearize
 
 * AWAKE, 12 TO 15 US
@@ -115,5 +116,12 @@ print vbp_clamp_mv vsp_clamp_mv vsn_clamp_mv
 let worst = (abs(vbp_clamp_mv) + abs(vsp_clamp_mv) + abs(abs(vbp_clamp_mv) - abs(vsp_clamp_mv))) / 2
 let clamp_mv = (worst + abs(vsn_clamp_mv) + abs(worst - abs(vsn_clamp_mv))) / 2
 print clamp_mv
+
+* SUPPLY CURRENT ASLEEP, 24 TO 26 US, AND WITH EN_LADDER ALONE, 33 TO 36 US
+let pd_na = -mean(i(vdd)[2400,2600]) * 1e9
+let ladder_alone_na = -mean(i(vdd)[3300,3600]) * 1e9
+print pd_na ladder_alone_na
+let pd_current_na = (abs(pd_na) + abs(ladder_alone_na) + abs(abs(pd_na) - abs(ladder_alone_na))) / 2
+print pd_current_na
 .endc
 .end
