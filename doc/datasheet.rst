@@ -39,9 +39,9 @@ the diode node near 0.2 V or more at fast_hot, where a long single device would 
 side conduct and the hysteresis collapse. A second stage turns the latch state into a
 rail-to-rail signal, and an inverter starved to 0.31 uA from each rail drives the output.
 
-The bias block takes I_B = 0.625 uA through a low-voltage cascoded PMOS diode and gives the tail
-line and the two starve lines. It has no amplifier and no self-biased loop, so it needs no
-stability or start-up analysis.
+The bias block takes I_B = 0.625 uA through a PMOS diode of two tail units and gives the tail
+line and the two starve lines, each unit carrying I_B/2. A follower drives the tail line during
+the bias count, so that the lines settle well inside it at I_B/4 too (Bias block).
 
 Power-down and wake-up
 ----------------------
@@ -115,6 +115,173 @@ because the sequencer inside waits one more cycle so that the first counted samp
 N_SETTLE cycles after the slices' enables.
 
 .. include:: controller.rst
+
+Bias block
+----------
+
+The block copies I_B into three lines, each a gate line of unit devices in the slices and the
+output stages. Every branch is opened by a short-channel switch while EN_BIAS is low, and
+PMOS clamps hold VBP and VSP at VDD and an NMOS clamp holds VSN at VSS.
+
+.. list-table:: Bias lines
+   :header-rows: 1
+
+   * - Line
+     - Loads
+     - Unit
+     - Unit current
+     - Set by
+   * - VBP
+     - 32 slice tails, about 1.1 pF
+     - PMOS 1u/4u
+     - I_B/2
+     - two diode units for I_B
+   * - VSN
+     - 8 output-stage NMOS starve units, 0.15 pF
+     - NMOS 0.5u/4u
+     - I_B/2
+     - one VBP unit into one VSN diode of 0.57u/4u
+   * - VSP
+     - 8 output-stage PMOS starve units, 0.3 pF
+     - PMOS 1u/4u
+     - I_B/2
+     - one VSN sink of 0.57u/4u, cascoded to the VSN diode's VDS, into one VSP diode unit
+
+We use a plain PMOS diode for I_B. Between its own VSG and the tails' 0.3 V of VSD a 1u/4u unit
+changes its current by less than 1.2% at both bench currents and every corner (a scratch run
+of one diode and one tail unit at each setting and corner), so a cascode
+buys nothing on VBP, and a cascode bias either scales with I_B (the earlier level shift through
+240 kOhm) or closes a loop that needs a start-up circuit. With no cascode there is no loop at
+all, and the block starts whenever I_B arrives. The IBIAS pin sits one VSG below VDD less the
+drop of the narrow input switch, from 0.45 V at slow_cold and I_B to 0.89 V at fast_hot and
+I_B/4, inside the 0.3 V to VDD − 0.4 V over which the bench's sink holds its setting.
+
+The NMOS units have no such luck. At equal gate voltage a 0.5u/4u unit at half the supply
+carries 4.5 to 20.7% more than one at its own VGS, most at fast_hot and I_B/4 (the same scratch
+run), and a diode's
+VDS cannot be raised above its VGS within one branch. The VSN diode and the VSP sink are
+therefore drawn 0.57 um wide, which centres the error of the VSN unit over the corners and both
+settings. The VSP sink runs at the VSN diode's VDS through a cascode biased from a stacked
+diode, so VSP carries I_B/2 regardless.
+
+Fast start
+~~~~~~~~~~
+
+From the clamps VBP must fall by one VSG with 1.1 pF on it, which takes about 4 us on I_B/4
+alone. The kick (EN_BIAS high and EN_LADDER low, from a NOR gate inside the block) lasts
+exactly the N_BIAS count at every corner and setting. During the kick:
+
+- a transmission gate separates the diode from VBP, so that the diode settles on its own
+  small node in a few hundred nanoseconds;
+- a one-stage OTA in unity gain drives VBP to the diode's voltage. Its tail is a copy of I_B
+  (about 2 I_B) and each load is two tail units, so the loads sit at the diode's density and
+  the follower has no systematic offset. It drives VBP through a switch of about 200 kOhm, so
+  that VBP cannot follow the diode node's dip when the input switch first closes;
+- the OTA's inputs reach the diode through a switch of their own, which opens with the kick,
+  so that the dying pair leaves its charge on that node and not on the lines.
+
+At EN_LADDER the follower stops and the diode takes VBP again. The VSN mirror takes its gate
+from VBP, so VSN and VSP follow VBP with no overshoot. The controller drops EN_LADDER one cycle
+before EN_BIAS, and the kick runs again in that cycle, which holds the lines where they are
+and costs about 2 I_B for 1 us. In power-down the kick is low whatever EN_LADDER does, so
+EN_LADDER alone draws no current.
+
+Results
+~~~~~~~
+
+The rows of ``signoff/bias.toml`` on the drawn block's extraction, from ``signoff run
+signoff/bias.toml`` on commit a9f6b4f, which ended in SIGNOFF PASS:
+
+.. list-table:: Bias block rows (extracted)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Setting
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bias_unit_currents: worst unit error from I_B/2 (%)
+     - at most 20
+     - I_B
+     - 3.45
+     - 9.85
+     - 2.12
+   * -
+     -
+     - I_B/4
+     - 5.48
+     - 4.02
+     - 14.05
+   * - bias_startup: worst line error when EN_COMPk rises, 5 us after EN_BIAS (%)
+     - at most 1
+     - I_B
+     - 0.0012
+     - 0.0014
+     - 0.0032
+   * -
+     -
+     - I_B/4
+     - 0.0024
+     - 0.0072
+     - 0.0142
+   * - bias_startup_late: the same, I_B arriving 1 us after EN_BIAS (%)
+     - at most 1
+     - I_B
+     - 0.0012
+     - 0.0014
+     - 0.0032
+   * -
+     -
+     - I_B/4
+     - 0.0055
+     - 0.0069
+     - 0.0170
+   * - bias_kick_overshoot: farthest excursion past the final value (%)
+     - at most 1
+     - I_B
+     - 0
+     - 0.013
+     - 0.00000004
+   * - bias_clamps: lines from their rails in power-down (mV)
+     - at most 10
+     - I_B
+     - 0.00014
+     - 0.00007
+     - 0.0017
+   * - bias_pd_current: supply current with EN_BIAS low, EN_LADDER low or high (nA)
+     - at most 60
+     - I_B
+     - 0.11
+     - 0.03
+     - 2.80
+
+A line's error is its distance from its final value, read over the last 4 us of a 42 us run,
+over its step from its clamp rail. The worst unit is the VSN unit in five of the six cases,
+9.85% low at slow_cold and I_B and 14.05% high at fast_hot and I_B/4, and the VSP unit, 2.12%
+high, at fast_hot and I_B. The start-up bench (``benches/bias_startup.sp``) also wakes
+the block with I_B arriving 0.5 us after EN_LADDER, when the kick is over, and prints the
+time from I_B to the last excursion beyond 1%: 1.47 to 1.85 us at I_B and 2.81 to 3.44 us at
+I_B/4. We chose 1 us for the late row because the chip's I_B source is woken with the macro
+and may start within a controller cycle of EN_BIAS, and the case after the kick shows the lines
+starting on the diode alone.
+
+The review's block bench (``signoff sim signoff/review.toml bias_block`` on the same commit,
+extracted block) gives the lines' currents within 1% 1.11, 1.35, 1.35 and 1.07 us after
+EN_BIAS at tt, slow_cold, slow_bcs and fast_hot, against the 4 us of row ``bias_settling``.
+The same bench draws 1.255 uA from VDD at tt and I_B (2.01 I_B) and 0.315 uA at I_B/4
+(2.02 I_B), I_B itself included.
+
+Each line's ratio to I_B is one device count. Changing it costs:
+
+- tail units at I_B, one diode unit in place of two: every slice's tail doubles, about 10 uA
+  more at I_B (12 uW at tt), and the VSN branch doubles with it unless the VSN mirror keeps
+  half a unit, which no unit count gives;
+- starve units at I_B, two VSN mirror units and two VSP sinks: the output stages draw no static
+  current, so the cost is the two branches, I_B more in the block (3 I_B in all, 0.75 uW at
+  tt and I_B), and VSN and VSP settle twice as fast;
+- the kick's tail, the ratio of its 2u/4u device to the 0.57u/4u diode: current only during
+  the kick.
 
 Pins
 ----
@@ -308,16 +475,16 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - 0.19
      - mV
    * - Bias lines settled to 1%
-     - after EN_BIAS
-     - 1.42
-     - 1.43
-     - 1.44
+     - after EN_BIAS, drawn bias block
+     - 1.11
+     - 1.35
+     - 1.07
      - us
    * - Bias unit current error from I_B/2
      - drawn bias block, worst unit
-     - 8.6
-     - 2.4
-     - 13.7
+     - 3.45
+     - 9.85
+     - 2.12
      - %
    * - Output edge, slowest 10 to 90%
      - drawn output stage, one sg13g2 cell input
@@ -349,9 +516,11 @@ run of commit bd9827c gave the same figure for every row that both ran. The macr
 rows come from ``prazo.toml`` (benches trip, delay, crossing, wake, power, tracking and
 track_power) at the corners that each row names, the wake-up through the controller being
 read from the tracking bench's READY, and the whole macro's delay from ``macro.toml`` on its folded
-extraction. The ladder, tail and bias-settling rows come from the block benches of
-``review.toml`` (ladder_block, comparator_op, bias_block) on the schematics, and the bias unit
-and output edge rows from ``bias.toml`` and ``outstage.toml`` on the drawn cells. Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
+extraction. The ladder and tail rows come from the block benches of ``review.toml``
+(ladder_block, comparator_op) on the schematics, and the output edge row from ``outstage.toml``
+on the drawn cell. The two bias rows come from the redrawn block of commit a9f6b4f, the
+settling from ``signoff sim signoff/review.toml bias_block`` and the unit error from
+``signoff run signoff/bias.toml`` (Bias block). Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
 the static ones at slow_cold. The delay runs from static trip points estimated from the
 0.4 mV/us and 1 mV/us ramps, an estimate that reads about 0.04 us long at slow_cold.
 
@@ -372,16 +541,17 @@ at I_B/4, all on the extracted leaves.
 - Hysteresis is set by the load ratio and changes little. Its smallest side falls from
   8.79 mV to 6.55 mV at fast_hot and stays above 6.4 mV at the range corners.
 - Trip sigma at slow_cold stays within 1.96 to 3.58 mV, against 1.76 to 3.12 mV at I_B.
-- Wake-up is set by the controller's counts, 13.70 us at slow_cold at both settings. The bias
-  lines settle 4.0 to 5.3 us after EN_BIAS at I_B/4, against 1.8 to 2.0 us at I_B (the model's
-  block runs, Macro model). The slices are enabled 5 us after EN_BIAS, so at slow_cold and I_B/4
-  they start before the bias lines have settled. The wake bench there still gave no toggle
-  after READY.
+- Wake-up is set by the controller's counts, 13.70 us at slow_cold at both settings. In that
+  run the bias lines settled 4.0 to 5.3 us after EN_BIAS at I_B/4, against 1.8 to 2.0 us at I_B
+  (the model's block runs, Macro model), so at slow_cold and I_B/4 the slices started before
+  the bias lines had settled. The wake bench there still gave no toggle after READY. The
+  redrawn bias block of commit a9f6b4f, with its kick, settles within 1% in 1.8 to 2.4 us at
+  I_B/4 (Bias block). The macro runs above were not repeated with it.
 
-The bench's IBIAS sink pulls 3 to 11% more than its reference at 0.156 uA, so the I_B/4
-figures were made at 0.161 to 0.173 uA. The bias block's worst unit error reaches 32% at
-fast_hot at I_B/4, against 13.7% at I_B and a limit of 20% (Design failures, Unit currents
-high at I_B/4).
+The bench's IBIAS sink pulled 3 to 11% more than its reference at 0.156 uA in that run, so the
+I_B/4 figures were made at 0.161 to 0.173 uA. The earlier bias block's worst unit error reached
+32% at fast_hot at I_B/4 (Design failures, Unit currents high at I_B/4). The redrawn block
+holds 14.05% there against the limit of 20% (Bias block).
 
 .. include:: lowbias.rst
 
@@ -561,11 +731,16 @@ analysis, so the estimate leaves out the latch's regeneration.
 The smallest side of the hysteresis is 29 times the noise at fast_hot and more elsewhere, so
 noise alone cannot make a slice toggle back.
 
-No stability or start-up proof is needed. The macro holds no feedback amplifier, since each
-comparator is an open-loop pair into a latch, and no self-biased block, since the bias block
-copies the current that the bench sinks from IBIAS through mirrors with no loop. With IBIAS
-open every slice stays without current and the controller raises FAULT, as the review's
-``wake_nobias`` bench shows.
+The macro holds one feedback amplifier, the bias block's kick follower, and no self-biased
+block. Each comparator is an open-loop pair into a latch, and the bias block copies the
+current that the bench sinks from IBIAS through mirrors with no loop. The follower runs only
+during the kick. It is a one-stage OTA in unity gain whose only slow pole is the 1.1 pF of
+the tail line, so it settles with no ringing, and row ``bias_kick_overshoot`` gives at most
+0.013% past the final value at I_B (Bias block). Start-up is shown by
+``benches/bias_startup.sp`` from the power-down clamps, with I_B present, arriving 1 us after
+EN_BIAS and arriving after the kick. With IBIAS open every slice stays without current and the
+controller raises FAULT, as the review's ``wake_nobias`` bench shows (not rerun with the new
+bias block, which the top level does not yet wire).
 
 Plots
 -----
@@ -631,8 +806,11 @@ Metal3 stub of its own. The outputs leave at the far edge.
 
 The bias block (48 um by 58 um, ``layout/bias.tcl``) draws its PMOS diode units with the
 slice's tail procedure, 1u/4u units in the tail's orientation with a gate-tied dummy at each
-end of a row, its NMOS units inside their own substrate-tie ring, and its twelve level-shift
-rppd bars as one row of unit bars with a dummy at each end. The output stage (40 um by
+end of the diode, VSN mirror and VSP rows, and its NMOS units inside their own substrate-tie
+ring. The follower's loads and the upper halves of its three transmission gates sit in an arm
+of the n-well on the left, with the NMOS halves right below them and the pair, the tail and
+the kick's own mirror under those. EN_LADDER enters on Metal3 at the right edge, from
+y = 3.75 um to 4.25 um, below the VSN line. The output stage (40 um by
 13.2 um, ``layout/outstage.tcl``) is drawn once and placed eight times on the bank's top edge
 at the slice pitch, so each OUTBk runs straight into its stage. Its VSN and VSP lines run the
 length of the row on Metal3, with a VSS shield between them and the stage's own EN line and a
@@ -703,7 +881,10 @@ Not yet characterised
 ---------------------
 
 - At I_B/4 the crossing bench, the power-down current and mismatch beyond the trip bench at
-  slow_cold (Characteristics at I_B/4). The bias block's unit error at I_B/4 misses its 20%
-  at tt and fast_hot.
+  slow_cold (Characteristics at I_B/4).
+- Every macro row with the redrawn bias block, whose EN_LADDER pin the top level does not yet
+  wire (``signoff/pending``).
+- The kick under mismatch. The follower's 1u/1u pair has a random offset of a few mV, which
+  moves VBP during the kick and so the step of the tail currents when EN_LADDER rises.
 - The joining slice's pulse under mismatch or with VIN moving during its mask.
 - The sequencer's final GDS with its filler cells in a separate DRC run.

@@ -12,8 +12,10 @@ a reading of the plan's hard-macro section and from runs of the macro with only 
 drawn, and H6 from the extraction of the drawn output stage. A sixth set (T1 to T5) came from
 a reading of the plan's modes and tokens section, and T6 is the case that reading left to a
 run. A seventh set (P1 to P5) came from a reading of the plan's power section, which gates the
-controller's clock and characterises the macro at a second bias current. The table keeps every finding with the run or test
-that covers it and that run's result.
+controller's clock and characterises the macro at a second bias current. An eighth set (M1 to
+M6) came from a reading of the plan's sections on the low setting and on one macro with its
+controller, and the table holds its two findings on the bias block, M4 and M5. The table keeps
+every finding with the run or test that covers it and that run's result.
 
 Findings
 --------
@@ -204,7 +206,9 @@ Findings
        units, same orientation), with gate-tied end dummies. No replica device.
      - Row ``bias_unit_currents`` on the drawn bias block: worst unit error from I_B/2 of
        8.6%, 2.4% and 13.7% at tt, slow_cold and fast_hot (the NMOS starve unit at fast_hot).
-       The slice tails themselves have no end dummies (``signoff/pending``).
+       The slice tails themselves have no end dummies (``signoff/pending``). On the redrawn
+       block (commit a9f6b4f) the row holds at I_B and I_B/4: 3.45% and 5.48% at tt, 9.85%
+       and 4.02% at slow_cold, 2.12% and 14.05% at fast_hot.
    * - H6
      - In the drawn output stage EN_COMP ran beside VSN and VSP, about 5.9 fF to each per
        stage. With IBIAS open the starve lines float, and the EN_COMP edge turned the starve
@@ -347,6 +351,31 @@ Findings
        bench, at most 15.70 us, gave 15.699 us at tt, slow_cold and fast_hot in the CI run of
        commit bd9827c. A ``signoff sim`` of that bench at slow_cold before the gate (commit
        601bbd2) gave 15.699 us too. ``tb/controller_tb.sv`` checks READY on edge 15.
+
+   * - M4
+     - Counts cannot settle the bias at both settings on a controller synthesised once. At
+       I_B/4 the lines settled 4.0 to 5.3 us after EN_BIAS, and one more N_BIAS cycle would
+       delay READY at I_B too.
+     - high
+     - A kick inside the bias block while EN_BIAS is high and EN_LADDER low: a follower drives
+       VBP to the input diode's voltage, and its length is the N_BIAS count at every corner
+       and setting.
+     - Rows ``bias_startup`` and ``bias_kick_overshoot`` in ``signoff/bias.toml`` on commit
+       a9f6b4f: every line within 0.015% of its final value when EN_COMPk rises at both
+       settings and the three corners, and at most 0.013% past it at I_B. The wake bench's
+       print of the lines at EN_COMPk and its row at slow_cold and fast_hot wait for the top
+       level to wire EN_LADDER (``signoff/pending``).
+   * - M5
+     - The cascode bias either keeps the I·R headroom fault or adds a loop with no start-up
+       proof.
+     - high
+     - No cascode on the input diode, whose unit changes its current by less than 1.2% between
+       its VSG and the tails' VSD, so there is neither a resistor nor a loop. The VSN diode is
+       widened for the loads' higher VDS.
+     - Row ``bias_unit_currents`` at both settings, 14.05% at worst, and rows
+       ``bias_startup`` and ``bias_startup_late`` from the power-down clamps, with I_B present
+       and arriving 1 us after EN_BIAS, at most 0.017%. With I_B arriving after the kick the
+       lines come within 1% 1.47 to 3.44 us after it (``benches/bias_startup.sp``).
 
 Hysteresis over the range
 -------------------------

@@ -406,3 +406,62 @@ that run. Every event of the deck after EN_BIAS is now delayed by ``bias_lead``,
 ``scripts/params.tcl`` from the ratio of the default to the bench current, which is 15.03 us
 at 0.156 uA and zero at I_B. The bias lines then settle in 4.05 to 5.29 us at the three
 corners and every corner passes.
+
+Starve unit widened for the loads' VDS
+--------------------------------------
+
+With the cascode bias replaced by a plain input diode, the tail and VSP units came within 3%
+of I_B/2 at both bench currents, but the VSN unit was 3.7 to 22.4% high (scratch runs of the
+new schematic with the cell bench's loads, 22.4% at fast_hot and I_B/4). A single pair of
+0.5u/4u NMOS with equal gate voltages, one at its own VGS and one at half the supply, showed
+the same 4.5 to 20.7%, so the whole error is the loads' higher VDS and nothing in the mirror
+above. No drain lift fits in one branch, because a diode's VDS can never exceed its VGS. The
+VSN diode and the VSP sink that copies it are now 0.57 um wide, which moves the VSN unit to
+-9.9 to +14.0% over the three corners and both currents (``signoff run signoff/bias.toml`` on
+commit a9f6b4f).
+
+Follower offset moved the lines when the kick ended
+---------------------------------------------------
+
+The first kick follower had a fixed tail of 0.5 to 1.5 uA from a long NMOS on the kick and
+loads of 1u/1u. Its loads sat at a VSG other than the diode's, so the pair ran at unequal VDS
+and the follower held VBP 1 to 3 mV from the diode. When EN_LADDER closed the line switch the
+tail currents stepped by 2 to 4% at I_B, and the review row ``bias_settling`` read 4.4 to
+4.7 us against 4 us in scratch runs. A tail copied from I_B with loads of two tail units a side
+put the loads at the diode's own density and left 0.1 to 0.3 mV. The pair and the tail's copy
+then dumped their gate charge on the diode node as the tail died, and the joined lines stepped
+by 2.4 mV at tt, so ``bias_settling`` still read 4.1 to 4.3 us with a 1u/1u pair. The
+follower's inputs now reach the diode through a switch of their own that opens with the kick,
+and ``bias_settling`` is 1.07 to 1.35 us at I_B (``signoff sim signoff/review.toml
+bias_block`` on commit a9f6b4f).
+
+Diode node pulled down at EN_BIAS
+---------------------------------
+
+When the input switch closes, the bench sink's drain, which sat at 0 V while the switch was
+open, takes its charge from the diode node, and in scratch runs that node fell from VDD to
+0.35 to 0.43 V for about 50 ns at I_B. With the VSN mirror's gate on the diode node, VSN
+overshot its final value by 30% at tt. With the copied tail, the follower followed the dip and
+VBP went 8 to 22% past its final value at I_B. The VSN mirror now takes its gate from the tail
+line, and the follower drives the line through a switch of about 200 kOhm, so that the line
+cannot follow a 50 ns dip. The overshoot row reads 0 to 0.013% at I_B (``bias_kick_overshoot``,
+same run).
+
+Long follower tail leaked at fast_hot
+-------------------------------------
+
+The long tail of the follower, with its gate at 0 V after the kick, leaks through the
+diode-connected half of the pair out of VBP, by the kit's figure about 30 nA per unit of W/L at
+fast_hot. In a scratch run with a 4.56u/4u tail the tail units read 4.3% high at fast_hot and
+I_B/4, and the same path would have drawn that current in power-down. A
+short-channel switch on the kick now sits under the tail.
+
+Kick ran again between EN_LADDER and EN_BIAS
+--------------------------------------------
+
+The first ``bias_block`` run on the new block read a settling of 29.98 us and an awake
+current of 1.99 uA at every corner. The controller drops EN_LADDER one cycle before EN_BIAS,
+so the kick runs again for that cycle, and the bench read its final values at 38 to 40 us,
+across that second kick. The second kick holds the lines where they are and costs about
+2 I_B for 1 us, so the block is unchanged, and the bench now reads its awake figures from
+34 to 38 us.

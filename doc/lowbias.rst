@@ -149,7 +149,10 @@ a little more than I_B/4. The same bias
 block bench with ``signoff sim signoff/review.toml bias_block --at ibias_bench=0.156e-6`` on
 the same commit measured 0.1675 uA at tt, 0.1612 uA at slow_cold and 0.1728 uA at fast_hot in
 the IBIAS pin. The same command without ``--at`` measured 0.6306, 0.6123 and 0.6451 uA at
-I_B, within 3.2% of the reference.
+I_B, within 3.2% of the reference. The bias block was redrawn since, on a sink within 1% of
+its setting, and ``signoff/bias.toml`` holds the row at both settings: 5.48%, 4.02% and
+14.05% at I_B/4 at tt, slow_cold and fast_hot (``signoff run signoff/bias.toml`` on commit
+a9f6b4f). This run was not repeated with it.
 
 The following were not run at I_B/4:
 

@@ -37,7 +37,7 @@ kit's stock OpenROAD flow (`flow/`).
          │ disconnect switch (EN_LADDER)     │   │ 4/3 loads    │   │ PD clamp  │
  VREFL ──┘                                   │   └──────▲───────┘   └─────▲─────┘
  VIN ────────────────────────────────────────┴──► + (all eight)      │
- IBIAS ──► bias: cascoded mirror, power-down switches (EN_BIAS) ─────┴── tail and starve lines
+ IBIAS ──► bias: diode and mirrors, kick follower, power-down switches ┴── tail and starve lines
  controller (1 MHz)
    sequencer: WAKE ► EN_BIAS ► EN_LADDER ► all EN_COMPk ► settle ► two equal valid codes ► READY
    tracker:   level L from OUTk ► UP or DN with LEVEL[3:0] at every move of L
@@ -108,7 +108,8 @@ hysteresis sides of 6.43 to 10.63 mV and a worst delay of 1.71 us over the three
 the two range corners, and no token error at tt, slow_cold and fast_hot. It missed the bias
 block's unit-error row at tt (23.8%) and fast_hot (32.3%) against 20%, because the bench's
 IBIAS sink pulls 3 to 11% more than 0.156 uA and the macro's VSN starve unit runs high at
-that current (`doc/failures.rst`). That row is not in CI. The model's sets at I_B/4
+that current (`doc/failures.rst`). The redrawn bias block holds that row at both settings in
+`signoff/bias.toml`, 14.05% at worst (fast_hot, I_B/4). The model's sets at I_B/4
 (`make params SETTING=lowbias` on commit bd0d94a) agree with the macro within 0.146 mV at tt,
 0.136 mV at slow_cold and 0.144 mV at fast_hot, and the ten-second ECG record in TRACK mode
 gives 248 tokens and 22.37 mV rms rebuild error at I_B/4 against 242 tokens and 23.07 mV at
@@ -146,11 +147,19 @@ kit's DRC with no error and matched its schematic in LVS in that run:
 | Configuration | Row on the drawn cell | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | `bank` | wrong output bits at nine static inputs | 0 | 0 | 0 |
-| `bias` | worst unit current error from I_B/2 (at most 20%) | 8.6% | 2.4% | 13.7% |
-| `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0001 mV | 0.0001 mV | 0.003 mV |
+| `bias` | worst unit current error from I_B/2 (at most 20%), at I_B and at I_B/4 | 3.45%, 5.48% | 9.85%, 4.02% | 2.12%, 14.05% |
+| `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0001 mV | 0.0001 mV | 0.002 mV |
+| `bias` | worst bias line error when EN_COMPk rises (at most 1%), at I_B and at I_B/4 | 0.0012%, 0.0024% | 0.0014%, 0.0072% | 0.0032%, 0.014% |
 | `outstage` | slowest 10 to 90% edge into one cell input (at most 50 ns) | 22.2 ns | 20.5 ns | 24.3 ns |
 | `outstage` | power-down output from its level (at most 50 mV) | 0.0001 mV | 0.00004 mV | 0.003 mV |
 | `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.876 us | 0.976 us | 0.789 us |
+
+The three `bias` rows are from `signoff run signoff/bias.toml` on commit a9f6b4f, which
+redrew the bias block with a kick follower and an EN_LADDER port and ended in SIGNOFF PASS. The
+top level does not wire EN_LADDER to the block yet, so no macro row was run with it
+(`signoff/pending`), and the other rows above are from the CI runs named before the block
+changed. The datasheet's Bias block section has the block's design and every figure of its
+rows.
 
 `signoff/macro.toml` also checks the LEF (401 by 112 um, obstruction on Metal1 to Metal5,
 every pin with its direction and use) and that the committed `layout/prazo.lef` and
@@ -160,7 +169,7 @@ temperature and process range where each hysteresis limit is nearest: 12.41 mV a
 1.32 V, 70 C and 8.59 mV at fast, 1.08 V, 70 C, each held 2 mV inside the specification's
 limits. It also holds the exit from TRACK mode, where six slices join at once beside the two
 that bracket VIN: no edge on those two outputs and no token at any of its four corners.
-`signoff/pending` is empty.
+`signoff/pending` holds one row, the top-level wiring of the bias block's EN_LADDER.
 
 Outside CI, `make tracking-sine` ran the crossing bench's two periods of the 1 kHz sine with
 the controller in TRACK mode: at tt on commit 82f819b, 32 tokens and 0 errors in 18 minutes,
