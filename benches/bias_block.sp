@@ -56,14 +56,6 @@ Xtail20 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p a
 Xtail21 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtail22 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtail23 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail24 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail25 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail26 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail27 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail28 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail29 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail30 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail31 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xstarve_p0 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xstarve_p1 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xstarve_p2 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -95,7 +87,7 @@ linearize
 * WINDOWS ON THE 10 NS GRID
 let half_supply = mean(v(vlogic)[100,200]) / 2
 let en_rise = vecmin(time + 1 * (v(en_bias) lt half_supply))
-let tail = -i(vtail_supply) / 32
+let tail = -i(vtail_supply) / 24
 let starve_p = -i(vstarve_p_supply) / 8
 let starve_n = -i(vstarve_n_drain) / 8
 

@@ -28,8 +28,8 @@ Xsink ibias vbench 0 bias_sink
 Xbias ibias en_bias en_ladder vbp vsp vsn vdd 0 bias
 
 * LINE LOADS
-* The eight slices' tails and the eight output stages' starve units, each draining into a bench
-* supply: tails at 0.3 V of VSD, starve units at half the supply.
+* The three tail units of each of the eight slices and the eight output stages' starve units,
+* each draining into a bench supply: tails at 0.3 V of VSD, starve units at half the supply.
 Xtail0 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtail1 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtail2 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,14 +54,6 @@ Xtail20 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p a
 Xtail21 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtail22 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xtail23 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail24 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail25 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail26 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail27 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail28 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail29 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail30 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtail31 tail_drain vbp tail_supply tail_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xstarve_p0 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xstarve_p1 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xstarve_p2 starve_p_drain vsp starve_p_supply starve_p_supply sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -94,14 +86,14 @@ tran 10n 36u 0 10n
 linearize
 
 * AWAKE, 12 TO 15 US
-let tail_unit_ua = -mean(i(vtail_supply)[1200,1500]) / 32 * 1e6
+let tail_unit_ua = -mean(i(vtail_supply)[1200,1500]) / 24 * 1e6
 let starve_p_ua = -mean(i(vstarve_p_supply)[1200,1500]) / 8 * 1e6
 let starve_n_ua = -mean(i(vstarve_n_drain)[1200,1500]) / 8 * 1e6
 print tail_unit_ua starve_p_ua starve_n_ua
 
-* Each unit is meant to carry I_B/2.
+* A tail unit is meant to carry I_B and a starve unit I_B/2.
 let unit_ua = mean(v(unit_target)[1200,1500])
-let tail_error = abs(tail_unit_ua / unit_ua - 1)
+let tail_error = abs(tail_unit_ua / (2 * unit_ua) - 1)
 let starve_p_error = abs(starve_p_ua / unit_ua - 1)
 let starve_n_error = abs(starve_n_ua / unit_ua - 1)
 let worst = (tail_error + starve_p_error + abs(tail_error - starve_p_error)) / 2

@@ -46,14 +46,6 @@ XTAIL20 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.6
 XTAIL21 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTAIL22 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTAIL23 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL24 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL25 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL26 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL27 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL28 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL29 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL30 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTAIL31 TAIL_DRAIN VBP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSTARVEP0 HALF VSP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSTARVEP1 HALF VSP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSTARVEP2 HALF VSP VDDL VDDL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -14,7 +14,8 @@ VDDOUT vddout 0 {vdd}
 VDDB vddb 0 {vdd}
 
 * BIAS AND ENABLES
-* EN_BIAS rises at 2 us. The slices then wake twice with their inputs on the side away from
+* EN_BIAS rises at 2 us and EN_LADDER 4 us later, which ends the bias block's kick. The slices
+* then wake twice with their inputs on the side away from
 * the power-down pattern (phase_a) and twice with them on its side (phase_b): all eight at
 * once for 4 us from the phase's start, after the bias lines have settled, and then each
 * alone for 1 us, slice k from 6 + 1.5k us after that start, as a slice joins the window in
@@ -23,7 +24,7 @@ VDDB vddb 0 {vdd}
 * bench current, because the bias lines then take longer than 5 us to settle.
 .param bias_lead = 0
 VABIAS abias 0 PWL(0 0 2u 0 2.01u {vdd})
-VALADDER aladder 0 0
+VALADDER aladder 0 PWL(0 0 6u 0 6.01u {vdd})
 VACOMP acomp 0 0
 XEN abias aladder acomp en_bias en_ladder nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 vddb 0 enable_drivers
 .param phase_a = {7u + bias_lead} phase_b = {27u + bias_lead} all_length = 4u join_first = 6u join_pitch = 1.5u join_length = 1u
@@ -68,7 +69,7 @@ XEN5 en_comp5 a5 vddb 0 sg13g2_buf_1
 XEN6 en_comp6 a6 vddb 0 sg13g2_buf_1
 XEN7 en_comp7 a7 vddb 0 sg13g2_buf_1
 XSINK ibias vddb 0 bias_sink
-XBIAS ibias en_bias vbp vsp vsn vddbias 0 bias
+XBIAS ibias en_bias en_ladder vbp vsp vsn vddbias 0 bias
 
 * LEVELS
 * Each slice sees its ideal level through the ladder's own source resistance at that tap.

@@ -15,13 +15,13 @@ VDDB vddb 0 {vdd}
 
 * BIAS AND ENABLES
 VABIAS abias 0 {vdd}
-VALADDER aladder 0 0
+VALADDER aladder 0 {vdd}
 VACOMP acomp 0 {vdd}
 XEN abias aladder acomp en_bias en_ladder en_comp0 en_comp1 en_comp2 en_comp3 en_comp4 en_comp5
 + en_comp6 en_comp7 vddb 0 enable_drivers
 VIBIAS ibias ibias_sink 0
 XSINK ibias_sink vddb 0 bias_sink
-XBIAS ibias en_bias vbp vsp vsn vddbias 0 bias
+XBIAS ibias en_bias en_ladder vbp vsp vsn vddbias 0 bias
 
 * LEVELS
 * Each slice sees its ideal level through the ladder's own source resistance at that tap.

@@ -97,14 +97,14 @@ proc bias::draw {} {
     # UNIT ROW
     # The copy, the input diode and the VSP diode, drawn as the slices draw their tails. The end
     # fingers of the diode and VSP rows are dummies with both sides on one net, under the row's
-    # own gate.
+    # own gate. The diode is one unit, and its right dummy has both sides on the diode.
     device XCOPY sg13_lv_pmos 3.34 53.0 w 1 l 4 nf 1 topc 0 botc 1
-    device XDIODE sg13_lv_pmos 15.61 53.0 w 1 l 4 nf 4 topc 0 botc 1 conn_gates 1
+    device XDIODE sg13_lv_pmos 13.42 53.0 w 1 l 4 nf 3 topc 0 botc 1 conn_gates 1
     device XDIODEP sg13_lv_pmos 35.0 53.0 w 1 l 4 nf 3 topc 0 botc 1 conn_gates 1
-    foreach x {1.15 6.85 11.23 19.99 24.37 28.43 32.81} {
+    foreach x {1.15 6.85 11.23 28.43 32.81} {
         strip $x 53.4 $top
     }
-    foreach x {15.61 37.19 41.57} {
+    foreach x {15.61 19.99 37.19 41.57} {
         strip $x 52.295 52.7
     }
 
@@ -112,13 +112,14 @@ proc bias::draw {} {
     stack 30.62 52.35
 
     # MIRROR ROW
-    # The VSN mirror unit between its dummies, gates on VBP.
+    # The VSN mirror, two units in series after a dummy, gates on VBP. The strip between the
+    # two units is their middle node.
     device XMIRN sg13_lv_pmos 8.0 48.5 w 1 l 4 nf 3 topc 0 botc 1 conn_gates 1
     foreach x {1.43 5.81 10.19 14.57} {
         strip $x 48.9 49.65
     }
     bar1 0.75 5.94 49.5
-    bar1 10.06 23.82 49.5
+    bar1 14.44 23.82 49.5
 
     # LOADS
     # The follower's loads, two tail units a side under one gate.
@@ -178,7 +179,7 @@ proc bias::draw {} {
 
     # TAIL AND ITS MIRROR
     device XTAIL sg13_lv_nmos 9.41 27.5 w 2 l 4 nf 1 topc 0 botc 1
-    device XTAILD sg13_lv_nmos 15.0 27.5 w 0.57 l 4 nf 1 topc 1 botc 0
+    device XTAILD sg13_lv_nmos 15.0 27.215 w 1.14 l 4 nf 1 topc 1 botc 0
     device XCOPYSW sg13_lv_nmos 5.785 27.0 w 0.5 l 0.13 nf 1 topc 1 botc 0
     device XTAILSW sg13_lv_nmos 6.965 24.3 w 1 l 0.13 nf 1 topc 1 botc 0
     rect metal1 5.91 26.295 13.23 26.455

@@ -138,6 +138,8 @@ proc draw_prazo {} {
     prazo::stack $enLadder -2.0 3 4
     prazo::rect metal2 7.75 -2.25 8.25 0.5
     prazo::stack 8.0 -2.0 2 3
+    prazo::wire3 -14.0 [expr {$enLadder + 0.25}] -0.65
+    prazo::stack $enLadder -0.65 3 4
 
     prazo::lane $enBias -7.25 $top
     prazo::wire3 -38.85 [expr {$enBias + 0.25}] -7.0

@@ -9,7 +9,7 @@ set topwires::nets {
     VREFL     port     {bank VREFL 1}
     IBIAS     port     {bias IBIAS 1}
     EN_BIAS   port     {bias EN_BIAS 1}
-    EN_LADDER port     {bank EN_LADDER 1}
+    EN_LADDER port     {bank EN_LADDER 1 bias EN_LADDER 1}
     VBP       internal {bank VBP 1 bias VBP 1}
     VSP       internal {bias VSP 1 outstage VSP 8}
     VSN       internal {bias VSN 1 outstage VSN 8}

@@ -10,7 +10,7 @@
 XBANK VIN VREFH VREFL EN_LADDER EN_COMP0 EN_COMP1 EN_COMP2 EN_COMP3 EN_COMP4 EN_COMP5 EN_COMP6
 + EN_COMP7 VBP OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7
 + VDD VSS bank
-XBIAS IBIAS EN_BIAS VBP VSP VSN VDD VSS bias
+XBIAS IBIAS EN_BIAS EN_LADDER VBP VSP VSN VDD VSS bias
 
 * OUTPUT STAGES
 * Slice 7 holds high in power-down and the others low, so the pattern is no thermometer code.
