@@ -122,13 +122,14 @@ proc bias::draw {} {
     bar1 14.44 23.82 49.5
 
     # LOADS
-    # The follower's loads, two tail units a side under one gate.
+    # The follower's loads, one tail unit a side under one gate, between dummies that have both
+    # sides on the mirror node and on the output.
     device XLOAD sg13_lv_pmos 10.5 43.5 w 1 l 4 nf 4 topc 0 botc 1 conn_gates 1
-    foreach x {1.74 10.5 19.26} {
-        strip $x 43.9 44.75
-    }
+    strip 10.5 43.9 44.75
     bar1 0.75 19.39 44.6
-    strip 6.12 42.795 43.2
+    foreach x {1.74 6.12} {
+        strip $x 42.795 43.2
+    }
 
     # TRANSMISSION GATES
     # PMOS halves at y = 40 with their gates on top, NMOS halves at y = 35.8 with their gates
@@ -267,8 +268,9 @@ proc bias::draw {} {
     via 14.22 38.6
     wire2 14.22 31.8 43.6
     via 14.22 31.8
-    bar2 14.07 15.03 43.6
+    bar2 14.07 19.41 43.6
     via 14.88 43.6
+    via 19.26 43.6
 
     # COPY DRAIN
     via 5.53 53.0

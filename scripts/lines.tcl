@@ -10,12 +10,14 @@ namespace eval lines {
 }
 
 # Each line's error as the first slice is enabled: its distance from its final value, the last
-# point of the run, over its step from its clamp rail, in percent.
+# point of the run, over its step from its clamp rail, in percent. It is read where EN_COMP0
+# passes a tenth of the supply on its rise, because the slices' headers and the output stages
+# kick every line as they turn on, later in the edge.
 proc lines::measure {table vdd} {
     variable lines
     set time [waves::column $table [waves::scale $table]]
     set enableAt {}
-    foreach edge [waves::crossings $time [waves::column $table v(en_comp0)] [expr {$vdd / 2.0}]] {
+    foreach edge [waves::crossings $time [waves::column $table v(en_comp0)] [expr {$vdd / 10.0}]] {
         if {[lindex $edge 1] eq "rise"} {
             set enableAt [lindex $edge 0]
             break

@@ -26,10 +26,9 @@ Xline_n VBP EN_LADDER diode VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 
 * KICK FOLLOWER
 * A one-stage OTA in unity gain drives VBP to the diode's voltage during the kick. Its tail is a
-* copy of about 2 I_B and each load two tail units. The loads then run at half the diode's
-* density, which leaves VBP up to 0.9% of its step from the diode at the kick's end, and the
-* line closes that within the 1 us before EN_COMPk. A tail of 4 I_B took VBP 3.5% past its final
-* value at fast_hot. The inputs reach the diode through their own
+* copy of about 2 I_B and each load one tail unit, so the loads sit at the diode's VSG and the
+* follower has no systematic offset at either bench current. A tail of 4 I_B took VBP 3.5% past
+* its final value at fast_hot. The inputs reach the diode through their own
 * switch, which opens with the kick, so that the dying pair and copy dump their charge on the
 * sense node and not on the lines.
 Xsense_n sense kick diode VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, for the least charge at the kick's end
@@ -41,10 +40,10 @@ Xtail follower_tail tail_gate tail_source VSS sg13_lv_nmos w=2u l=4u as=0.68p ad
 Xtail_switch tail_source kick VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cuts the long tail's leakage in power-down
 Xpair_a follower_mirror sense follower_tail VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small gate, small charge on the sense node
 Xpair_b follower_out follower_out follower_tail VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload_a0 follower_mirror follower_mirror VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tail units, at the diode's density
-Xload_a1 follower_mirror follower_mirror VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload_b0 follower_out follower_mirror VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload_b1 follower_out follower_mirror VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xload_a_dummy follower_mirror follower_mirror follower_mirror VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; end dummies of the load row
+Xload_a follower_mirror follower_mirror VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tail unit a side, at the diode's density
+Xload_b follower_out follower_mirror VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xload_b_dummy follower_out follower_mirror follower_out VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmirror_off follower_mirror kick VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 Xout_n VBP kick follower_out VSS sg13_lv_nmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; about 200 kOhm, so that VBP cannot follow the diode's dip at EN_BIAS
 Xout_p VBP EN_LADDER follower_out VDD sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u

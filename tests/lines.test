@@ -6,16 +6,16 @@ source [file join $here .. scripts lines.tcl]
 
 # LINE TABLES
 # Each line settles exponentially from its clamp rail to its final value with its own time
-# constant, and EN_COMP0 passes half the supply at 5 us.
+# constant. EN_COMP0 rises in 0.4 us and passes a tenth of the supply at 5 us.
 proc write_lines {name taus {finals {0.75 0.70 0.30}} {enable 5e-6}} {
     set path [file join [temporaryDirectory] $name]
     set handle [open $path w]
     puts $handle "time v(en_comp0) v(xdut.xcore.vbp) v(xdut.xcore.vsp) v(xdut.xcore.vsn)"
     lassign $finals vbp vsp vsn
     lassign $taus tbp tsp tsn
-    for {set k 0} {$k <= 400} {incr k} {
-        set t [expr {$k * 0.1e-6}]
-        set en [expr {1.2 * min(1.0, max(0.0, ($t - $enable) / 0.2e-6 + 0.5))}]
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 0.01e-6}]
+        set en [expr {1.2 * min(1.0, max(0.0, ($t - $enable) / 0.4e-6 + 0.1))}]
         set row [list $t $en \
             [expr {$vbp + (1.2 - $vbp) * exp(-$t / $tbp)}] \
             [expr {$vsp + (1.2 - $vsp) * exp(-$t / $tsp)}] \

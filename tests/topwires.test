@@ -21,7 +21,7 @@ proc leaves {} {
         lappend bank "C$net $net VSS 1f"
     }
     set bias {* bias}
-    foreach net {IBIAS EN_BIAS VBP VSP VSN} {
+    foreach net {IBIAS EN_BIAS EN_LADDER VBP VSP VSN} {
         lappend bias "C$net $net VSS 1e-15"
     }
     set stage {* outstage}
@@ -34,7 +34,7 @@ proc leaves {} {
 
 proc macro {{extra {}}} {
     set lines {* prazo}
-    foreach {net leafTotal} {VIN 1 VREFH 1 VREFL 1 IBIAS 1 EN_BIAS 1 EN_LADDER 1 vbp 2 vsn 9} {
+    foreach {net leafTotal} {VIN 1 VREFH 1 VREFL 1 IBIAS 1 EN_BIAS 1 EN_LADDER 2 vbp 2 vsn 9} {
         lappend lines "C$net $net VSS [expr {$leafTotal + 1}]f"
     }
     lappend lines "Cvsp vsp VSS 9f" "Cvsp2 vsp xbank_a 3f"
@@ -46,8 +46,8 @@ proc macro {{extra {}}} {
 
 test topwires-known "the macro's total less the leaves', coupling counted on both nets" -body {
     set added [topwires::measure [macro] [leaves]]
-    lmap net {VIN EN_COMP0 EN_COMP7 VBP VSP VSN OUTB3 OUT3} {format %.3g [expr {1e15 * [dict get $added $net]}]}
-} -result {1 1 1 1 3 1 1 1}
+    lmap net {VIN EN_LADDER EN_COMP0 EN_COMP7 VBP VSP VSN OUTB3 OUT3} {format %.3g [expr {1e15 * [dict get $added $net]}]}
+} -result {1 1 1 1 1 3 1 1 1}
 
 test topwires-missing-net "a top net with no capacitance in the macro fails" -body {
     set path [extraction short.spice {{* prazo} {CVIN VIN VSS 2f}}]
