@@ -20,14 +20,11 @@ VDDB vddb 0 {vdd}
 * once for 4 us from the phase's start, after the bias lines have settled, and then each
 * alone for 1 us, slice k from 6 + 1.5k us after that start, as a slice joins the window in
 * TRACK mode. Each slice enable has its own buffer, as in the enable drivers.
-* bias_lead delays everything after EN_BIAS. scripts/params.tcl sets it below the default
-* bench current, because the bias lines then take longer than 5 us to settle.
-.param bias_lead = 0
 VABIAS abias 0 PWL(0 0 2u 0 2.01u {vdd})
 VALADDER aladder 0 PWL(0 0 6u 0 6.01u {vdd})
 VACOMP acomp 0 0
 XEN abias aladder acomp en_bias en_ladder nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 vddb 0 enable_drivers
-.param phase_a = {7u + bias_lead} phase_b = {27u + bias_lead} all_length = 4u join_first = 6u join_pitch = 1.5u join_length = 1u
+.param phase_a = 7u phase_b = 27u all_length = 4u join_first = 6u join_pitch = 1.5u join_length = 1u
 VA0 a0 0 PWL(0 0 {phase_a} 0 {phase_a+10n} {vdd} {phase_a+all_length} {vdd} {phase_a+all_length+10n} 0
 + {phase_a+join_first} 0 {phase_a+join_first+10n} {vdd} {phase_a+join_first+join_length} {vdd} {phase_a+join_first+join_length+10n} 0
 + {phase_b} 0 {phase_b+10n} {vdd} {phase_b+all_length} {vdd} {phase_b+all_length+10n} 0
@@ -99,10 +96,9 @@ RL7 lev7 ref7 100
 * hysteresis band a slice that wakes alone keeps the state it powers up in, which at fast_hot
 * is not always the input's side. So from 11.6 us, while every slice is off, each input sits
 * 15 mV past its level, outside the band, as a slice that joins the window in TRACK mode sees
-* it: away from the power-down pattern until 25 us, and on its side from 25.1 us (each time
-* plus bias_lead).
+* it: away from the power-down pattern until 25 us, and on its side from 25.1 us.
 .param d_wake = 0.002 d_join = 0.015
-.param t_hold = {11.5u + bias_lead} t_join = {11.6u + bias_lead} t_turn = {25u + bias_lead} t_side = {25.1u + bias_lead}
+.param t_hold = 11.5u t_join = 11.6u t_turn = 25u t_side = 25.1u
 VI0 src0 0 PWL(0 {l0+d_wake} {t_hold} {l0+d_wake} {t_join} {l0+d_join} {t_turn} {l0+d_join}
 + {t_side} {l0-d_join})
 VI1 src1 0 PWL(0 {l1+d_wake} {t_hold} {l1+d_wake} {t_join} {l1+d_join} {t_turn} {l1+d_join}
@@ -147,7 +143,7 @@ XO6 outb6 en_comp6 vsp vsn 0 out6 vddout 0 outstage
 XO7 outb7 en_comp7 vsp vsn vddout out7 vddout 0 outstage
 XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 
-.csparam t_stop = {45u + bias_lead}
+.csparam t_stop = 45u
 
 .control
 set wr_singlescale

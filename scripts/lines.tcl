@@ -11,13 +11,14 @@ namespace eval lines {
 
 # Each line's error as the first slice is enabled: its distance from its final value, the last
 # point of the run, over its step from its clamp rail, in percent. It is read where EN_COMP0
-# passes a tenth of the supply on its rise, because the slices' headers and the output stages
-# kick every line as they turn on, later in the edge.
+# passes 1% of the supply on its rise. Later in the edge the enable lanes couple into every line
+# (VSN moves by about 1% of its step by the time EN_COMP0 reaches a tenth of the supply), and the
+# slices' headers and the output stages kick the lines as they turn on.
 proc lines::measure {table vdd} {
     variable lines
     set time [waves::column $table [waves::scale $table]]
     set enableAt {}
-    foreach edge [waves::crossings $time [waves::column $table v(en_comp0)] [expr {$vdd / 10.0}]] {
+    foreach edge [waves::crossings $time [waves::column $table v(en_comp0)] [expr {$vdd / 100.0}]] {
         if {[lindex $edge 1] eq "rise"} {
             set enableAt [lindex $edge 0]
             break

@@ -99,20 +99,7 @@ proc params::woken {time wave half from to k side} {
     return [expr {[lindex $edges end 0] - $from}]
 }
 
-# The bias lines slew in about C V / I_B. Below the default bench current every event of
-# benches/model_bias.sp after EN_BIAS comes later by bias_lead, which stretches the bias's wait
-# before the first wake-up by the ratio of the two currents.
-proc params::lead {current default} {
-    variable biasOn
-    variable phases
-    if {![string is double -strict $current] || $current <= 0} {
-        error "params: the bench current '$current' is not a positive number"
-    }
-    set wait [expr {[lindex $phases 1] - $biasOn}]
-    return [expr {max(0.0, 1e-9 * round(1e9 * $wait * ($default / $current - 1.0)))}]
-}
-
-proc params::bias {table vdd {lead 0.0}} {
+proc params::bias {table vdd} {
     variable biasOn
     variable phases
     variable allLength
@@ -120,7 +107,7 @@ proc params::bias {table vdd {lead 0.0}} {
     variable joinPitch
     variable joinLength
     variable biasBand
-    set starts [concat {*}[lmap {side start} $phases {list $side [expr {$start + $lead}]}]]
+    set starts $phases
     set time [waves::column $table [waves::scale $table]]
     set compOn [lindex $starts 1]
     set settled $biasOn
@@ -240,20 +227,17 @@ proc params::main {arguments} {
     set vrefh [decks::env SIGNOFF_VREFH]
     set corner [decks::env SIGNOFF_CORNER]
 
-    set lead [params::lead [decks::bench_current $root] [decks::default_current $root]]
-
     foreach bench {model_ladder model_bias model_slices} {
-        set extra [expr {$bench eq "model_bias" ? [list [format ".param bias_lead = %.4e" $lead]] : {}}]
-        decks::simulate [decks::localise $root benches/$bench.sp [file join $folder $bench.sp] $extra]
+        decks::simulate [decks::localise $root benches/$bench.sp [file join $folder $bench.sp]]
     }
     set figures [dict create corner $corner vdd $vdd temp [decks::env SIGNOFF_TEMP] \
         vrefl $vrefl vrefh $vrefh]
     set figures [dict merge $figures \
         [params::ladder [waves::read [file join $folder ladder.txt]]] \
-        [params::bias [waves::read [file join $folder bias.txt]] $vdd $lead] \
+        [params::bias [waves::read [file join $folder bias.txt]] $vdd] \
         [params::slices [waves::read [file join $folder slices.txt]] $vdd $vrefl $vrefh]]
     set settling [dict filter $figures key settle_all_* settle_alone_*]
-    params::write [file join $folder settling.txt] [dict merge [dict create bias_lead $lead] $settling] \
+    params::write [file join $folder settling.txt] $settling \
         $corner "tclsh scripts/params.tcl"
     params::write [file join $folder params.txt] [dict remove $figures {*}[dict keys $settling]] \
         $corner "tclsh scripts/params.tcl"

@@ -6,7 +6,7 @@ source [file join $here .. scripts lines.tcl]
 
 # LINE TABLES
 # Each line settles exponentially from its clamp rail to its final value with its own time
-# constant. EN_COMP0 rises in 0.4 us and passes a tenth of the supply at 5 us.
+# constant. EN_COMP0 rises in 0.4 us and passes 1% of the supply at 5 us.
 proc write_lines {name taus {finals {0.75 0.70 0.30}} {enable 5e-6}} {
     set path [file join [temporaryDirectory] $name]
     set handle [open $path w]
@@ -15,7 +15,7 @@ proc write_lines {name taus {finals {0.75 0.70 0.30}} {enable 5e-6}} {
     lassign $taus tbp tsp tsn
     for {set k 0} {$k <= 4000} {incr k} {
         set t [expr {$k * 0.01e-6}]
-        set en [expr {1.2 * min(1.0, max(0.0, ($t - $enable) / 0.4e-6 + 0.1))}]
+        set en [expr {1.2 * min(1.0, max(0.0, ($t - $enable) / 0.4e-6 + 0.01))}]
         set row [list $t $en \
             [expr {$vbp + (1.2 - $vbp) * exp(-$t / $tbp)}] \
             [expr {$vsp + (1.2 - $vsp) * exp(-$t / $tsp)}] \

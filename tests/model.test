@@ -283,48 +283,6 @@ test params-bias-wrong-side "an output that stays away with its input on the pow
     params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {away 5}]]] 1.2
 } -returnCodes error -match glob -result "*out5 does not reach its toward level after its enable at 2.7e-05 s"
 
-# The rows from 2.5 us on, where the bias lines have settled and every slice is off, are moved
-# 15 us later, as bias_lead moves the wake-ups of the bias deck.
-test params-bias-lead "wake-ups moved by bias_lead give the same figures" -body {
-    set rows [bias_rows]
-    set moved {}
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t <= 2.5e-6} {
-            lappend moved $row
-        }
-        if {$t >= 2.5e-6} {
-            lappend moved [lreplace $row 0 0 [expr {$t + 15e-6}]]
-        }
-    }
-    set figures [params::bias [waves::read [write_rows bias.txt $biasNames $rows]] 1.2]
-    set shifted [params::bias [waves::read [write_rows bias_lead.txt $biasNames $moved]] 1.2 15e-6]
-    expr {[lmap name [lsort [dict keys $figures]] {format %.4g [dict get $figures $name]}]
-        eq [lmap name [lsort [dict keys $shifted]] {format %.4g [dict get $shifted $name]}]}
-} -result 1
-
-test params-bias-lead-missed "wake-ups looked for without their bias_lead fail" -body {
-    set moved {}
-    foreach row [bias_rows] {
-        set t [lindex $row 0]
-        if {$t <= 2.5e-6} {
-            lappend moved $row
-        }
-        if {$t >= 2.5e-6} {
-            lappend moved [lreplace $row 0 0 [expr {$t + 15e-6}]]
-        }
-    }
-    params::bias [waves::read [write_rows bias_lead.txt $biasNames $moved]] 1.2
-} -returnCodes error -match glob -result "*out0 does not reach its away level after its enable at 7e-06 s"
-
-test params-lead-known "the wake-ups move by the bias wait in proportion to the lower current" -body {
-    list [params::lead 0.625e-6 0.625e-6] [format %.3g [params::lead 0.156e-6 0.625e-6]] [params::lead 1e-6 0.625e-6]
-} -result {0.0 1.5e-05 0.0}
-
-test params-lead-garbled "a bench current that is no positive number fails" -body {
-    params::lead 0 0.625e-6
-} -returnCodes error -match glob -result "*bench current '0' is not a positive number"
-
 test params-bias-short "a bias run that ends before the last slice has been on alone fails" -body {
     params::bias [waves::read [write_rows bias.txt $biasNames [bias_rows {} 40e-6]]] 1.2
 } -returnCodes error -match glob -result "*before slice 7 has been on alone"
@@ -440,11 +398,11 @@ test decks-localise-extra "the caller's lines follow the corner's parameters" -s
     set ::env(SIGNOFF_HEADER) [file join $root run header.spice]
     set ::env(SIGNOFF_NETLIST) /cells.spice
 } -body {
-    set out [decks::localise $root benches/deck.sp [file join $root run deck.sp] {".param bias_lead = 1.5e-05"}]
+    set out [decks::localise $root benches/deck.sp [file join $root run deck.sp] {".param join_first = 6u"}]
     lrange [split [string trim [decks::slurp $out]] "\n"] end-2 end
 } -cleanup {
     array set ::env $saved
-} -result {{.param ibias_bench=1.56e-07} {.param bias_lead = 1.5e-05} .end}
+} -result {{.param ibias_bench=1.56e-07} {.param join_first = 6u} .end}
 
 test decks-no-end "a deck without .end fails, since the corner's parameters could not follow it" -setup {
     set root [file join [temporaryDirectory] noend]
