@@ -490,3 +490,32 @@ so the kick runs again for that cycle, and the bench read its final values at 38
 across that second kick. The second kick holds the lines where they are and costs about
 2 I_B for 1 us, so the block is unchanged, and the bench now reads its awake figures from
 34 to 38 us.
+
+Follower overshoot with the one-unit diode
+------------------------------------------
+
+With the VBP diode cut to one unit for the three-unit tails, the first ``bias_startup`` run
+(``signoff run signoff/bias.toml``) took VBP 3.5% of its step past its final value at fast_hot
+and I_B, against 1%. The follower's tail had doubled to about 4 I_B with the copy of the diode,
+and the diode node, with half its gate, dipped further when the input switch first closed, so
+VBP followed the dip. The follower's tail mirror diode is now two NMOS units wide, which brings
+the tail back to about 2 I_B, and the excursion is 0.02% at worst. Scratch runs of the extracted
+block showed that a third diode-node gate alone (3.25%) did not help.
+
+Follower offset at the kick's end with loads at half density
+------------------------------------------------------------
+
+With the tail back at 2 I_B the follower's two-unit loads ran at half the diode's density, and
+VBP sat up to 0.9% of its step from the diode when the kick ended (fast_hot, I_B). Through the
+VSN mirror that left VSN 1.04% from its final value as EN_COMP0 rose at fast_hot and I_B/4
+(``lowbias_bias_settled_at_slices``, ``signoff sim`` of the wake bench). Each load is now one
+unit between dummies, at the diode's density, and the offset at the kick's end fell to 0.33%.
+
+Bias lines read inside the enable edge
+--------------------------------------
+
+The wake bench first read the bias lines at the 50% point of EN_COMP0, and then at 10%, and
+gave up to 5.1% and 1.04%. The enable lanes couple into the lines during the edge (VSN moves by
+about 1% of its step before EN_COMP0 reaches a tenth of the supply), and the slices' headers
+kick every line as they turn on. ``scripts/lines.tcl`` now reads the lines where EN_COMP0 passes
+1% of the supply, at the start of its rise, where they sit within 0.34% at both settings.
