@@ -35,12 +35,14 @@ XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-tran 2.5u 920u
+* A 1 us step limit: Monte Carlo sample 15 at slow_cold stopped with 'timestep too small'
+* at 653 us on the default steps.
+tran 2.5u 920u 0 1u
 wrdata trip_up.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 alterparam start = 0.44
 alterparam stop = 0.08
 reset
-tran 2.5u 920u
+tran 2.5u 920u 0 1u
 wrdata trip_down.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

@@ -519,3 +519,12 @@ gave up to 5.1% and 1.04%. The enable lanes couple into the lines during the edg
 about 1% of its step before EN_COMP0 reaches a tenth of the supply), and the slices' headers
 kick every line as they turn on. ``scripts/lines.tcl`` now reads the lines where EN_COMP0 passes
 1% of the supply, at the start of its rise, where they sit within 0.34% at both settings.
+
+Trip Monte Carlo sample stopped at slow_cold
+--------------------------------------------
+
+The first whole ``signoff run signoff/prazo.toml`` with the three-unit tails lost sample 15 of
+the trip bench's Monte Carlo at slow_cold: ngspice stopped with 'timestep too small' at 653 us.
+The same deck with the time step held to 1 us, and apart from that with itl4=100 and
+chgtol=1e-16, ran through and gave the same trip points within 2 uV (scratch runs of that
+sample). The trip deck now holds its step to 1 us.

@@ -18,7 +18,7 @@ namespace eval logic {
 proc logic::summary {text {names {failures unknown_outputs}}} {
     set figures [dict create]
     foreach name $names {
-        set found [regexp -all -inline -line "^$name = (\\d+)\\s*\$" $text]
+        set found [regexp -all -inline -line "^$name = (-?\\d+)\\s*\$" $text]
         if {[llength $found] != 2} {
             error "logic: the testbench printed [expr {[llength $found] / 2}] lines of $name, not one"
         }

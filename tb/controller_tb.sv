@@ -1024,6 +1024,7 @@ module controller_tb;
 `else
         $display("gate_check_hits = %0d", dut.gate_violations);
 `endif
+        // -1 where no hold gave both tokens at every phase
         $display("shortest_excursion_full_ns = %0d", shortest_full_ns);
         $display("shortest_excursion_track_ns = %0d", shortest_track_ns);
         $display("controller_failures = %0d", failures);
