@@ -9,13 +9,17 @@ side of the hysteresis is close to n·UT·ln(4/3). Each slice has its own enable
 SystemVerilog controller clocked at 1 MHz wakes the macro in order, raises READY once the code
 is a settled thermometer code, and then reports every level crossing as an UP or DN token with
 the new level. In FULL mode all eight slices are on. In TRACK mode only the two slices that
-bracket VIN are on, which cuts the macro's awake power from about 17 uW to about 5 uW at tt.
+bracket VIN are on, which cuts the macro's awake power from about 24 uW to about 7 uW at tt.
 The controller's clock is gated and runs only while something changes, so the controller adds
-about 0.6 uW, and the chip's TRACK mode, macro and controller together, draws 5.73 uW at tt
-against 17.91 uW in FULL mode. The bench current I_B is the chip's to set, and the macro is
+about 0.6 uW, and the chip's TRACK mode, macro and controller together, draws 7.24 uW at tt
+against 24.96 uW in FULL mode. The bench current I_B is the chip's to set, and the macro is
 characterised at 0.625 uA and at a quarter of it. At I_B/4 the chip's TRACK mode draws
-2.23 uW at tt, the macro's 1.63 uW (row lowbias_tracking_power) and the controller's 0.60 uW,
-both from the clean-clone CI run of cdb27e1 (Results).
+2.50 uW at tt, the macro's 1.90 uW (row lowbias_tracking_power) and the controller's 0.60 uW.
+Each slice's tail is three units of I_B, which holds the delay at I_B/4 to 1.46 us at
+slow_cold against the 1.5 us that this setting keeps, and costs 7.0 uW in FULL mode and
+1.5 uW in TRACK mode at I_B over the four units of I_B/2 that the tail had before. The macro's
+figures come from `signoff run` of every configuration on commit 9249894 in the working tree
+(`make signoff`), and the controller's from the clean-clone CI run of cdb27e1 (Results).
 
 Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors, and the whole
 macro is drawn by short Magic Tcl scripts from the kit's device generators: three leaf cells
@@ -46,9 +50,14 @@ kit's stock OpenROAD flow (`flow/`).
 
 ## Results
 
-Figures from the clean-clone CI runs of commits bd9827c and cdb27e1 (`bash .ci/run`, below),
-which gave the same figure for every row to the digits shown here. The macro rows also equal
-those of the earlier run of commit f0ef7c5. The macro rows
+The macro's rows come from `signoff run` of every configuration on commit 9249894 in the
+working tree (`make signoff`), after the tail became three units of I_B and the bias block was
+redrawn with its kick. In that run sample 15 of the trip bench's Monte Carlo at slow_cold
+stopped with 'timestep too small', so the trip sigma rows gave no figure there. The trip deck
+now holds its step to 1 us (`doc/failures.rst`), and the figure shown for those rows is still
+the one from the clean-clone CI run of cdb27e1, before the tail changed. The controller's and
+the flow's rows are those of the clean-clone CI runs of bd9827c and cdb27e1, and they were the
+same in the run of 9249894. The macro rows
 simulate the extractions of the drawn bank (Magic's C-only extraction, folded back into
 multi-finger devices), bias block and output stages, with the top cell's wiring from its own
 extraction (`benches/top_wires.spice`). Corners: tt is typical, 1.2 V, 27 C; slow_cold is
@@ -58,17 +67,17 @@ at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 1.76 to 3.12 mV | | trip |
-| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 10.42 mV | 9.64 mV | 8.79 mV | trip |
-| hysteresis_max: largest side | at most 16 mV | 11.13 mV | 10.62 mV | 9.39 mV | trip |
+| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo (run of cdb27e1, four tail units of I_B/2) | at most 6 mV | | 1.76 to 3.12 mV | | trip |
+| hysteresis_min: smallest side of the eight comparators | at least 4 mV | 11.19 mV | 10.19 mV | 9.52 mV | trip |
+| hysteresis_max: largest side | at most 16 mV | 12.05 mV | 11.55 mV | 10.17 mV | trip |
 | crossings_typical, crossings: missing, extra or out-of-order toggles in two periods of a 1 kHz sine, 0.08 V to 0.44 V | 0 | 0 | 0 | 0 | crossing |
-| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.807 us | 1.020 us | 0.686 us | delay |
+| delay: worst of sixteen edges under a 1 mV/us ramp, from the static trip point | at most 2 us | 0.753 us | 0.990 us | 0.625 us | delay |
 | wake_time: WAKE to READY, VIN 2 mV above level 3 (binding at slow_cold) | at most 20 us | | 13.70 us | | wake |
 | wake_toggles: output toggles after READY (binding at slow_cold) | 0 | | 0 | | wake |
-| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 17.36 uW | | | power |
-| pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | | | 17.1 nA | power |
-| pd_current_typical: stretch row at tt | at most 100 nA | 0.37 nA | | | power |
-| model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.176 mV | 0.205 mV | 0.166 mV | model |
+| active_power: supply, references and I_B, worst static input (binding at tt) | at most 35 uW | 24.36 uW | | | power |
+| pd_current: from the supply and the references, powered down (binding at fast_hot) | at most 500 nA | | | 17.5 nA | power |
+| pd_current_typical: stretch row at tt | at most 100 nA | 0.40 nA | | | power |
+| model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.190 mV | 0.236 mV | 0.172 mV | model |
 | sequencer_bench: failed checks of the sequencer's testbench around the model | 0 | 0 | | | logic |
 | sequencer_reset: sequencer outputs unknown after reset | 0 | 0 | | | logic |
 | sequencer_slack_slow, sequencer_slack_fast: worst setup or hold slack of the routed controller, 5% derate | at least 0 ns | | 0.315 ns (slow Liberty) | 0.101 ns (fast Liberty) | flow |
@@ -79,7 +88,8 @@ The project's own rows for the slice enables and the controller (`signoff/prazo.
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | tracking_tokens: missing, extra or out-of-order tokens in TRACK mode, VIN 0.08 V to 0.44 V and back at 2 mV/us | 0 | 0 of 16 | 0 of 16 | 0 of 16 | tracking |
-| tracking_power: TRACK mode, two slices on, worst static input, with ladder and I_B | at most 7 uW | 5.13 uW | | | track_power |
+| tracking_power: TRACK mode, two slices on, worst static input, with ladder and I_B | at most 7 uW | 6.64 uW | | | track_power |
+| bias_settled_at_slices: worst bias line from its final value as EN_COMP0 rises, over its step | at most 1% | | 0.048% | 0.084% | wake |
 | controller_bench: failed checks of the controller's testbench around the model, both modes | 0 | 0 | | | logic |
 | controller_full_tokens: token errors in FULL mode in that testbench | 0 | 0 | | | logic |
 | controller_reset: controller outputs unknown after reset | 0 | 0 | | | logic |
@@ -95,12 +105,13 @@ The macro's rows at I_B/4 (`signoff/lowbias.toml`, the same benches with the ben
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| lowbias_delay: worst of sixteen edges under a 1 mV/us ramp | at most 2 us | | 1.705 us | | delay |
-| lowbias_hysteresis_min: smallest side of the eight comparators | at least 4 mV | | | 6.55 mV | trip |
+| lowbias_delay: worst of sixteen edges under a 1 mV/us ramp | at most 1.5 us | | 1.462 us | | delay |
+| lowbias_hysteresis_min: smallest side of the eight comparators | at least 4 mV | | | 6.96 mV | trip |
+| lowbias_bias_settled_at_slices: worst bias line as EN_COMP0 rises | at most 1% | | 0.334% | 0.206% | wake |
 | lowbias_wake_time, lowbias_wake_toggles: WAKE to READY and toggles after it | at most 20 us, 0 | | 13.70 us, 0 | | wake |
 | lowbias_tracking_tokens: token errors in TRACK mode under the 2 mV/us sweep | 0 | | 0 of 16 | | tracking |
-| lowbias_active_power: FULL mode, worst static input | at most 35 uW | 5.13 uW | | | power |
-| lowbias_tracking_power: TRACK mode, two slices on, worst static input | at most 7 uW | 1.63 uW | | | track_power |
+| lowbias_active_power: FULL mode, worst static input | at most 35 uW | 6.49 uW | | | power |
+| lowbias_tracking_power: TRACK mode, two slices on, worst static input | at most 7 uW | 1.90 uW | | | track_power |
 
 The rest of the setting is `make lowbias` outside CI. Its run on commit e5324a3 met 27 of its
 28 rows: trip sigma at slow_cold from the 30-sample Monte Carlo of 1.96 to 3.58 mV,
@@ -128,8 +139,8 @@ netlist in three scenes of 4 ms each:
 | FULL mode, VIN static | 1.110 uW | 0.545 uW | 0.827 uW |
 | TRACK mode, four tokens | 1.146 uW | 0.600 uW | 0.893 uW |
 
-With the macro's power and track_power rows at tt, the chip draws 17.91 uW in FULL mode and
-5.73 uW in TRACK mode, and asleep the controller's 0.52 uW is nearly all of it. Before
+With the macro's power and track_power rows at tt, the chip draws 24.96 uW in FULL mode and
+7.24 uW in TRACK mode, and asleep the controller's 0.52 uW is nearly all of it. Before
 the gate the controller drew about 8.6 uW in every scene, more than TRACK mode saves in the
 macro.
 
@@ -147,9 +158,9 @@ kit's DRC with no error and matched its schematic in LVS in that run:
 | Configuration | Row on the drawn cell | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | `bank` | wrong output bits at nine static inputs | 0 | 0 | 0 |
-| `bias` | worst unit current error from I_B/2 (at most 20%), at I_B and at I_B/4 | 3.45%, 5.48% | 9.85%, 4.02% | 2.12%, 14.05% |
+| `bias` | worst unit current error, tail units from I_B and starve units from I_B/2 (at most 20%), at I_B and at I_B/4 | 3.44%, 4.98% | 9.51%, 4.33% | 1.96%, 13.54% |
 | `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0001 mV | 0.0001 mV | 0.002 mV |
-| `bias` | worst bias line error when EN_COMPk rises (at most 1%), at I_B and at I_B/4 | 0.0012%, 0.0024% | 0.0014%, 0.0072% | 0.0032%, 0.014% |
+| `bias` | worst bias line error when EN_COMPk rises (at most 1%), at I_B and at I_B/4 | 0.0016%, 0.0018% | 0.0026%, 0.0009% | 0.0016%, 0.026% |
 | `outstage` | slowest 10 to 90% edge into one cell input (at most 50 ns) | 22.2 ns | 20.5 ns | 24.3 ns |
 | `outstage` | power-down output from its level (at most 50 mV) | 0.0001 mV | 0.00004 mV | 0.003 mV |
 | `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.876 us | 0.976 us | 0.789 us |
@@ -195,6 +206,9 @@ make params      # the model's parameter sets in model/params, from the model be
 make params SETTING=lowbias  # the sets at I_B/4 in model/params/lowbias, from benches/lowbias.toml, outside CI
 make ecg         # ten seconds of a synthetic ECG through the controller and the model in both modes
 make ecg-settings  # the same record in TRACK mode with the tt sets at I_B and at I_B/4, outside CI
+make sigma       # the model's trip-point sigmas in model/params/sigma.txt, from the last whole sign-off run
+make sigma-run   # the trip bench's Monte Carlo at slow_cold alone, then make sigma
+make ecg-die SEED=N  # the ECG record on one mismatched die of the model
 make flow        # the controller through the kit's OpenROAD flow, in build/flow
 make tracking-sine  # the crossing bench's 1 kHz sine with the controller in TRACK mode, outside CI
 make slice-join  # the power-up pulse of a slice joining the TRACK window at I_B/4 and I_B, outside CI
