@@ -31,18 +31,21 @@ XDUT vdd 0 vin vrefh vrefl ibias en_bias en_ladder en_comp0 en_comp1 en_comp2 en
 + out0 out1 out2 out3 out4 out5 out6 out7 prazo_wired
 XLOAD out0 out1 out2 out3 out4 out5 out6 out7 vddb 0 output_loads
 
+* SOLVER
+* Monte Carlo samples 15 and 18 at slow_cold stopped with 'timestep too small' where a latch
+* flips. More Newton iterations per time point and a finer charge tolerance carry them through.
+.option itl4=100 chgtol=1e-16
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-* A 1 us step limit: Monte Carlo sample 15 at slow_cold stopped with 'timestep too small'
-* at 653 us on the default steps.
-tran 2.5u 920u 0 1u
+tran 2.5u 920u
 wrdata trip_up.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 alterparam start = 0.44
 alterparam stop = 0.08
 reset
-tran 2.5u 920u 0 1u
+tran 2.5u 920u
 wrdata trip_down.txt v(vin) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

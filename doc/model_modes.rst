@@ -465,7 +465,11 @@ The model therefore draws
 - ``offset_down = sigma_down · (ρ · z1 + √(1 − ρ²) · z2)``
 
 with z1 and z2 standard normal and ρ the file's pooled correlation, which keeps each trip
-point's spread at its own sigma. The means of the samples lie within 2 standard errors of the
+point's spread at its own sigma. With the tail of three units of I_B, the Monte Carlo of the
+trip bench at slow_cold (``signoff sim signoff/prazo.toml trip --samples 30``, then ``make
+sigma``) gave sigmas of 2.18 to 2.97 mV and a pooled correlation of −0.05, which the committed
+file now holds. The figures above are those of the earlier tail of four units of I_B/2, and
+the ECG record on one die below was not rerun with the new file. The means of the samples lie within 2 standard errors of the
 nominal trip points, so the offsets have zero mean.
 
 Test

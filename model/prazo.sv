@@ -153,11 +153,11 @@ module prazo #(
     // Monte Carlo corner in CI, and hold with every parameter set. Seed 0 keeps the nominal trip
     // points exactly.
     //
-    // The up and down points of one comparator share the pair's offset but not the loads'. Over
-    // the 30 samples of the trip bench at slow_cold on f820476 their correlation was 0.10 to
-    // 0.40, 0.22 pooled (95% range 0.09 to 0.34), which fits neither one draw per comparator nor
-    // independent draws. The down point therefore takes the file's correlation of the up point's
-    // draw and the rest from a draw of its own, which keeps each spread at its own sigma.
+    // The up and down points of one comparator share the pair's offset but not the loads'. Their
+    // correlation over the Monte Carlo samples is the file's pooled figure (0.22 with the tail of
+    // four units of I_B/2, -0.05 with three units of I_B). The down point takes that share of the
+    // up point's draw and the rest from a draw of its own, which keeps each spread at its own
+    // sigma.
     // Each draw hashes the seed and its index (SplitMix64), so a die depends neither on the
     // simulator nor on the order of the draws.
     localparam int    SIGMA_LINES = 2 * 8 + 3;   // sixteen sigmas, corner, samples, correlation
