@@ -520,11 +520,13 @@ about 1% of its step before EN_COMP0 reaches a tenth of the supply), and the sli
 kick every line as they turn on. ``scripts/lines.tcl`` now reads the lines where EN_COMP0 passes
 1% of the supply, at the start of its rise, where they sit within 0.34% at both settings.
 
-Trip Monte Carlo sample stopped at slow_cold
---------------------------------------------
+Trip Monte Carlo samples stopped at slow_cold
+---------------------------------------------
 
 The first whole ``signoff run signoff/prazo.toml`` with the three-unit tails lost sample 15 of
 the trip bench's Monte Carlo at slow_cold: ngspice stopped with 'timestep too small' at 653 us.
-The same deck with the time step held to 1 us, and apart from that with itl4=100 and
-chgtol=1e-16, ran through and gave the same trip points within 2 uV (scratch runs of that
-sample). The trip deck now holds its step to 1 us.
+A 1 us step limit carried that sample through in a scratch run, but the next clean-clone CI
+run (commit 2d3a4c4) lost sample 18 in the same way at 246 us. The deck now sets itl4=100 and
+chgtol=1e-16, which carried both samples through with and without the step limit (scratch
+runs), and ``signoff sim signoff/prazo.toml trip --corner slow_cold --samples 30`` then gave a
+figure for all 30 samples, sigmas of 2.18 to 2.97 mV.

@@ -53,9 +53,9 @@ kit's stock OpenROAD flow (`flow/`).
 The macro's rows come from `signoff run` of every configuration on commit 9249894 in the
 working tree (`make signoff`), after the tail became three units of I_B and the bias block was
 redrawn with its kick. In that run sample 15 of the trip bench's Monte Carlo at slow_cold
-stopped with 'timestep too small', so the trip sigma rows gave no figure there. The trip deck
-now holds its step to 1 us (`doc/failures.rst`), and the figure shown for those rows is still
-the one from the clean-clone CI run of cdb27e1, before the tail changed. The controller's and
+stopped with 'timestep too small', so the trip sigma rows gave no figure there. With more Newton
+iterations a point in the trip deck (`doc/failures.rst`), `signoff sim signoff/prazo.toml trip
+--corner slow_cold --samples 30` gave every sample, and the sigma rows below come from that run. The controller's and
 the flow's rows are those of the clean-clone CI runs of bd9827c and cdb27e1, and they were the
 same in the run of 9249894. The macro rows
 simulate the extractions of the drawn bank (Magic's C-only extraction, folded back into
@@ -67,7 +67,7 @@ at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo (run of cdb27e1, four tail units of I_B/2) | at most 6 mV | | 1.76 to 3.12 mV | | trip |
+| trip_sigma_up0 to up7, down0 to down7: 30-sample Monte Carlo | at most 6 mV | | 2.18 to 2.97 mV | | trip |
 | hysteresis_min: smallest side of the eight comparators | at least 4 mV | 11.19 mV | 10.19 mV | 9.52 mV | trip |
 | hysteresis_max: largest side | at most 16 mV | 12.05 mV | 11.55 mV | 10.17 mV | trip |
 | crossings_typical, crossings: missing, extra or out-of-order toggles in two periods of a 1 kHz sine, 0.08 V to 0.44 V | 0 | 0 | 0 | 0 | crossing |
