@@ -14,7 +14,8 @@ a reading of the plan's modes and tokens section, and T6 is the case that readin
 run. A seventh set (P1 to P5) came from a reading of the plan's power section, which gates the
 controller's clock and characterises the macro at a second bias current. An eighth set (M1 to
 M6) came from a reading of the plan's sections on the low setting and on one macro with its
-controller, and the table holds its two findings on the bias block, M4 and M5. The table keeps
+controller. The table holds M1 and M4 to M6, and M2 and M3 belong to the hard macro with the
+controller, which is not built yet. The table keeps
 every finding with the run or test that covers it and that run's result.
 
 Findings
@@ -352,6 +353,18 @@ Findings
        commit bd9827c. A ``signoff sim`` of that bench at slow_cold before the gate (commit
        601bbd2) gave 15.699 us too. ``tb/controller_tb.sv`` checks READY on edge 15.
 
+   * - M1
+     - A slice woken with VIN inside its own hysteresis band keeps the state it powered up in,
+       so a bench that expects a level after a wake-up can see the wrong one.
+     - medium
+     - Every bench and testbench that expects tokens or a level after a wake-up puts VIN
+       outside every band. The wake rows keep their 2 mV.
+     - Read for this: ``tracking`` (0.08 V), ``crossing`` and ``tracking_sine`` (0.26 V),
+       ``slice_join`` (14 and 15 mV from the level, a pulse and no level), the controller's,
+       sequencer's and scenes' testbenches (band middles). ``track_exit`` moved from 12 to
+       16 mV above level 3, and the ECG testbench now wakes in the middle of the band of the
+       record's first value (242 tokens and 23.07 mV rms as before, ``make ecg`` on the
+       nominal parameters of commit c23cb1e).
    * - M4
      - Counts cannot settle the bias at both settings on a controller synthesised once. At
        I_B/4 the lines settled 4.0 to 5.3 us after EN_BIAS, and one more N_BIAS cycle would
@@ -360,11 +373,11 @@ Findings
      - A kick inside the bias block while EN_BIAS is high and EN_LADDER low: a follower drives
        VBP to the input diode's voltage, and its length is the N_BIAS count at every corner
        and setting.
-     - Rows ``bias_startup`` and ``bias_kick_overshoot`` in ``signoff/bias.toml`` on commit
-       a9f6b4f: every line within 0.015% of its final value when EN_COMPk rises at both
-       settings and the three corners, and at most 0.013% past it at I_B. The wake bench's
-       print of the lines at EN_COMPk and its row at slow_cold and fast_hot wait for the top
-       level to wire EN_LADDER (``signoff/pending``).
+     - Rows ``bias_startup`` and ``bias_kick_overshoot`` in ``signoff/bias.toml`` (every line
+       within 0.027% when EN_COMPk rises at both settings and three corners, at most 0.02% past
+       its final value at I_B), and ``bias_settled_at_slices`` on the macro's wake bench: 0.048%
+       and 0.084% at slow_cold and fast_hot at I_B, 0.334% and 0.206% at I_B/4, from
+       ``make signoff`` on commit 9249894. READY at the controller's pin stays at 15.699 us.
    * - M5
      - The cascode bias either keeps the I·R headroom fault or adds a loop with no start-up
        proof.
@@ -372,10 +385,20 @@ Findings
      - No cascode on the input diode, whose unit changes its current by less than 1.2% between
        its VSG and the tails' VSD, so there is neither a resistor nor a loop. The VSN diode is
        widened for the loads' higher VDS.
-     - Row ``bias_unit_currents`` at both settings, 14.05% at worst, and rows
+     - Row ``bias_unit_currents`` at both settings, 13.54% at worst, and rows
        ``bias_startup`` and ``bias_startup_late`` from the power-down clamps, with I_B present
-       and arriving 1 us after EN_BIAS, at most 0.017%. With I_B arriving after the kick the
-       lines come within 1% 1.47 to 3.44 us after it (``benches/bias_startup.sp``).
+       and arriving 1 us after EN_BIAS, at most 0.027% (commit 9249894). With I_B arriving
+       after the kick the lines still start on the diode alone (``benches/bias_startup.sp``).
+   * - M6
+     - Short reversing excursions give no token since the clock was gated, and the controller
+       notes said that a faster input is not lost.
+     - medium
+     - No change to the gating. The shortest excursion that still gives both tokens is
+       measured, and the notes are corrected.
+     - Cases ``shortest_excursion_full`` and ``shortest_excursion_track`` of
+       ``tb/controller_tb.sv``: every hold of 3.0 us or more past a level gave both tokens at
+       four clock phases in both modes, and a shorter hold gave both or none with L right
+       (model sets of all three corners). The figures are printed by the logic bench.
 
 Hysteresis over the range
 -------------------------
