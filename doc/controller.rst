@@ -41,7 +41,7 @@ because a joining slice resolves while it is masked and gives no edge.
 N_SLICE runs from the edge on which the joining slice's enable rises to the first edge on
 which its bit may move L. It includes the two synchroniser cycles, so N_SLICE = 3 reads a
 sample taken 1 us after the enable, against a power-up pulse of at most 0.28 us at
-I_B/4 (Joining slice, below).
+I_B/4 with one sg13g2 cell input on OUTk (Joining slice, below).
 
 MODE passes a two-flop synchroniser. TRACK is entered from FULL mode only when no mask runs
 and has run on the edge before, and L equals the popcount of a valid code seen on two
@@ -119,8 +119,9 @@ level, the closest that the model's wake-ups of single slices use.
      - level 1 − 14 mV
      - high
 
-Each case runs with the bench's reference at I_B/4 (0.156 uA) and at I_B (0.625 uA). The
-figures below are from ``make slice-join`` at commit c7b7c0c, which runs ``signoff sim
+Each case runs with the bench's reference at I_B/4 (0.156 uA) and at I_B (0.625 uA), and with
+one sg13g2 cell input (sg13g2_buf_1) on each OUTk. The figures below are of the design before
+the three-unit tail, from ``make slice-join`` at commit c7b7c0c, which runs ``signoff sim
 benches/corners.toml slice_join`` at slow_cold, tt and fast_hot without mismatch.
 
 .. list-table:: Power-up pulse of the joining slice in us
@@ -194,8 +195,10 @@ A slice that joins below VIN only has to rise, which takes the output stage's tu
 does not depend on VIN. A slice that joins above VIN first shows the comparator's high state,
 and its pulse grows as VIN comes nearer to its level. The worst pulse at I_B/4 is 0.2594 us at
 slow_cold and 0.2763 us at tt (top_near in both), so tt and not slow_cold is the slowest
-corner for this pulse. Twice the worst is 0.553 us, within the 1 us that N_SLICE = 3 leaves
-before its first counted sample, so N_SLICE stays 3 and the slew limit below is computed with it.
+corner for this pulse. With one sg13g2 cell input on OUTk, twice the worst is 0.553 us,
+within the 1 us that N_SLICE = 3 leaves before its first counted sample, so N_SLICE stays 3
+and the slew limit below is computed with it. With 50 fF on OUTk at I_B/4 the pulse is longer
+than half of the 1 us, while OUTk is still right at the first counted sample.
 
 These runs hold VIN still and carry no mismatch. A pulse under mismatch, a VIN that moves
 during the mask and a VIN nearer than 15 mV to the joining slice's level were not run.
@@ -216,8 +219,10 @@ points lie 40 mV apart less 3·√2·σ, so VIN may move at most
 
 with no token late. The two cycles beyond the old N_SLICE + 3 are the event synchroniser's,
 which a crossing pays when the clock gate is shut (see Clocking). With σ = 3.12 mV, the
-largest trip sigma of the slow_cold Monte Carlo in the README's table, this is 3.3 mV/us at
-1 MHz. The testbench's own limit uses σ = 3.47 mV. A faster input that keeps moving the
+largest trip sigma of the slow_cold Monte Carlo before the three-unit tail, this is 3.3 mV/us
+at 1 MHz. The largest with the three-unit tail, 2.97 mV (README, Results), would give
+3.4 mV/us, and the stated limit stays at the lower figure. The testbench's own limit uses
+σ = 3.47 mV. A faster input that keeps moving the
 same way is not lost: L walks one level for each window move, and the tokens come late but
 complete and in order. A short excursion that comes back is lost, because the clock gate opens
 only on the synchronised event and the code is first sampled two or three cycles after it. The

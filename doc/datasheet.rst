@@ -8,7 +8,7 @@ exactly one output. Nothing in the signal path is clocked, so a flat input costs
 current. A controller powers the macro up in order, raises READY once the code is valid and
 settled, and then gives an UP or DN token with the new level at every crossing. In FULL mode
 all eight comparators are on. In TRACK mode only the two that bracket VIN are on, and the
-macro's awake power falls from about 17 uW to about 5 uW at tt. Powered down, the macro draws
+macro's awake power falls from about 24 uW to about 7 uW at tt. Powered down, the macro draws
 leakage alone.
 
 The whole macro is drawn: the comparator bank (the ladder, the eight comparators and the wires
@@ -27,21 +27,22 @@ Operation
 The ladder is seven segments of 40 kOhm in rppd between VREFH and VREFL, with an NMOS switch at
 the VREFL end. Tap k feeds comparator k.
 
-Each comparator has a PMOS input pair on a 1.25 uA tail, with VIN on one side and its tap on the
-other. The pair runs in weak inversion and its n-well sits at VDD. Its loads are NMOS diodes
-and cross-coupled NMOS in the ratio 4/3, three and four unit fingers of 0.2 um. The latch
-formed by the cross-coupled loads flips where the pair's current ratio reaches 4/3, so each
-side of the hysteresis is close to n·UT·ln(4/3), a layout ratio times a thermal voltage. The
-ratio was 7/5 at first, which put the largest side within 0.9 mV of 16 mV at slow, 1.32 V,
-70 C. Each load is a
-stack of five 0.5 um devices, which keeps the higher threshold of a short channel. This holds
-the diode node near 0.2 V or more at fast_hot, where a long single device would let the off
-side conduct and the hysteresis collapse. A second stage turns the latch state into a
-rail-to-rail signal, and an inverter starved to 0.31 uA from each rail drives the output.
+Each comparator has a PMOS input pair on a tail of three units of I_B (1.88 uA), with VIN on
+one side and its tap on the other. The pair runs in weak inversion and its n-well sits at VDD.
+Its loads are NMOS diodes and cross-coupled NMOS in the ratio 4/3, three and four unit
+fingers of 0.2 um. The latch formed by the cross-coupled loads flips where the pair's current
+ratio reaches 4/3, so each side of the hysteresis is close to n·UT·ln(4/3), a layout ratio
+times a thermal voltage. The ratio was 7/5 at first, which put the largest side within 0.9 mV
+of 16 mV at slow, 1.32 V, 70 C. Each load is a stack of five 0.5 um devices, which keeps the
+higher threshold of a short channel. This holds the diode node near 0.2 V or more at
+fast_hot, where a long single device would let the off side conduct and the hysteresis
+collapse. A second stage turns the latch state into a rail-to-rail signal, and an inverter
+starved to 0.31 uA from each rail drives the output.
 
-The bias block takes I_B = 0.625 uA through a PMOS diode of two tail units and gives the tail
-line and the two starve lines, each unit carrying I_B/2. A follower drives the tail line during
-the bias count, so that the lines settle well inside it at I_B/4 too (Bias block).
+The bias block takes I_B = 0.625 uA through a PMOS diode of one tail unit and gives the tail
+line, whose units carry I_B, and the two starve lines, whose units carry I_B/2. A follower
+drives the tail line during the bias count, so that the lines settle well inside it at I_B/4
+too (Bias block).
 
 Power-down and wake-up
 ----------------------
@@ -132,15 +133,15 @@ PMOS clamps hold VBP and VSP at VDD and an NMOS clamp holds VSN at VSS.
      - Unit current
      - Set by
    * - VBP
-     - 32 slice tails, about 1.1 pF
+     - 24 slice tail units (three a slice), about 0.8 pF
      - PMOS 1u/4u
-     - I_B/2
-     - two diode units for I_B
+     - I_B
+     - one diode unit for I_B
    * - VSN
      - 8 output-stage NMOS starve units, 0.15 pF
      - NMOS 0.5u/4u
      - I_B/2
-     - one VBP unit into one VSN diode of 0.57u/4u
+     - two VBP units in series into one VSN diode of 0.57u/4u
    * - VSP
      - 8 output-stage PMOS starve units, 0.3 pF
      - PMOS 1u/4u
@@ -153,8 +154,11 @@ of one diode and one tail unit at each setting and corner), so a cascode
 buys nothing on VBP, and a cascode bias either scales with I_B (the earlier level shift through
 240 kOhm) or closes a loop that needs a start-up circuit. With no cascode there is no loop at
 all, and the block starts whenever I_B arrives. The IBIAS pin sits one VSG below VDD less the
-drop of the narrow input switch, from 0.45 V at slow_cold and I_B to 0.89 V at fast_hot and
-I_B/4, inside the 0.3 V to VDD − 0.4 V over which the bench's sink holds its setting.
+drop of the narrow input switch. With the earlier diode of two units it lay from 0.45 V at
+slow_cold and I_B to 0.89 V at fast_hot and I_B/4, inside the 0.3 V to VDD − 0.4 V over which
+the bench's sink holds its setting. The pin voltage of the one-unit diode was not recorded. In
+the block runs of the committed parameter sets the sink pulled within 1% of its setting at
+both settings and all three corners (``current_reference``, Macro model).
 
 The NMOS units have no such luck. At equal gate voltage a 0.5u/4u unit at half the supply
 carries 4.5 to 20.7% more than one at its own VGS, most at fast_hot and I_B/4 (the same scratch
@@ -167,16 +171,16 @@ diode, so VSP carries I_B/2 regardless.
 Fast start
 ~~~~~~~~~~
 
-From the clamps VBP must fall by one VSG with 1.1 pF on it, which takes about 4 us on I_B/4
+From the clamps VBP must fall by one VSG with 0.8 pF on it, which takes about 3 us on I_B/4
 alone. The kick (EN_BIAS high and EN_LADDER low, from a NOR gate inside the block) lasts
 exactly the N_BIAS count at every corner and setting. During the kick:
 
 - a transmission gate separates the diode from VBP, so that the diode settles on its own
   small node in a few hundred nanoseconds;
 - a one-stage OTA in unity gain drives VBP to the diode's voltage. Its tail is a copy of I_B
-  (about 2 I_B) and each load is two tail units, so the loads sit at the diode's density and
-  the follower has no systematic offset. It drives VBP through a switch of about 200 kOhm, so
-  that VBP cannot follow the diode node's dip when the input switch first closes;
+  scaled to about 2 I_B and each load is one tail unit, so the loads sit at the diode's density
+  and the follower has no systematic offset. It drives VBP through a switch of about 200 kOhm,
+  so that VBP cannot follow the diode node's dip when the input switch first closes;
 - the OTA's inputs reach the diode through a switch of their own, which opens with the kick,
   so that the dying pair leaves its charge on that node and not on the lines.
 
@@ -189,8 +193,14 @@ EN_LADDER alone draws no current.
 Results
 ~~~~~~~
 
-The rows of ``signoff/bias.toml`` on the drawn block's extraction, from ``signoff run
-signoff/bias.toml`` on commit a9f6b4f, which ended in SIGNOFF PASS:
+The table and the figures that follow it in this section are of the block before the one-unit
+VBP diode and the two-unit series VSN mirror, whose tail units carried I_B/2. They are the rows
+of ``signoff/bias.toml`` on the drawn block's extraction, from ``signoff run
+signoff/bias.toml`` on commit a9f6b4f, which ended in SIGNOFF PASS. For the block as it stands,
+``make signoff`` on commit 9249894 gave a worst unit error of 3.44%, 9.51% and 1.96% at I_B
+and 4.98%, 4.33% and 13.54% at I_B/4 (tt, slow_cold and fast_hot), with tail units judged
+from I_B and starve units from I_B/2, and a bias line error of at most 0.026% when EN_COMPk
+rises (README, Results).
 
 .. list-table:: Bias block rows (extracted)
    :header-rows: 1
@@ -274,13 +284,13 @@ The same bench draws 1.255 uA from VDD at tt and I_B (2.01 I_B) and 0.315 uA at 
 
 Each line's ratio to I_B is one device count. Changing it costs:
 
-- tail units at I_B, one diode unit in place of two: every slice's tail doubles, about 10 uA
-  more at I_B (12 uW at tt), and the VSN branch doubles with it unless the VSN mirror keeps
-  half a unit, which no unit count gives;
+- tail units: three units of I_B a slice, from one diode unit, hold the delay at I_B/4 and
+  cost 7.0 uW in FULL mode and 1.5 uW in TRACK mode at tt and I_B over the four units of I_B/2
+  of the earlier design (README). The VSN mirror takes I_B/2 from two VBP units in series;
 - starve units at I_B, two VSN mirror units and two VSP sinks: the output stages draw no static
   current, so the cost is the two branches, I_B more in the block (3 I_B in all, 0.75 uW at
   tt and I_B), and VSN and VSP settle twice as fast;
-- the kick's tail, the ratio of its 2u/4u device to the 0.57u/4u diode: current only during
+- the kick's tail, the ratio of its 2u/4u device to its 1.14u/4u diode: current only during
   the kick.
 
 Pins
@@ -359,21 +369,117 @@ current and gives unknown outputs there, because the slices are not characterise
 Specification
 -------------
 
-Every row of the specification, with its figure at each corner where the row applies, from
-the clean-clone CI run of commit cdb27e1 named in the README. The macro rows simulate the
-extractions of the drawn bank, bias block and output stages, with the top cell's wiring from
-its own extraction (``benches/top_wires.spice``), and all eight slice enables driven
-together. The trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at
-slow_cold (marked σ). The model row compares the model with the macro at each corner. The
-sequencer rows judge the sequencer's testbench and the routed controller that holds it. They
-run once, with no process corner, and are listed under tt.
+The macro's rows of the specification for the design as it stands come from ``make signoff``
+on commit 9249894, and the trip-point sigmas from the 30-sample Monte Carlo of the trip bench
+at slow_cold that followed it (README, Results). The macro rows simulate the extractions of
+the drawn bank, bias block and output stages, with the top cell's wiring from its own
+extraction (``benches/top_wires.spice``), and all eight slice enables driven together. The
+trip-point sigma rows are the sigma of 30 fixed-seed mismatch samples at slow_cold (marked σ).
+The model row compares the model with the macro at each corner.
+
+.. list-table:: Macro rows of the specification, ``make signoff`` on commit 9249894
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - From
+   * - trip_sigma_up0 to trip_sigma_up7, trip_sigma_down0 to trip_sigma_down7
+     - at most 6
+     -
+     - σ 2.18 to 2.97
+     -
+     - mV
+     - macro, extracted bank
+   * - hysteresis_min
+     - at least 4
+     - 11.19
+     - 10.19
+     - 9.52
+     - mV
+     - macro, extracted bank
+   * - hysteresis_max
+     - at most 16
+     - 12.05
+     - 11.55
+     - 10.17
+     - mV
+     - macro, extracted bank
+   * - crossings_typical, crossings
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - toggles
+     - macro, extracted bank
+   * - delay
+     - at most 2
+     - 0.753
+     - 0.990
+     - 0.625
+     - us
+     - macro, extracted bank
+   * - wake_time
+     - at most 20
+     -
+     - 13.70
+     -
+     - us
+     - macro, extracted bank
+   * - wake_toggles
+     - at most 0
+     -
+     - 0
+     -
+     - toggles
+     - macro, extracted bank
+   * - active_power
+     - at most 35
+     - 24.36
+     -
+     -
+     - uW
+     - macro, extracted bank
+   * - pd_current
+     - at most 500
+     -
+     -
+     - 17.5
+     - nA
+     - macro, extracted bank
+   * - pd_current_typical
+     - at most 100 (stretch)
+     - 0.40
+     -
+     -
+     - nA
+     - macro, extracted bank
+   * - model_agreement
+     - at most 3
+     - 0.190
+     - 0.236
+     - 0.172
+     - mV
+     - model against the macro, extracted bank
+
+The table below is of the design before the three-unit tail and the redrawn bias block. It
+gives every row of the specification, each trip point's sigma among them, from the clean-clone
+CI run of commit cdb27e1. Its sequencer rows judge the sequencer's testbench and the routed
+controller that holds it, which the tail and the bias block do not touch. They run once, with
+no process corner, and are listed under tt.
 
 .. include:: spec_table.rst
 
 Characteristics
 ---------------
 
-Block and macro figures beyond the specification's rows, from the runs named below the table.
+Block and macro figures beyond the specification's rows. The power rows and the bias unit
+error are of the design as it stands, from ``make signoff`` on commit 9249894 (README,
+Results). Every other row is of the design before the three-unit tail, from the runs named
+below the table.
 
 .. list-table::
    :header-rows: 1
@@ -440,21 +546,15 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - toggles
    * - Active power
      - worst static VIN (0.08 V), with ladder and I_B
-     - 17.37
+     - 24.36
      - 
-     - 20.03
-     - uW
-   * - Active power
-     - static VIN of 0.26 V and 0.44 V
-     - 15.47, 13.99
      - 
-     - 17.70, 15.88
      - uW
    * - Power-down current
      - supply and references
-     - 0.61
+     - 0.40
      - 
-     - 17.1
+     - 17.5
      - nA
    * - Ladder current
      - 
@@ -480,11 +580,11 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - 1.35
      - 1.07
      - us
-   * - Bias unit current error from I_B/2
-     - drawn bias block, worst unit
-     - 3.45
-     - 9.85
-     - 2.12
+   * - Bias unit current error
+     - drawn bias block, worst unit, tail units from I_B and starve units from I_B/2
+     - 3.44
+     - 9.51
+     - 1.96
      - %
    * - Output edge, slowest 10 to 90%
      - drawn output stage, one sg13g2 cell input
@@ -494,7 +594,7 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - ns
    * - Active power, TRACK mode
      - two slices on, worst window, VIN midway between their levels, with ladder and I_B
-     - 5.13
+     - 6.64
      - 
      - 
      - uW
@@ -511,16 +611,23 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - 15.70
      - us
 
-Every figure of this table comes from the clean-clone CI run of commit f0ef7c5, and the CI
-run of commit bd9827c gave the same figure for every row that both ran. The macro
-rows come from ``prazo.toml`` (benches trip, delay, crossing, wake, power, tracking and
-track_power) at the corners that each row names, the wake-up through the controller being
-read from the tracking bench's READY, and the whole macro's delay from ``macro.toml`` on its folded
-extraction. The ladder and tail rows come from the block benches of ``review.toml``
-(ladder_block, comparator_op) on the schematics, and the output edge row from ``outstage.toml``
-on the drawn cell. The two bias rows come from the redrawn block of commit a9f6b4f, the
-settling from ``signoff sim signoff/review.toml bias_block`` and the unit error from
-``signoff run signoff/bias.toml`` (Bias block). Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
+In ``make signoff`` on commit 9249894 the power rows come from the power and track_power
+benches of ``prazo.toml`` and the bias unit error from ``signoff/bias.toml``. The other rows,
+of the design before the three-unit tail, come from the clean-clone CI run of commit f0ef7c5,
+and the CI run of commit bd9827c gave the same figure for every row that both ran. Their macro
+rows come from ``prazo.toml`` (benches trip, delay, crossing and wake, and tracking for the
+tokens and the wake-up through the controller, read from its READY) at the corners that each
+row names, and the whole macro's delay from ``macro.toml`` on its folded extraction. The
+ladder and tail rows come from the block benches of ``review.toml`` (ladder_block,
+comparator_op) on the schematics, and the output edge row from ``outstage.toml`` on the drawn
+cell. The bias settling row comes from the redrawn block of commit a9f6b4f, before its
+one-unit VBP diode (``signoff sim signoff/review.toml bias_block``, Bias block).
+
+Before the three-unit tail the power bench also gave 20.03 uW at fast_hot with VIN at 0.08 V,
+and 15.47 and 13.99 uW at tt and 17.70 and 15.88 uW at fast_hot with VIN static at 0.26 V and
+0.44 V. These figures were not recorded for the design as it stands.
+
+Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
 the static ones at slow_cold. The delay runs from static trip points estimated from the
 0.4 mV/us and 1 mV/us ramps, an estimate that reads about 0.04 us long at slow_cold.
 
@@ -529,29 +636,37 @@ Bias current setting
 
 I_B is the chip's to set, from 0.156 uA (I_B/4) to 0.625 uA, and it must be static while READY
 is high. The macro is signed off at 0.625 uA, and CI holds at I_B/4 the rows that a change can
-break (``signoff/lowbias.toml``). The figures below at 0.625 uA come from the clean-clone CI run
-of commit bd9827c and at 0.156 uA from the run of ``make lowbias`` described in Characteristics
-at I_B/4, all on the extracted leaves.
+break (``signoff/lowbias.toml``). Unless a figure names another run, the figures below come
+from ``make signoff`` on commit 9249894 (README, Results), which ran ``signoff/prazo.toml`` at
+0.625 uA and ``signoff/lowbias.toml`` at 0.156 uA on the extracted leaves.
 
-- Power scales with I_B. FULL mode falls from 17.36 uW to 5.13 uW at tt and TRACK mode from
-  5.13 uW to 1.63 uW.
-- Delay grows as I_B falls, from 1.02 us to 1.71 us at slow_cold under a 1 mV/us ramp, and so
-  does the power-up pulse of a joining slice, from at most 0.098 us to at most 0.276 us
-  (``make slice-join``, Controller). N_SLICE = 3 holds twice that margin at I_B/4.
+- Power scales with I_B. FULL mode falls from 24.36 uW to 6.49 uW at tt and TRACK mode from
+  6.64 uW to 1.90 uW.
+- Delay grows as I_B falls, from 0.990 us to 1.462 us at slow_cold under a 1 mV/us ramp, with
+  one sg13g2 cell input on each OUTk. With 50 fF on each OUTk the delay at I_B/4 exceeds
+  1.5 us at slow_cold, within the specification's 2 us.
+- The power-up pulse of a joining slice grows as well, from at most 0.098 us to at most
+  0.276 us with one sg13g2 cell input on OUTk (``make slice-join`` on commit c7b7c0c, before
+  the three-unit tail, Controller). With that load N_SLICE = 3 holds twice that margin at
+  I_B/4. With 50 fF on OUTk at I_B/4 the pulse is longer than half of the 1 us, while OUTk is
+  still right at the first counted sample.
 - Hysteresis is set by the load ratio and changes little. Its smallest side falls from
-  8.79 mV to 6.55 mV at fast_hot and stays above 6.4 mV at the range corners.
-- Trip sigma at slow_cold stays within 1.96 to 3.58 mV, against 1.76 to 3.12 mV at I_B.
-- Wake-up is set by the controller's counts, 13.70 us at slow_cold at both settings. In that
-  run the bias lines settled 4.0 to 5.3 us after EN_BIAS at I_B/4, against 1.8 to 2.0 us at I_B
-  (the model's block runs, Macro model), so at slow_cold and I_B/4 the slices started before
-  the bias lines had settled. The wake bench there still gave no toggle after READY. The
-  redrawn bias block of commit a9f6b4f, with its kick, settles within 1% in 1.8 to 2.4 us at
-  I_B/4 (Bias block). The macro runs above were not repeated with it.
+  9.52 mV to 6.96 mV at fast_hot. Before the three-unit tail it stayed above 6.4 mV at the
+  range corners at I_B/4 (``make lowbias``, Characteristics at I_B/4).
+- Trip sigma at slow_cold lies within 2.18 to 2.97 mV at I_B, in the 30-sample Monte Carlo
+  that followed that run (README, Results). The one Monte Carlo at I_B/4, before the
+  three-unit tail, gave 1.96 to 3.58 mV (``make lowbias``).
+- Wake-up is set by the controller's counts, 13.70 us at slow_cold at both settings. As
+  EN_COMP0 rises the bias lines lie within 0.048% and 0.084% of their final values at
+  slow_cold and fast_hot at I_B, and within 0.334% and 0.206% at I_B/4 (rows
+  bias_settled_at_slices and lowbias_bias_settled_at_slices).
 
-The bench's IBIAS sink pulled 3 to 11% more than its reference at 0.156 uA in that run, so the
-I_B/4 figures were made at 0.161 to 0.173 uA. The earlier bias block's worst unit error reached
-32% at fast_hot at I_B/4 (Design failures, Unit currents high at I_B/4). The redrawn block
-holds 14.05% there against the limit of 20% (Bias block).
+In the run of ``make lowbias`` on commit e5324a3 the bench's IBIAS sink pulled 3 to 11% more
+than its reference at 0.156 uA, so its I_B/4 figures were made at 0.161 to 0.173 uA. The sink
+is cascoded since, and the block runs of the committed parameter sets at I_B/4 measured 0.1563
+to 0.1573 uA (``current_reference``). The earlier bias block's worst unit error reached 32% at
+fast_hot at I_B/4 (Design failures, Unit currents high at I_B/4). The block as it stands holds
+13.54% there against the limit of 20% (Bias block).
 
 .. include:: lowbias.rst
 
@@ -573,36 +688,37 @@ draw power.
      - Chip, I_B
      - Chip, I_B/4
    * - FULL mode, static VIN
-     - 17.36
-     - 5.13
+     - 24.36
+     - 6.49
      - 0.545
-     - 17.91
-     - 5.68
+     - 24.91
+     - 7.04
    * - TRACK mode, two slices on
-     - 5.13
-     - 1.63
+     - 6.64
+     - 1.90
      - 0.600
-     - 5.73
-     - 2.23
+     - 7.24
+     - 2.50
    * - Asleep
-     - 0.0004
+     - 0.0005
      -
      - 0.517
      - 0.52
      - 0.52
 
-The macro's figures at I_B are the power and track_power rows at tt from the clean-clone CI
-run of commit bd9827c, each at its worst static input with the ladder and I_B, and asleep its
-power-down current of 0.37 nA at 1.2 V. Those at I_B/4 are the lowbias_active_power and
-lowbias_tracking_power rows of ``signoff/lowbias.toml`` in the clean-clone CI run of commit
-cdb27e1. Power-down was not
-run at I_B/4, and with EN_BIAS low no bench current flows, so the asleep chip figure is the
-controller's at both settings. The controller does not depend on I_B. The controller's figures are the power scenes of the
-flow bench on the routed netlist in the same run (rows controller_power_asleep,
-controller_power_full and controller_power_track): FULL mode with VIN static, TRACK mode with four tokens in 4 ms, and asleep with MODE
-high. The controller's scenes at the slow and fast Liberty corners are in the controller's
-Flow and power section. At the slow corner, 125 C, its leakage brings each scene to about
-1.1 uW.
+The macro's figures come from ``make signoff`` on commit 9249894 (README, Results). At I_B
+they are the active_power and tracking_power rows at tt, each at its worst static input with
+the ladder and I_B, and asleep the power-down current of 0.40 nA at 1.2 V (row
+pd_current_typical). At I_B/4 they are the lowbias_active_power and lowbias_tracking_power
+rows of ``signoff/lowbias.toml``. Power-down was not run at I_B/4, and with EN_BIAS low no
+bench current flows, so the asleep chip figure is the controller's at both settings. The
+controller does not depend on I_B. Its figures are the power scenes of the flow bench on the
+routed netlist in the clean-clone CI run of commit cdb27e1, which the run of 9249894 repeated
+with the same figures (rows controller_power_asleep, controller_power_full and
+controller_power_track). The scenes are FULL mode with VIN static, TRACK mode with four tokens
+in 4 ms, and asleep with MODE high. The controller's scenes at the slow and fast Liberty
+corners are in the controller's Flow and power section. At the slow corner, 125 C, its
+leakage brings each scene to about 1.1 uW.
 
 Macro model
 -----------
@@ -673,7 +789,7 @@ in Icarus under the trip bench's ramps (``tb/prazo_trip_tb.sv``) and the whole m
 transistors under the same ramps, and takes the largest distance of the sixteen trip points.
 No parameter comes from the macro run that the model is compared with.
 
-.. list-table:: Model against the extracted macro, 0.4 mV/us ramps
+.. list-table:: Model against the extracted macro, 0.4 mV/us ramps, ``make signoff`` on commit 9249894
    :header-rows: 1
 
    * - Figure
@@ -682,14 +798,14 @@ No parameter comes from the macro run that the model is compared with.
      - fast_hot
      - Limit
    * - Largest trip-point distance (mV)
-     - 0.177
-     - 0.203
-     - 0.166
+     - 0.190
+     - 0.236
+     - 0.172
      - 3
 
-These three figures come from ``make params`` (``signoff sim signoff/prazo.toml model`` at each
-corner), the runs that made the committed parameter sets. The CI run gave the same figures
-(specification table).
+These three figures are the model_agreement row of ``make signoff`` on commit 9249894 (README,
+Results), whose model bench made its parameters afresh at each corner, as ``make params`` does
+for the committed sets.
 
 .. include:: model_modes.rst
 
@@ -713,7 +829,7 @@ with VIN at level 3, in the middle of its hysteresis band: the noise at the latc
 up to 100 MHz, referred to VIN by the low-frequency gain. ngspice has no periodic noise
 analysis, so the estimate leaves out the latch's regeneration.
 
-.. list-table:: Slice noise estimate, schematic with drawn wiring (``make plots`` on commit f0ef7c5)
+.. list-table:: Slice noise estimate of the design before the three-unit tail, schematic with drawn wiring (``make plots`` on commit f0ef7c5)
    :header-rows: 1
 
    * - Figure
@@ -735,24 +851,25 @@ noise alone cannot make a slice toggle back.
 The macro holds one feedback amplifier, the bias block's kick follower, and no self-biased
 block. Each comparator is an open-loop pair into a latch, and the bias block copies the
 current that the bench sinks from IBIAS through mirrors with no loop. The follower runs only
-during the kick. It is a one-stage OTA in unity gain whose only slow pole is the 1.1 pF of
+during the kick. It is a one-stage OTA in unity gain whose only slow pole is the 0.8 pF of
 the tail line, so it settles with no ringing, and row ``bias_kick_overshoot`` gives at most
-0.013% past the final value at I_B (Bias block). Start-up is shown by
-``benches/bias_startup.sp`` from the power-down clamps, with I_B present, arriving 1 us after
-EN_BIAS and arriving after the kick. With IBIAS open every slice stays without current and the
-controller raises FAULT, as the review's ``wake_nobias`` bench shows (not rerun with the new
-bias block, which the top level does not yet wire).
+0.02% past the final value at I_B (``make signoff`` on commit 9249894, design review M4).
+Start-up is shown by ``benches/bias_startup.sp`` from the power-down clamps, with I_B
+present, arriving 1 us after EN_BIAS and arriving after the kick. With IBIAS open every slice
+stays without current and the controller raises FAULT, as the review's ``wake_nobias`` bench
+shows (``make signoff`` on commit 9249894, with the bias block as it stands).
 
 Plots
 -----
 
-``make plots`` draws the plots with ``scripts/plots.tcl``. The trip points, the Monte Carlo
+The plots are of the design before the three-unit tail and the redrawn bias block. ``make
+plots`` draws them with ``scripts/plots.tcl``. The trip points, the Monte Carlo
 spread, the crossing run, the wake-up and the tokens are read from the clean-clone CI run of
 ``prazo.toml`` on commit f0ef7c5, and the other plots were made on that commit too. The delay against ramp rate comes from ``benches/delay_rates.sp`` (one
 slice at level 3 under seven rates, on the schematic with the drawn wiring, static trip
 points from the two slowest rates), run with ``signoff sim benches/corners.toml`` at each
-corner. The power split comes from the committed parameter sets. In the wake-up, OUT3 to OUT6
-pulse high for about 0.3 us as the slices power up, well before READY, which waits for two
+corner. The power split comes from the parameter sets committed then. In the wake-up, OUT3 to
+OUT6 pulse high for about 0.3 us as the slices power up, well before READY, which waits for two
 equal valid codes after the settling count.
 
 .. image:: hysteresis.png
@@ -799,7 +916,7 @@ tap k rises straight into slice k's reference input. VIN runs as a Metal3 bus be
 ladder and the slices. In each slice the header, tail and input pair sit at the VDD edge
 next to the ladder. The pair is split into 5u/2u units in the order dummy, M1, M2, M2, M1,
 dummy in one n-well, and the load stacks of A and B are mirror images about the slice's
-centre line. The tail's four 1u/4u units lie between gate-tied end dummies with 2.4 um of
+centre line. The tail's three 1u/4u units lie between gate-tied end dummies with 2.4 um of
 n-well margin, as the bias block's diode units that they copy. Each slice's enable is a short
 Metal3 stub of its own. The outputs leave at the far edge.
 
@@ -869,23 +986,27 @@ Operating range
 Each block's shortest bench ran once at the crossings of the specification's ranges beyond
 the three sign-off corners (``make corners``): slow at 1.08 V and 0 C, fast at 1.08 V and
 70 C, slow transistors with bcs passives at 1.08 V and 0 C, and fast transistors with wcs
-passives at 1.32 V and 70 C, on commit f0ef7c5. Every review row held at each of them. The
-closest was the input pair's VSD at level 0 at slow and 1.08 V, 0.136 V against 0.118 V. The
-largest hysteresis side over the eight extremes of process, supply and temperature is
-12.41 mV (slow, 1.32 V, 70 C) and the smallest 8.59 mV (fast, 1.08 V, 70 C), from
-``make hysteresis-range``, and ``review.toml`` holds both 2 mV inside the specification's
-limits in CI. The results are
-listed in the design review. The review configuration holds its rows at the slow
-transistors with bcs passives in CI as well.
+passives at 1.32 V and 70 C, on commit f0ef7c5, before the three-unit tail. Every review row
+held at each of them. The closest was the input pair's VSD at level 0 at slow and 1.08 V,
+0.136 V against 0.118 V. On the same commit the largest hysteresis side over the eight
+extremes of process, supply and temperature was 12.41 mV (slow, 1.32 V, 70 C) and the
+smallest 8.59 mV (fast, 1.08 V, 70 C), from ``make hysteresis-range``. ``review.toml`` holds
+the trip bench at both corners 2 mV inside the specification's limits in CI. The results are
+listed in the design review. The review configuration holds its rows at the slow transistors
+with bcs passives in CI as well.
 
 Not yet characterised
 ---------------------
 
 - At I_B/4 the crossing bench, the power-down current and mismatch beyond the trip bench at
   slow_cold (Characteristics at I_B/4).
-- Every macro row with the redrawn bias block, whose EN_LADDER pin the top level does not yet
-  wire (``signoff/pending``).
+- At I_B/4, with the three-unit tail and the bias block as it stands, every figure of ``make
+  lowbias`` beyond the rows of ``signoff/lowbias.toml`` (``signoff/pending``,
+  lowbias.characterisation).
+- The ECG records with the parameter sets and the sigma file of the three-unit tail
+  (``signoff/pending``, ecg.records).
 - The kick under mismatch. The follower's 1u/1u pair has a random offset of a few mV, which
   moves VBP during the kick and so the step of the tail currents when EN_LADDER rises.
-- The joining slice's pulse under mismatch or with VIN moving during its mask.
+- The joining slice's pulse with the three-unit tail, with 50 fF on OUTk, under mismatch or
+  with VIN moving during its mask.
 - The sequencer's final GDS with its filler cells in a separate DRC run.

@@ -321,8 +321,10 @@ Findings
      - N_SLICE from the joining slice's pulse at the slowest corner at I_B/4, with twice that
        margin.
      - ``make slice-join`` on commit c7b7c0c, the whole macro on the extracted leaves at
-       0.156 uA and 0.625 uA: the worst pulse at slow_cold and I_B/4 is 0.259 us, and 0.276 us
-       at tt, so twice it fits the 1 us of N_SLICE = 3, which stays. Slices that join below VIN
+       0.156 uA and 0.625 uA with one sg13g2 cell input on OUTk: the worst pulse at slow_cold
+       and I_B/4 is 0.259 us, and 0.276 us at tt, so twice it fits the 1 us of N_SLICE = 3,
+       which stays. With 50 fF on OUTk at I_B/4 the pulse is longer than half of the 1 us,
+       while OUTk is still right at the first counted sample. Slices that join below VIN
        only rise, in about 0.05 us, and slices that join above it pulse for up to 0.28 us,
        well short of the 1 us expected. The slew limit moves with the event synchroniser only
        (T4).
@@ -589,8 +591,9 @@ Notes on the results:
   21 fF each of which 12 fF go to VSS. The rest of the gap to the macro's figure is the
   estimate of the static trip point. A third ramp at 0.04 mV/us on comparator 0 of the
   extracted macro, also a scratch run, put that point 0.04 mV above the two-rate estimate, so
-  the macro's delay reads about 0.04 us long. I_B is now 0.625 uA (I0 = 1.25 uA), which
-  brings one slice back inside the plan's 1 us budget (see Design failures).
+  the macro's delay reads about 0.04 us long. I_B is now 0.625 uA (I0 was then 1.25 uA, and
+  is 1.88 uA with the three-unit tail), which brings one slice back inside the plan's 1 us
+  budget (see Design failures).
 - R5: a copy with slice 7 clamped low in power-down like the others, run once at tt with
   ``wake_nobias``, ended with READY high and FAULT low (wake_us = 13.70), so the row
   ``dead_bank_ready`` catches that slip at tt. It is not a planted fault in sign-off, because

@@ -2,8 +2,9 @@ Characteristics at I_B/4
 ------------------------
 
 The macro was characterised at a second bias setting, I_B/4, with the bench's reference
-``ibias_bench`` at 0.156 uA and every other input as in the signed-off runs. The figures below,
-unless they name another run, come from one run of ``make lowbias`` on commit e5324a3, which
+``ibias_bench`` at 0.156 uA and every other input as in the signed-off runs. The figures below
+are of the design before the three-unit tail and the redrawn bias block. Unless they name
+another run, they come from one run of ``make lowbias`` on commit e5324a3, which
 runs ``signoff run benches/lowbias.toml -j 3``. That configuration holds the rows of
 ``signoff/lowbias.toml``, which CI runs, and adds the rest of the setting. The macro benches
 simulated the extractions of the drawn bank, bias block and output stages with the top cell's
@@ -143,16 +144,16 @@ limit. The falling trip point of comparator 0 has the largest sigma, 3.58 mV, ag
 for the largest at I_B.
 
 The bias block's row is missed at tt and fast_hot. Two causes add up there (Design failures,
-Unit currents high at I_B/4). The bench's IBIAS sink pulls more than its reference at
-0.156 uA. The macro benches use the same sink, so the macro figures of this run were made at
+Unit currents high at I_B/4). The bench's IBIAS sink pulled more than its reference at
+0.156 uA. The macro benches used the same sink, so the macro figures of this run were made at
 a little more than I_B/4. The same bias
 block bench with ``signoff sim signoff/review.toml bias_block --at ibias_bench=0.156e-6`` on
 the same commit measured 0.1675 uA at tt, 0.1612 uA at slow_cold and 0.1728 uA at fast_hot in
 the IBIAS pin. The same command without ``--at`` measured 0.6306, 0.6123 and 0.6451 uA at
 I_B, within 3.2% of the reference. The bias block was redrawn since, on a sink within 1% of
-its setting, and ``signoff/bias.toml`` holds the row at both settings: 5.48%, 4.02% and
-14.05% at I_B/4 at tt, slow_cold and fast_hot (``signoff run signoff/bias.toml`` on commit
-a9f6b4f). This run was not repeated with it.
+its setting, and ``signoff/bias.toml`` holds the row at both settings. With the block as it
+stands it gave 4.98%, 4.33% and 13.54% at I_B/4 at tt, slow_cold and fast_hot (``make
+signoff`` on commit 9249894). This run was not repeated with it.
 
 The following were not run at I_B/4:
 

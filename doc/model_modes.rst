@@ -55,7 +55,7 @@ k`` is the slowest of the four, so the model never resolves early. Slices 0 to 6
 inputs on the power-down side pulse away from it before they settle back, and the pulse lasts
 about three times as long with all eight at once as with one alone.
 
-.. list-table:: Wake-up of each slice at tt, ns (``signoff sim signoff/prazo.toml model --corner tt`` on 55fa930)
+.. list-table:: Wake-up of each slice at tt before the three-unit tail, ns (``signoff sim signoff/prazo.toml model --corner tt`` on 55fa930)
    :header-rows: 1
 
    * - Case
@@ -81,19 +81,20 @@ about three times as long with all eight at once as with one alone.
      - Slices 0 to 6
      - Slice 7
    * - tt
-     - 231 to 238
-     - 285
+     - 182 to 189
+     - 235
    * - slow_cold
-     - 261 to 273
-     - 297
+     - 230 to 242
+     - 269
    * - fast_hot
-     - 193 to 195
-     - 282
+     - 151 to 154
+     - 232
 
-A slice that joins alone settles within 0.09 us at tt and 0.11 us at fast_hot, well inside
-the 1 us of the N_SLICE mask. The 2 mV input is kept for the all-at-once wake-up only. In the
-first ``make params`` run of this bench the alone runs used it too, and at fast_hot slices 2 to
-5 woke alone in the power-down state and stayed there, which is the bistable case above.
+In the runs before the three-unit tail a slice that joined alone settled within 0.09 us at tt
+and 0.11 us at fast_hot, well inside the 1 us of the N_SLICE mask. The 2 mV input is kept for
+the all-at-once wake-up only. In the first ``make params`` run of this bench the alone runs
+used it too, and at fast_hot slices 2 to 5 woke alone in the power-down state and stayed
+there, which is the bistable case above.
 
 Parameter file
 ~~~~~~~~~~~~~~
@@ -105,10 +106,10 @@ value, a comparator outside 0 to 7, an unknown name, or a side, delay or settlin
 is not positive. ``tests/model.test`` plants each of these in a copy of a made-up set (a
 zero settling time for the last), and checks that each committed set is read.
 
-The committed sets come from the model bench's runs at the three corners on the layout with
-eight slice enables, committed in 55fa930 and copied as ``make params`` copies them. Those runs
-gave a largest trip-point distance of 0.176 mV at tt, 0.205 mV at slow_cold and 0.166 mV at
-fast_hot (limit 3 mV), and took about 5 minutes each.
+The committed sets come from ``make params`` on the three-unit tail and the bias block as it
+stands, committed in f108c3a. The model bench of ``make signoff`` on commit 9249894 gave a
+largest trip-point distance of 0.190 mV at tt, 0.236 mV at slow_cold and 0.172 mV at fast_hot
+(limit 3 mV).
 
 ECG record in both modes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,7 +128,7 @@ level and make the same moves in the same order. The awake power is the model's
 ``supply_current`` at VDD plus its ``reference_current`` at VREFH less VREFL, averaged over the
 record. It leaves out the controller, whose power is given in the controller section.
 
-.. list-table:: Ten-second ECG record, tt parameters (``make ecg`` on 55fa930)
+.. list-table:: Ten-second ECG record, tt parameters before the three-unit tail (``make ecg`` on 55fa930)
    :header-rows: 1
 
    * - Figure
@@ -177,24 +178,28 @@ keeps current in each slice's second stage. TRACK mode is taken with two slices 
      - fast_hot
    * - Bias block and I_B
      - 1.51
-     - 1.32
-     - 1.70
+     - 1.35
+     - 1.67
    * - Ladder
      - 0.28
      - 0.26
      - 0.31
    * - One slice and its output stage
-     - 1.95
-     - 1.65
-     - 2.25
+     - 2.82
+     - 2.45
+     - 3.19
    * - FULL mode, eight slices
-     - 17.36
-     - 14.75
-     - 20.02
+     - 24.36
+     - 21.23
+     - 27.50
    * - TRACK mode, two slices
-     - 5.69
-     - 4.87
+     - 7.43
      - 6.51
+     - 8.35
+
+The TRACK figures take both slices at 0.08 V. In TRACK mode VIN lies between the two slices'
+levels, so only the upper one keeps current in its second stage, and the track_power bench
+gives 6.64 uW at tt (``make signoff`` on commit 9249894).
 
 The model at I_B/4
 ~~~~~~~~~~~~~~~~~~
@@ -211,33 +216,28 @@ corner's ``ibias_bench`` (``+ibias``), or with the default of ``benches/fixtures
 the corner sets none, and fails on any warning of the model. The ECG testbench takes ``+ibias``
 as well, with 0.625 uA by default.
 
-The bias lines take 4.0 to 5.3 us to settle at I_B/4, against 1.8 to 2.0 us at I_B, and
-``benches/model_bias.sp`` wakes the first slices 5 us after EN_BIAS. Below the default bench
-current ``scripts/params.tcl`` delays every event after EN_BIAS by ``bias_lead``, which is
-5 us times the ratio of the default to the bench current, less one. That is 15.03 us at
-0.156 uA and zero at 0.625 uA, so the deck at I_B is unchanged. ``bias_lead`` is written into each
-run's ``settling.txt``.
+``benches/model_bias.sp`` raises EN_LADDER 4 us after EN_BIAS at both settings, which ends the
+bias block's kick, and wakes the slices after it.
 
-.. list-table:: Largest distance of a modelled trip point from the macro's, mV (limit 3 mV)
+.. list-table:: Largest distance of a modelled trip point from the macro's, mV (limit 3 mV), the I_B/4 column before the three-unit tail
    :header-rows: 1
 
    * - Corner
      - I_B, 0.625 uA
      - I_B/4, 0.156 uA
    * - tt
-     - 0.176
+     - 0.190
      - 0.146
    * - slow_cold
-     - 0.205
+     - 0.236
      - 0.136
    * - fast_hot
-     - 0.166
+     - 0.172
      - 0.144
 
-The I_B column is that of the committed sets (55fa930). ``signoff sim signoff/prazo.toml model
---corner tt`` on d7f76c7, with the bench current and the bias lead in place, gave 0.176 mV
-again, and its bias run and parameter set were byte for byte those of the same run on 708b39c. The I_B/4 column is from ``make params SETTING=lowbias`` on bd0d94a, which took 4
-minutes for the three corners on three cores. The run also judges the row
+The I_B column is the model_agreement row of ``make signoff`` on commit 9249894. The I_B/4
+column is of the design before the three-unit tail, from ``make params SETTING=lowbias`` on
+bd0d94a, which took 4 minutes for the three corners on three cores. The run also judges the row
 ``lowbias_model_agreement`` of ``benches/lowbias.toml`` (at most 3 mV at each corner), which
 was met. The I_B/4 rows are outside CI.
 
@@ -250,54 +250,55 @@ was met. The I_B/4 rows are outside CI.
      - slow_cold, I_B/4
      - fast_hot, I_B/4
    * - I_B of the block runs (``current_reference``)
-     - 0.631 uA
-     - 0.168 uA
-     - 0.161 uA
-     - 0.173 uA
+     - 0.626 uA
+     - 0.157 uA
+     - 0.156 uA
+     - 0.157 uA
    * - Hysteresis sides
-     - 10.30 to 10.70 mV
-     - 8.48 to 8.63 mV
-     - 7.92 to 8.16 mV
-     - 6.23 to 6.31 mV
+     - 11.10 to 11.69 mV
+     - 8.77 to 8.94 mV
+     - 8.21 to 8.47 mV
+     - 6.72 to 6.80 mV
    * - Delay at 1 mV/us
-     - 0.735 to 0.807 us
-     - 1.371 to 1.398 us
-     - 1.672 to 1.704 us
-     - 1.174 to 1.202 us
+     - 0.617 to 0.705 us
+     - 1.201 to 1.238 us
+     - 1.425 to 1.465 us
+     - 1.045 to 1.085 us
    * - ``settle_bias``
-     - 1.91 us
-     - 4.71 us
-     - 5.29 us
-     - 4.05 us
+     - 1.57 us
+     - 3.75 us
+     - 4.22 us
+     - 3.11 us
    * - ``settle_comp``
-     - 231 to 285 ns
-     - 544 to 658 ns
-     - 643 to 720 ns
-     - 445 to 639 ns
+     - 182 to 235 ns
+     - 472 to 583 ns
+     - 553 to 628 ns
+     - 388 to 565 ns
    * - Bias block and I_B
      - 1.51 uW
-     - 0.40 uW
-     - 0.35 uW
-     - 0.46 uW
+     - 0.38 uW
+     - 0.34 uW
+     - 0.42 uW
    * - One slice and its output stage
-     - 1.95 uW
-     - 0.56 uW
-     - 0.46 uW
-     - 0.66 uW
-   * - TRACK mode, two slices, worst static input
-     - 5.69 uW
-     - 1.79 uW
-     - 1.52 uW
-     - 2.09 uW
+     - 2.82 uW
+     - 0.73 uW
+     - 0.63 uW
+     - 0.84 uW
+   * - Two slices, bias and ladder, every input at 0.08 V
+     - 7.43 uW
+     - 2.12 uW
+     - 1.85 uW
+     - 2.40 uW
 
-Note that the bench's sink pulls 0.161 to 0.173 uA when set to 0.156 uA, 3 to 11% high,
-while at I_B it pulls 0.612 to 0.645 uA. The I_B/4 sets hold at the current that the sink
-delivered. The ladder does not depend on I_B, and its 0.28 uW at tt is the same at both
+In the block runs of the committed sets the bench's sink pulls within 1% of its setting at
+both settings. The ladder does not depend on I_B, and its 0.28 uW at tt is the same at both
 settings.
 
 At tt the budget of the I_B/4 setting is two slices at 1.0 uW, I_B and the bias lines at
-0.4 uW and the ladder at 0.3 uW. The set gives 1.11, 0.40 and 0.28 uW, 1.79 uW for the macro
-against 1.7 uW.
+0.4 uW and the ladder at 0.3 uW. The set gives 1.46, 0.38 and 0.28 uW, 2.12 uW for the macro
+with both slices at 0.08 V against 1.7 uW. The three-unit tail takes the slices over their
+share. With VIN between the two slices' levels the track_power bench gave 1.90 uW (row
+lowbias_tracking_power of ``make signoff`` on commit 9249894, limit 7 uW).
 
 ECG record at both settings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -308,7 +309,7 @@ TRACK mode, as ``make ecg`` does, once with ``model/params/tt.txt`` at 0.625 uA 
 with the setting's name in front (``ib_`` and ``lowbias_``). A run fails on any error or
 warning of the testbench or the model.
 
-.. list-table:: Ten-second ECG record in TRACK mode, tt sets (``make ecg-settings`` on b89f446)
+.. list-table:: Ten-second ECG record in TRACK mode, tt sets before the three-unit tail (``make ecg-settings`` on b89f446)
    :header-rows: 1
 
    * - Figure
@@ -401,15 +402,16 @@ unless the rows are given at slow_cold as sigmas of 30 samples, the folder holds
 run. ``tests/sigma.test`` checks a known answer and plants a missing row, a garbled row, a row of
 another sample count, a missing sample, a garbled sample figure and rows of another run.
 
-The committed file comes from the Monte Carlo of ``make sigma-run`` on f820476 (``signoff sim
-signoff/prazo.toml trip --corner slow_cold --samples 30 -j 3``, 9.6 minutes on three cores),
-turned into the file by ``make sigma SIGNED=build/signoff/prazo.sim.trip/spec``. Its sigmas
-equal the 1.76 to 3.12 mV of the clean-clone CI runs. The bias block is being redrawn, and the
-file must be made again by ``make sigma`` from the first whole run after it. ``make sigma`` has
-not yet read the folder of a whole run, only that of the Monte Carlo alone, whose ``values.csv``
-and sample folders are laid out as ``make plots`` reads them from a whole run.
+The committed file comes from the trip bench's Monte Carlo at slow_cold alone with the
+three-unit tail (``build/signoff/prazo.sim.trip/spec``, as its first line names). ``make
+sigma`` has not yet read the folder of a whole run, only that of the Monte Carlo alone, whose
+``values.csv`` and sample folders are laid out as ``make plots`` reads them from a whole run.
+The table below is of the earlier tail of four units of I_B/2, from the Monte Carlo of ``make
+sigma-run`` on f820476 (``signoff sim signoff/prazo.toml trip --corner slow_cold --samples 30
+-j 3``, 9.6 minutes on three cores), whose sigmas equal the 1.76 to 3.12 mV of the clean-clone
+CI runs of that design.
 
-.. list-table:: Trip-point sigmas at slow_cold, mV (the Monte Carlo above, on f820476)
+.. list-table:: Trip-point sigmas at slow_cold of the earlier tail, mV (``make sigma-run`` on f820476)
    :header-rows: 1
 
    * - Comparator
@@ -495,7 +497,7 @@ The seeds are fixed, so the verdict is the same in every run. ``make test-rtl`` 
 with the tt set and no seed and with the slow_cold set and ``+prazo_seed=271828``. Each run
 takes 0.6 s.
 
-.. list-table:: Spread of 1000 dice against the sigma file (``make test-rtl`` on 57418fb)
+.. list-table:: Spread of 1000 dice against the sigma file of the earlier tail (``make test-rtl`` on 57418fb)
    :header-rows: 1
 
    * - Figure
@@ -523,9 +525,10 @@ ECG record on one die
 
 ``make ecg-die SEED=N`` runs the record of ``make ecg`` on die N with the tt set and the sigma
 file, FULL and TRACK mode side by side, into ``build/model/die_N``. The summary names the die
-(``die_seed``). Die 1 moves the sixteen trip points by −5.31 to +5.59 mV.
+(``die_seed``). With the sigma file of the earlier tail die 1 moved the sixteen trip points by
+−5.31 to +5.59 mV.
 
-.. list-table:: Ten-second ECG record on die 1 against the nominal die, tt set (``make ecg`` and ``make ecg-die SEED=1`` on 57418fb)
+.. list-table:: Ten-second ECG record on die 1 against the nominal die, tt set and sigma file before the three-unit tail (``make ecg`` and ``make ecg-die SEED=1`` on 57418fb)
    :header-rows: 1
 
    * - Figure

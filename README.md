@@ -12,13 +12,14 @@ the new level. In FULL mode all eight slices are on. In TRACK mode only the two 
 bracket VIN are on, which cuts the macro's awake power from about 24 uW to about 7 uW at tt.
 The controller's clock is gated and runs only while something changes, so the controller adds
 about 0.6 uW, and the chip's TRACK mode, macro and controller together, draws 7.24 uW at tt
-against 24.96 uW in FULL mode. The bench current I_B is the chip's to set, and the macro is
+against 24.91 uW in FULL mode. The bench current I_B is the chip's to set, and the macro is
 characterised at 0.625 uA and at a quarter of it. At I_B/4 the chip's TRACK mode draws
 2.50 uW at tt, the macro's 1.90 uW (row lowbias_tracking_power) and the controller's 0.60 uW.
 Each slice's tail is three units of I_B, which holds the delay at I_B/4 to 1.46 us at
-slow_cold against the 1.5 us that this setting keeps, and costs 7.0 uW in FULL mode and
-1.5 uW in TRACK mode at I_B over the four units of I_B/2 that the tail had before. The macro's
-figures come from `signoff run` of every configuration on commit 9249894 in the working tree
+slow_cold with one sg13g2 cell input on each OUTk, against the 1.5 us that this setting keeps.
+With 50 fF on each OUTk the delay at I_B/4 exceeds 1.5 us at slow_cold, within the
+specification's 2 us. The tail costs 7.0 uW in FULL mode and 1.5 uW in TRACK mode at I_B over
+the four units of I_B/2 that it had before. The macro's figures come from `signoff run` of every configuration on commit 9249894 in the working tree
 (`make signoff`), and the controller's from the clean-clone CI run of cdb27e1 (Results).
 
 Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors, and the whole
@@ -105,7 +106,7 @@ The macro's rows at I_B/4 (`signoff/lowbias.toml`, the same benches with the ben
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| lowbias_delay: worst of sixteen edges under a 1 mV/us ramp | at most 1.5 us | | 1.462 us | | delay |
+| lowbias_delay: worst of sixteen edges under a 1 mV/us ramp, with one sg13g2 cell input on each OUTk (with 50 fF on each OUTk it exceeds 1.5 us at slow_cold, within the specification's 2 us) | at most 1.5 us | | 1.462 us | | delay |
 | lowbias_hysteresis_min: smallest side of the eight comparators | at least 4 mV | | | 6.96 mV | trip |
 | lowbias_bias_settled_at_slices: worst bias line as EN_COMP0 rises | at most 1% | | 0.334% | 0.206% | wake |
 | lowbias_wake_time, lowbias_wake_toggles: WAKE to READY and toggles after it | at most 20 us, 0 | | 13.70 us, 0 | | wake |
@@ -113,17 +114,18 @@ The macro's rows at I_B/4 (`signoff/lowbias.toml`, the same benches with the ben
 | lowbias_active_power: FULL mode, worst static input | at most 35 uW | 6.49 uW | | | power |
 | lowbias_tracking_power: TRACK mode, two slices on, worst static input | at most 7 uW | 1.90 uW | | | track_power |
 
-The rest of the setting is `make lowbias` outside CI. Its run on commit e5324a3 met 27 of its
-28 rows: trip sigma at slow_cold from the 30-sample Monte Carlo of 1.96 to 3.58 mV,
-hysteresis sides of 6.43 to 10.63 mV and a worst delay of 1.71 us over the three corners and
-the two range corners, and no token error at tt, slow_cold and fast_hot. It missed the bias
-block's unit-error row at tt (23.8%) and fast_hot (32.3%) against 20%, because the bench's
-IBIAS sink pulls 3 to 11% more than 0.156 uA and the macro's VSN starve unit runs high at
-that current (`doc/failures.rst`). The redrawn bias block holds that row at both settings in
-`signoff/bias.toml`, 14.05% at worst (fast_hot, I_B/4). The model's sets at I_B/4
-(`make params SETTING=lowbias` on commit bd0d94a) agree with the macro within 0.146 mV at tt,
+The rest of the setting is `make lowbias` outside CI. Its run on commit e5324a3, before the
+three-unit tail and the redrawn bias block, met 27 of its 28 rows: trip sigma at slow_cold from
+the 30-sample Monte Carlo of 1.96 to 3.58 mV, hysteresis sides of 6.43 to 10.63 mV and a worst
+delay of 1.71 us over the three corners and the two range corners, and no token error at tt,
+slow_cold and fast_hot. It missed the bias block's unit-error row at tt (23.8%) and fast_hot
+(32.3%) against 20%, because the bench's IBIAS sink pulled 3 to 11% more than 0.156 uA and the
+macro's VSN starve unit ran high at that current (`doc/failures.rst`). The bias block as it
+stands holds that row at both settings in `signoff/bias.toml`, 13.54% at worst (fast_hot,
+I_B/4, in the run of 9249894). Before the three-unit tail the model's sets at I_B/4 (`make
+params SETTING=lowbias` on commit bd0d94a) agreed with the macro within 0.146 mV at tt,
 0.136 mV at slow_cold and 0.144 mV at fast_hot, and the ten-second ECG record in TRACK mode
-gives 248 tokens and 22.37 mV rms rebuild error at I_B/4 against 242 tokens and 23.07 mV at
+gave 248 tokens and 22.37 mV rms rebuild error at I_B/4 against 242 tokens and 23.07 mV at
 I_B (`make ecg-settings` on commit b89f446). The datasheet has the setting's figures.
 
 The controller's clock passes the kit's clock gate (sg13g2_lgcp_1), which opens only while a
@@ -139,7 +141,7 @@ netlist in three scenes of 4 ms each:
 | FULL mode, VIN static | 1.110 uW | 0.545 uW | 0.827 uW |
 | TRACK mode, four tokens | 1.146 uW | 0.600 uW | 0.893 uW |
 
-With the macro's power and track_power rows at tt, the chip draws 24.96 uW in FULL mode and
+With the macro's power and track_power rows at tt, the chip draws 24.91 uW in FULL mode and
 7.24 uW in TRACK mode, and asleep the controller's 0.52 uW is nearly all of it. Before
 the gate the controller drew about 8.6 uW in every scene, more than TRACK mode saves in the
 macro.
@@ -165,22 +167,27 @@ kit's DRC with no error and matched its schematic in LVS in that run:
 | `outstage` | power-down output from its level (at most 50 mV) | 0.0001 mV | 0.00004 mV | 0.003 mV |
 | `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.876 us | 0.976 us | 0.789 us |
 
-The three `bias` rows are from `signoff run signoff/bias.toml` on commit a9f6b4f, which
-redrew the bias block with a kick follower and an EN_LADDER port and ended in SIGNOFF PASS. The
-top level does not wire EN_LADDER to the block yet, so no macro row was run with it
-(`signoff/pending`), and the other rows above are from the CI runs named before the block
-changed. The datasheet's Bias block section has the block's design and every figure of its
-rows.
+The `bias` rows of unit and line error are from the run of 9249894 named above. The power-down
+row is from `signoff run signoff/bias.toml` on commit a9f6b4f, which redrew the bias block with
+a kick follower and an EN_LADDER port and ended in SIGNOFF PASS. The other rows above are from
+the clean-clone CI runs named before, of the design before the three-unit tail and the
+redrawn bias block. The datasheet's Bias block section has the block's design.
 
 `signoff/macro.toml` also checks the LEF (401 by 112 um, obstruction on Metal1 to Metal5,
 every pin with its direction and use) and that the committed `layout/prazo.lef` and
 `benches/top_wires.spice` equal the ones built. `signoff/review.toml` holds the block benches'
 own rows, the review's cases and the macro's trip bench at the two corners of the supply,
-temperature and process range where each hysteresis limit is nearest: 12.41 mV at slow,
-1.32 V, 70 C and 8.59 mV at fast, 1.08 V, 70 C, each held 2 mV inside the specification's
-limits. It also holds the exit from TRACK mode, where six slices join at once beside the two
-that bracket VIN: no edge on those two outputs and no token at any of its four corners.
-`signoff/pending` holds one row, the top-level wiring of the bias block's EN_LADDER.
+temperature and process range where each hysteresis limit is nearest, slow, 1.32 V, 70 C and
+fast, 1.08 V, 70 C, each held 2 mV inside the specification's limits. Before the three-unit
+tail they gave 12.41 mV and 8.59 mV (`make hysteresis-range` on commit f0ef7c5). It also holds
+the exit from TRACK mode, where six slices join at once beside the two that bracket VIN: no
+edge on those two outputs and no token at any of its four corners.
+`signoff/pending` holds four rows of the project's own, each with its reason.
+`lowbias.characterisation` is `make lowbias`, not rerun on the three-unit tail and the kicked
+bias block. `ecg.records` is `make ecg`, `make ecg-settings` and `make ecg-die`, not rerun with
+the parameter sets and the sigma file of the three-unit tail. `datasheet.figures` is the
+datasheet's sections that still give figures of earlier runs, each marked as such.
+`ci.final_run` is the clean-clone CI run of the last commit.
 
 Outside CI, `make tracking-sine` ran the crossing bench's two periods of the 1 kHz sine with
 the controller in TRACK mode: at tt on commit 82f819b, 32 tokens and 0 errors in 18 minutes,
@@ -189,10 +196,12 @@ With the gated controller it ran at slow_cold on commit 9c4b45e: 32 tokens and 0
 11 minutes. The gated controller was not run under the sine at tt.
 `make slice-join` measured the power-up pulse of a slice that joins the TRACK window on the
 extracted leaves at 0.156 uA and 0.625 uA (commit c7b7c0c): at most 0.259 us at slow_cold
-and 0.276 us at tt at 0.156 uA, so N_SLICE = 3, whose first counted sample comes 1 us after
-the enable, keeps twice that margin. `make ecg` on commit 9c4b45e, with the gated controller,
-gave 242 tokens in each mode, equal token logs and a rebuild error of 23.07 mV rms, as before
-the gate.
+and 0.276 us at tt at 0.156 uA, before the three-unit tail. With one sg13g2 cell input on
+OUTk, N_SLICE = 3, whose first counted sample comes 1 us after the enable, keeps twice that
+margin. With 50 fF on OUTk at I_B/4 the pulse is longer than half of the 1 us, while OUTk is
+still right at the first counted sample. `make ecg` on commit 9c4b45e, with the gated
+controller and the parameter sets before the three-unit tail, gave 242 tokens in each mode,
+equal token logs and a rebuild error of 23.07 mV rms, as before the gate.
 
 ## Running it
 
@@ -263,9 +272,9 @@ TRACKING, UP, DN and LEVEL[3:0], and parameters N_BIAS = 4, N_LADDER = 1, N_SETT
 N_TIMEOUT = 32 and N_SLICE = 3 clock cycles. MODE high asks for TRACK mode. UP and DN are
 one-cycle strobes with LEVEL the new level, given only while READY is high. The datasheet
 (`doc/datasheet.rst`, Controller) has the timing, the clocking and the TRACK mode slew limit
-of (40 mV − 3·√2·σ) / (N_SLICE + 5) per cycle, 3.3 mV/us at 1 MHz with σ = 3.12 mV. The
-specification's sequencer is `rtl/sequencer.sv`, the same state machine with its own
-synchronisers.
+of (40 mV − 3·√2·σ) / (N_SLICE + 5) per cycle, 3.3 mV/us at 1 MHz with σ = 3.12 mV, the
+largest trip sigma before the three-unit tail (2.97 mV with it). The specification's sequencer
+is `rtl/sequencer.sv`, the same state machine with its own synchronisers.
 
 ## Layout of the project
 
