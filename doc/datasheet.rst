@@ -476,12 +476,9 @@ no process corner, and are listed under tt.
 Characteristics
 ---------------
 
-Block and macro figures beyond the specification's rows. The power rows and the bias unit
-error are of the design as it stands, from ``make signoff`` on commit 9249894 (README,
-Results). Every other row is of the design before the three-unit tail, from the runs named
-below the table.
+Block and macro figures beyond the specification's rows, from the runs named below the table.
 
-.. list-table::
+.. list-table:: Characteristics, the power rows, the bias unit error and the whole macro's delay of the design as it stands, the rest before the three-unit tail
    :header-rows: 1
 
    * - Parameter
@@ -522,9 +519,9 @@ below the table.
      - us
    * - Delay, worst edge, whole drawn macro
      - 1 mV/us ramp, 50 fF on each OUTk
-     - 0.877
-     - 0.976
-     - 0.789
+     - 0.773
+     - 0.832
+     - 0.714
      - us
    * - Level crossings in error
      - 1 kHz sine, 0.08 V to 0.44 V, two periods
@@ -548,7 +545,13 @@ below the table.
      - worst static VIN (0.08 V), with ladder and I_B
      - 24.36
      - 
+     - 27.50
+     - uW
+   * - Active power
+     - static VIN of 0.26 V and 0.44 V
+     - 21.66, 19.57
      - 
+     - 24.26, 21.77
      - uW
    * - Power-down current
      - supply and references
@@ -611,23 +614,23 @@ below the table.
      - 15.70
      - us
 
-In ``make signoff`` on commit 9249894 the power rows come from the power and track_power
-benches of ``prazo.toml`` and the bias unit error from ``signoff/bias.toml``. The other rows,
-of the design before the three-unit tail, come from the clean-clone CI run of commit f0ef7c5,
-and the CI run of commit bd9827c gave the same figure for every row that both ran. Their macro
-rows come from ``prazo.toml`` (benches trip, delay, crossing and wake, and tracking for the
-tokens and the wake-up through the controller, read from its READY) at the corners that each
-row names, and the whole macro's delay from ``macro.toml`` on its folded extraction. The
-ladder and tail rows come from the block benches of ``review.toml`` (ladder_block,
-comparator_op) on the schematics, and the output edge row from ``outstage.toml`` on the drawn
-cell. The bias settling row comes from the redrawn block of commit a9f6b4f, before its
-one-unit VBP diode (``signoff sim signoff/review.toml bias_block``, Bias block).
+The power rows come from the power and track_power benches of ``prazo.toml`` and the bias unit
+error from ``signoff/bias.toml``. The figures at tt at the worst static input, in FULL and in
+TRACK mode, the power-down currents and the bias unit error are rows of ``make signoff`` on
+commit 9249894, and the clean-clone CI run of commit c767777 (README, Running it) gave the
+same. The active power at fast_hot and at VIN of 0.26 V and 0.44 V was read from the power
+bench's log in that CI run, which also gave the whole macro's delay from ``macro.toml`` on its
+folded extraction.
 
-Before the three-unit tail the power bench also gave 20.03 uW at fast_hot with VIN at 0.08 V,
-and 15.47 and 13.99 uW at tt and 17.70 and 15.88 uW at fast_hot with VIN static at 0.26 V and
-0.44 V. These figures were not recorded for the design as it stands.
-
-Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
+The other rows, of the design before the three-unit tail, come from the clean-clone CI run of
+commit f0ef7c5, and the CI run of commit bd9827c gave the same figure for every row that both
+ran. Their macro rows come from ``prazo.toml`` (benches trip, delay, crossing and wake, and
+tracking for the tokens and the wake-up through the controller, read from its READY) at the
+corners that each row names. The ladder and tail rows come from the block benches of
+``review.toml`` (ladder_block, comparator_op) on the schematics, and the output edge row from
+``outstage.toml`` on the drawn cell. The bias settling row comes from the redrawn block of
+commit a9f6b4f, before its one-unit VBP diode (``signoff sim signoff/review.toml bias_block``,
+Bias block). Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
 the static ones at slow_cold. The delay runs from static trip points estimated from the
 0.4 mV/us and 1 mV/us ramps, an estimate that reads about 0.04 us long at slow_cold.
 
@@ -971,8 +974,8 @@ covers the macro, and a VDD ring runs outside it, horizontal on Metal5 and verti
      - 50 fF, one cell input included
 
 OUTk sources and sinks about 0.3 uA, so its edge slows in proportion to its load. The
-whole-macro delay row of ``macro.toml`` runs with 50 fF on every output (0.976 us at
-slow_cold in the CI run). ``layout/lef.py`` writes the LEF from Magic's abstract of the top
+whole-macro delay row of ``macro.toml`` runs with 50 fF on every output (0.832 us at
+slow_cold in the clean-clone CI run of commit c767777). ``layout/lef.py`` writes the LEF from Magic's abstract of the top
 cell, and ``macro.toml`` checks that the committed copy equals the one built.
 
 .. image:: prazo_layout.png
@@ -991,7 +994,9 @@ held at each of them. The closest was the input pair's VSD at level 0 at slow an
 0.136 V against 0.118 V. On the same commit the largest hysteresis side over the eight
 extremes of process, supply and temperature was 12.41 mV (slow, 1.32 V, 70 C) and the
 smallest 8.59 mV (fast, 1.08 V, 70 C), from ``make hysteresis-range``. ``review.toml`` holds
-the trip bench at both corners 2 mV inside the specification's limits in CI. The results are
+the trip bench at both corners 2 mV inside the specification's limits in CI, and with the
+three-unit tail gave 13.40 mV and 9.31 mV there in the clean-clone CI run of commit
+c767777. The results are
 listed in the design review. The review configuration holds its rows at the slow transistors
 with bcs passives in CI as well.
 

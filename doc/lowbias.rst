@@ -1,9 +1,9 @@
 Characteristics at I_B/4
 ------------------------
 
-The macro was characterised at a second bias setting, I_B/4, with the bench's reference
-``ibias_bench`` at 0.156 uA and every other input as in the signed-off runs. The figures below
-are of the design before the three-unit tail and the redrawn bias block. Unless they name
+The figures of this section are of the design before the three-unit tail and the redrawn
+bias block, characterised at a second bias setting, I_B/4, with the bench's reference
+``ibias_bench`` at 0.156 uA and every other input as in the signed-off runs. Unless they name
 another run, they come from one run of ``make lowbias`` on commit e5324a3, which
 runs ``signoff run benches/lowbias.toml -j 3``. That configuration holds the rows of
 ``signoff/lowbias.toml``, which CI runs, and adds the rest of the setting. The macro benches

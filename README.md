@@ -19,8 +19,9 @@ Each slice's tail is three units of I_B, which holds the delay at I_B/4 to 1.46 
 slow_cold with one sg13g2 cell input on each OUTk, against the 1.5 us that this setting keeps.
 With 50 fF on each OUTk the delay at I_B/4 exceeds 1.5 us at slow_cold, within the
 specification's 2 us. The tail costs 7.0 uW in FULL mode and 1.5 uW in TRACK mode at I_B over
-the four units of I_B/2 that it had before. The macro's figures come from `signoff run` of every configuration on commit 9249894 in the working tree
-(`make signoff`), and the controller's from the clean-clone CI run of cdb27e1 (Results).
+the four units of I_B/2 that it had before. The macro's figures come from `signoff run` of
+every configuration on commit 9249894 in the working tree (`make signoff`), and the
+controller's from the clean-clone CI run of cdb27e1 (Results).
 
 Every block is hand-written SPICE on the kit's 1.2 V MOS and rppd resistors, and the whole
 macro is drawn by short Magic Tcl scripts from the kit's device generators: three leaf cells
@@ -81,7 +82,7 @@ at every corner.
 | model_agreement: largest distance of the sixteen modelled trip points from the macro's | at most 3 mV | 0.190 mV | 0.236 mV | 0.172 mV | model |
 | sequencer_bench: failed checks of the sequencer's testbench around the model | 0 | 0 | | | logic |
 | sequencer_reset: sequencer outputs unknown after reset | 0 | 0 | | | logic |
-| sequencer_slack_slow, sequencer_slack_fast: worst setup or hold slack of the routed controller, 5% derate | at least 0 ns | | 0.315 ns (slow Liberty) | 0.101 ns (fast Liberty) | flow |
+| sequencer_slack_slow, sequencer_slack_fast: worst setup or hold slack of the routed controller, 5% derate | at least 0 ns | | 0.305 ns (slow Liberty) | 0.097 ns (fast Liberty) | flow |
 | sequencer_route: detailed-routing, antenna, slew, capacitance and fanout violations of the routed controller | 0 | 0 | | | flow |
 
 The project's own rows for the slice enables and the controller (`signoff/prazo.toml`):
@@ -155,39 +156,37 @@ the controller every output passes one more flop, and READY came 15.70 us after 
 three corners of the tracking bench.
 
 Each drawn leaf and the top cell have a configuration of kind analog, and each passed the
-kit's DRC with no error and matched its schematic in LVS in that run:
+kit's DRC with no error and matched its schematic in LVS in the clean-clone CI run of commit
+c767777 (Running it), which gave the rows below:
 
 | Configuration | Row on the drawn cell | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | `bank` | wrong output bits at nine static inputs | 0 | 0 | 0 |
 | `bias` | worst unit current error, tail units from I_B and starve units from I_B/2 (at most 20%), at I_B and at I_B/4 | 3.44%, 4.98% | 9.51%, 4.33% | 1.96%, 13.54% |
-| `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0001 mV | 0.0001 mV | 0.002 mV |
+| `bias` | bias lines from their rails in power-down (at most 10 mV) | 0.0002 mV | 0.0001 mV | 0.002 mV |
 | `bias` | worst bias line error when EN_COMPk rises (at most 1%), at I_B and at I_B/4 | 0.0016%, 0.0018% | 0.0026%, 0.0009% | 0.0016%, 0.026% |
 | `outstage` | slowest 10 to 90% edge into one cell input (at most 50 ns) | 22.2 ns | 20.5 ns | 24.3 ns |
 | `outstage` | power-down output from its level (at most 50 mV) | 0.0001 mV | 0.00004 mV | 0.003 mV |
-| `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.876 us | 0.976 us | 0.789 us |
+| `macro` | worst delay of the whole drawn macro, 1 mV/us, 50 fF on each OUTk (at most 2 us) | 0.773 us | 0.832 us | 0.714 us |
 
-The `bias` rows of unit and line error are from the run of 9249894 named above. The power-down
-row is from `signoff run signoff/bias.toml` on commit a9f6b4f, which redrew the bias block with
-a kick follower and an EN_LADDER port and ended in SIGNOFF PASS. The other rows above are from
-the clean-clone CI runs named before, of the design before the three-unit tail and the
-redrawn bias block. The datasheet's Bias block section has the block's design.
+The `bias` rows of unit and line error are those of the run of 9249894 too. The datasheet's
+Bias block section has the block's design.
 
 `signoff/macro.toml` also checks the LEF (401 by 112 um, obstruction on Metal1 to Metal5,
 every pin with its direction and use) and that the committed `layout/prazo.lef` and
 `benches/top_wires.spice` equal the ones built. `signoff/review.toml` holds the block benches'
 own rows, the review's cases and the macro's trip bench at the two corners of the supply,
 temperature and process range where each hysteresis limit is nearest, slow, 1.32 V, 70 C and
-fast, 1.08 V, 70 C, each held 2 mV inside the specification's limits. Before the three-unit
-tail they gave 12.41 mV and 8.59 mV (`make hysteresis-range` on commit f0ef7c5). It also holds
-the exit from TRACK mode, where six slices join at once beside the two that bracket VIN: no
-edge on those two outputs and no token at any of its four corners.
+fast, 1.08 V, 70 C, each held 2 mV inside the specification's limits. The CI run of c767777
+gave a largest side of 13.40 mV at the first and a smallest of 9.31 mV at the second. It also
+holds the exit from TRACK mode, where six slices join at once beside the two that bracket
+VIN: no edge on those two outputs and no token at any of its four corners.
 `signoff/pending` holds four rows of the project's own, each with its reason.
 `lowbias.characterisation` is `make lowbias`, not rerun on the three-unit tail and the kicked
 bias block. `ecg.records` is `make ecg`, `make ecg-settings` and `make ecg-die`, not rerun with
 the parameter sets and the sigma file of the three-unit tail. `datasheet.figures` is the
 datasheet's sections that still give figures of earlier runs, each marked as such.
-`ci.final_run` is the clean-clone CI run of the last commit.
+`ci.budget` is the time of CI, over its budget in the last clean-clone run (Running it).
 
 Outside CI, `make tracking-sine` ran the crossing bench's two periods of the 1 kHz sine with
 the controller in TRACK mode: at tt on commit 82f819b, 32 tokens and 0 errors in 18 minutes,
@@ -228,23 +227,28 @@ make plots       # the datasheet's plots, from the last whole sign-off run and a
 make check       # what CI runs: build, tests, signoff run on every configuration, pending list
 ```
 
-`bash .ci/run` installs what is missing and then runs `make check`. One run of it on a clean
-clone of commit cdb27e1, with an empty HOME, a copy of the shared folder beside it and 8 cores,
-took 1441 s (24.0 minutes) and 138 core-minutes (user and system time of every process it
-started, from `/usr/bin/time`), and ended with bank, bias, lowbias, macro, outstage, prazo and
-review SIGNOFF PASS, the empty pending list printed, and exit status 0. Its four planted faults
-in `prazo.toml` were caught: `gate_busy_without_outputs` with 40 failed checks,
-`valid_code_ignores_bit7` with 5, `slice_mask_short` with 113 and `crossed_output_stages` with a
-model distance of 40.1 mV. Spread over 2 cores the work is about 70 minutes, which was not run.
-Two earlier runs in the same way gave the same figures: that of commit bd9827c, before the
-I_B/4 setting, in 1351 s and 126 core-minutes, and that of commit 2f67d3d, which made the bench
-current a parameter and added nothing else, in 2199 s and 134 core-minutes on a machine that
-was running other simulations at the same time. The figures above and in the datasheet are from
-these runs unless they name another. After cdb27e1 the flow's two OpenSTA scripts took one
-design loader (`flow/design.tcl`), and a last clean-clone run of commit 8463297 in the same way
-took 1452 s (24.2 minutes) and 139 core-minutes, ended with the same seven SIGNOFF PASS, the
-empty pending list and exit status 0, and gave the same figure for every row of every
-configuration. Since 8463297 only documents have changed.
+`bash .ci/run` installs what is missing and then runs `make check`. Its last run, on a clean
+clone of commit c767777 with an empty HOME, a copy of the shared folder beside it and 8 cores,
+took 2533 s (42.2 minutes) and 259 core-minutes (user and system time of every process it
+started, from `/usr/bin/time`). It ended with bank, bias, lowbias, macro, outstage, prazo and
+review SIGNOFF PASS, the pending list printed, and exit status 0. That is over the 30 minutes
+and about 200 core-minutes that CI must keep (`signoff/pending`, ci.budget). `prazo.toml`
+alone spent 1732 s on its benches and 740 s on its planted faults, and the other
+configurations ran beside it. Spread over 2 cores the work is about 130 minutes, which was not
+run. The four planted faults in `prazo.toml` were caught: `gate_busy_without_outputs` with 40
+failed checks, `valid_code_ignores_bit7` with 5, `slice_mask_short` with 256 and
+`crossed_output_stages` with a model distance of 40.2 mV. Its rows of `prazo.toml` and
+`lowbias.toml` gave the figures of the run of 9249894 in the tables above to the digits shown,
+but for model_agreement, 0.188, 0.237 and 0.170 mV at tt, slow_cold and fast_hot, and
+lowbias_hysteresis_min, 6.97 mV. The trip deck changed its step and its Newton iterations
+between the two runs.
+
+Earlier clean-clone runs in the same way, before the three-unit tail, took 1441 s and 138
+core-minutes (commit cdb27e1), 1351 s and 126 core-minutes (bd9827c, before the I_B/4
+setting) and 1452 s and 139 core-minutes (8463297), each with the seven SIGNOFF PASS and exit
+status 0. That of commit 2d3a4c4, with the three-unit tail, took 30.4 minutes and 184
+core-minutes and ended with exit status 2, when one trip Monte Carlo sample stopped. Since
+c767777 only documents and the pending list have changed.
 No `signoff run --release` was made.
 
 ## Ports
