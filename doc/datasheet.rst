@@ -193,14 +193,9 @@ EN_LADDER alone draws no current.
 Results
 ~~~~~~~
 
-The table and the figures that follow it in this section are of the block before the one-unit
-VBP diode and the two-unit series VSN mirror, whose tail units carried I_B/2. They are the rows
-of ``signoff/bias.toml`` on the drawn block's extraction, from ``signoff run
-signoff/bias.toml`` on commit a9f6b4f, which ended in SIGNOFF PASS. For the block as it stands,
-``make signoff`` on commit 9249894 gave a worst unit error of 3.44%, 9.51% and 1.96% at I_B
-and 4.98%, 4.33% and 13.54% at I_B/4 (tt, slow_cold and fast_hot), with tail units judged
-from I_B and starve units from I_B/2, and a bias line error of at most 0.026% when EN_COMPk
-rises (README, Results).
+The rows of ``signoff/bias.toml`` on the drawn block's extraction, from the clean-clone CI run
+of commit c767777 (README, Running it), which ended in SIGNOFF PASS. ``make signoff`` on commit
+9249894 gave the same unit and line errors.
 
 .. list-table:: Bias block rows (extracted)
    :header-rows: 1
@@ -211,75 +206,75 @@ rises (README, Results).
      - tt
      - slow_cold
      - fast_hot
-   * - bias_unit_currents: worst unit error from I_B/2 (%)
+   * - bias_unit_currents: worst unit error, tail units from I_B and starve units from I_B/2 (%)
      - at most 20
      - I_B
-     - 3.45
-     - 9.85
-     - 2.12
+     - 3.44
+     - 9.51
+     - 1.96
    * -
      -
      - I_B/4
-     - 5.48
-     - 4.02
-     - 14.05
+     - 4.98
+     - 4.33
+     - 13.54
    * - bias_startup: worst line error when EN_COMPk rises, 5 us after EN_BIAS (%)
      - at most 1
      - I_B
-     - 0.0012
-     - 0.0014
-     - 0.0032
+     - 0.0016
+     - 0.0026
+     - 0.0016
    * -
      -
      - I_B/4
-     - 0.0024
-     - 0.0072
-     - 0.0142
+     - 0.0018
+     - 0.0009
+     - 0.0265
    * - bias_startup_late: the same, I_B arriving 1 us after EN_BIAS (%)
      - at most 1
      - I_B
-     - 0.0012
-     - 0.0014
-     - 0.0032
+     - 0.0016
+     - 0.0026
+     - 0.0016
    * -
      -
      - I_B/4
-     - 0.0055
-     - 0.0069
-     - 0.0170
+     - 0.0004
+     - 0.0088
+     - 0.0254
    * - bias_kick_overshoot: farthest excursion past the final value (%)
      - at most 1
      - I_B
-     - 0
-     - 0.013
-     - 0.00000004
+     - 0.00000003
+     - 0.00000003
+     - 0.020
    * - bias_clamps: lines from their rails in power-down (mV)
      - at most 10
      - I_B
-     - 0.00014
-     - 0.00007
+     - 0.00016
+     - 0.00009
      - 0.0017
    * - bias_pd_current: supply current with EN_BIAS low, EN_LADDER low or high (nA)
      - at most 60
      - I_B
-     - 0.11
-     - 0.03
-     - 2.80
+     - 0.12
+     - 0.04
+     - 2.85
 
 A line's error is its distance from its final value, read over the last 4 us of a 42 us run,
-over its step from its clamp rail. The worst unit is the VSN unit in five of the six cases,
-9.85% low at slow_cold and I_B and 14.05% high at fast_hot and I_B/4, and the VSP unit, 2.12%
-high, at fast_hot and I_B. The start-up bench (``benches/bias_startup.sp``) also wakes
-the block with I_B arriving 0.5 us after EN_LADDER, when the kick is over, and prints the
-time from I_B to the last excursion beyond 1%: 1.47 to 1.85 us at I_B and 2.81 to 3.44 us at
-I_B/4. We chose 1 us for the late row because the chip's I_B source is woken with the macro
-and may start within a controller cycle of EN_BIAS, and the case after the kick shows the lines
-starting on the diode alone.
+over its step from its clamp rail. The start-up bench (``benches/bias_startup.sp``) also
+wakes the block with I_B arriving 0.5 us after EN_LADDER, when the kick is over. We chose 1 us
+for the late row because the chip's I_B source is woken with the macro and may start within a
+controller cycle of EN_BIAS, and the case after the kick shows the lines starting on the diode
+alone. In ``signoff run signoff/bias.toml`` on commit a9f6b4f, before the one-unit VBP diode
+and the two-unit series VSN mirror, the worst unit was the VSN unit in five of the six cases,
+and the lines came within 1% 1.47 to 1.85 us after a late I_B at I_B and 2.81 to 3.44 us at
+I_B/4. Those figures were not recorded for the block as it stands.
 
-The review's block bench (``signoff sim signoff/review.toml bias_block`` on the same commit,
-extracted block) gives the lines' currents within 1% 1.11, 1.35, 1.35 and 1.07 us after
-EN_BIAS at tt, slow_cold, slow_bcs and fast_hot, against the 4 us of row ``bias_settling``.
-The same bench draws 1.255 uA from VDD at tt and I_B (2.01 I_B) and 0.315 uA at I_B/4
+The review's block bench (``bias_block`` of ``review.toml``, extracted block) gives the lines'
+currents within 1% 0.97, 1.23, 1.23 and 0.85 us after EN_BIAS at tt, slow_cold, slow_bcs and
+fast_hot in the CI run of c767777, against the 4 us of row ``bias_settling``. On commit
+a9f6b4f the same bench drew 1.255 uA from VDD at tt and I_B (2.01 I_B) and 0.315 uA at I_B/4
 (2.02 I_B), I_B itself included.
 
 Each line's ratio to I_B is one device count. Changing it costs:
@@ -478,7 +473,7 @@ Characteristics
 
 Block and macro figures beyond the specification's rows, from the runs named below the table.
 
-.. list-table:: Characteristics, the power rows, the bias unit error and the whole macro's delay of the design as it stands, the rest before the three-unit tail
+.. list-table:: Characteristics, the power rows, the bias rows and the whole macro's delay of the design as it stands, the rest before the three-unit tail
    :header-rows: 1
 
    * - Parameter
@@ -579,9 +574,9 @@ Block and macro figures beyond the specification's rows, from the runs named bel
      - mV
    * - Bias lines settled to 1%
      - after EN_BIAS, drawn bias block
-     - 1.11
-     - 1.35
-     - 1.07
+     - 0.97
+     - 1.23
+     - 0.85
      - us
    * - Bias unit current error
      - drawn bias block, worst unit, tail units from I_B and starve units from I_B/2
@@ -619,8 +614,8 @@ error from ``signoff/bias.toml``. The figures at tt at the worst static input, i
 TRACK mode, the power-down currents and the bias unit error are rows of ``make signoff`` on
 commit 9249894, and the clean-clone CI run of commit c767777 (README, Running it) gave the
 same. The active power at fast_hot and at VIN of 0.26 V and 0.44 V was read from the power
-bench's log in that CI run, which also gave the whole macro's delay from ``macro.toml`` on its
-folded extraction.
+bench's log in that CI run, which also gave the bias settling from the review's
+``bias_block`` bench and the whole macro's delay from ``macro.toml`` on its folded extraction.
 
 The other rows, of the design before the three-unit tail, come from the clean-clone CI run of
 commit f0ef7c5, and the CI run of commit bd9827c gave the same figure for every row that both
@@ -628,11 +623,11 @@ ran. Their macro rows come from ``prazo.toml`` (benches trip, delay, crossing an
 tracking for the tokens and the wake-up through the controller, read from its READY) at the
 corners that each row names. The ladder and tail rows come from the block benches of
 ``review.toml`` (ladder_block, comparator_op) on the schematics, and the output edge row from
-``outstage.toml`` on the drawn cell. The bias settling row comes from the redrawn block of
-commit a9f6b4f, before its one-unit VBP diode (``signoff sim signoff/review.toml bias_block``,
-Bias block). Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond
-the static ones at slow_cold. The delay runs from static trip points estimated from the
-0.4 mV/us and 1 mV/us ramps, an estimate that reads about 0.04 us long at slow_cold.
+``outstage.toml`` on the drawn cell.
+
+Trip points are taken from ramps of 0.4 mV/us and lie about 0.5 mV beyond the static ones at
+slow_cold. The delay runs from static trip points estimated from the 0.4 mV/us and 1 mV/us
+ramps, an estimate that reads about 0.04 us long at slow_cold.
 
 Bias current setting
 --------------------
@@ -975,8 +970,9 @@ covers the macro, and a VDD ring runs outside it, horizontal on Metal5 and verti
 
 OUTk sources and sinks about 0.3 uA, so its edge slows in proportion to its load. The
 whole-macro delay row of ``macro.toml`` runs with 50 fF on every output (0.832 us at
-slow_cold in the clean-clone CI run of commit c767777). ``layout/lef.py`` writes the LEF from Magic's abstract of the top
-cell, and ``macro.toml`` checks that the committed copy equals the one built.
+slow_cold in the clean-clone CI run of commit c767777). ``layout/lef.py`` writes the LEF from
+Magic's abstract of the top cell, and ``macro.toml`` checks that the committed copy equals the
+one built.
 
 .. image:: prazo_layout.png
 
@@ -995,10 +991,9 @@ held at each of them. The closest was the input pair's VSD at level 0 at slow an
 extremes of process, supply and temperature was 12.41 mV (slow, 1.32 V, 70 C) and the
 smallest 8.59 mV (fast, 1.08 V, 70 C), from ``make hysteresis-range``. ``review.toml`` holds
 the trip bench at both corners 2 mV inside the specification's limits in CI, and with the
-three-unit tail gave 13.40 mV and 9.31 mV there in the clean-clone CI run of commit
-c767777. The results are
-listed in the design review. The review configuration holds its rows at the slow transistors
-with bcs passives in CI as well.
+three-unit tail gave 13.40 mV and 9.31 mV there in the clean-clone CI run of commit c767777.
+The results are listed in the design review. The review configuration holds its rows at the
+slow transistors with bcs passives in CI as well.
 
 Not yet characterised
 ---------------------

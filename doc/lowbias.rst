@@ -153,7 +153,7 @@ the IBIAS pin. The same command without ``--at`` measured 0.6306, 0.6123 and 0.6
 I_B, within 3.2% of the reference. The bias block was redrawn since, on a sink within 1% of
 its setting, and ``signoff/bias.toml`` holds the row at both settings. With the block as it
 stands it gave 4.98%, 4.33% and 13.54% at I_B/4 at tt, slow_cold and fast_hot (``make
-signoff`` on commit 9249894). This run was not repeated with it.
+signoff`` on commit 9249894). The run of ``make lowbias`` was not repeated with it.
 
 The following were not run at I_B/4:
 
